@@ -1,0 +1,219 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------} -40 -340 0 0 0.4 0.4 {}
+T {sorfuse_rddrv.sch    read line drivers with interlocks} -40 -310 0 0 0.4 0.4 {}
+T {--------------------------------------------------} -40 -280 0 0 0.4 0.4 {}
+C {ipin.sym} 0 -200 0 0 {name=pRWLEN lab=RWLEN}
+C {ipin.sym} 0 -170 0 0 {name=pPREN lab=PREN}
+C {ipin.sym} 0 -140 0 0 {name=pSAE lab=SAE}
+C {ipin.sym} 0 -110 0 0 {name=pMRG lab=MRG}
+C {opin.sym} 0 -80 0 0 {name=pRWL lab=RWL}
+C {opin.sym} 0 -50 0 0 {name=pPRE lab=PRE}
+C {opin.sym} 0 -20 0 0 {name=pSAEN lab=SAEN}
+C {opin.sym} 0 10 0 0 {name=pSAENB lab=SAENB}
+C {opin.sym} 0 40 0 0 {name=pLDNB lab=LDNB}
+C {opin.sym} 0 70 0 0 {name=pLDMB lab=LDMB}
+C {iopin.sym} 0 100 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} 0 130 0 0 {name=pVSS lab=VSS}
+T {sense enables, SAENB one stage ahead of SAEN} 200 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -160 0 0 {name=MSBP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -130 0 0 {name=l1 sig_type=std_logic lab=SAENB}
+C {lab_pin.sym} 260 -190 0 0 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -160 0 0 {name=l3 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 260 -160 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {eight columns, 60 fF} 280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -40 0 0 {name=MSBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=SAENB}
+C {lab_pin.sym} 260 -10 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -40 0 0 {name=l7 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 260 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 110 0 0 {name=l9 sig_type=std_logic lab=SAE1}
+C {lab_pin.sym} 260 50 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 80 0 0 {name=l11 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 260 80 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 170 0 0 {name=l13 sig_type=std_logic lab=SAE1}
+C {lab_pin.sym} 260 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 200 0 0 {name=l15 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 260 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=MSAP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 350 0 0 {name=l17 sig_type=std_logic lab=SAEN}
+C {lab_pin.sym} 260 290 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 320 0 0 {name=l19 sig_type=std_logic lab=SAE1}
+C {lab_pin.sym} 260 320 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {eight columns, 60 fF} 280 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 440 0 0 {name=MSAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 410 0 0 {name=l21 sig_type=std_logic lab=SAEN}
+C {lab_pin.sym} 260 470 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 440 0 0 {name=l23 sig_type=std_logic lab=SAE1}
+C {lab_pin.sym} 260 440 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {RWL held on until SAENB is back high} 700 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -130 0 0 {name=l25 sig_type=std_logic lab=RWLENB}
+C {lab_pin.sym} 760 -190 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -160 0 0 {name=l27 sig_type=std_logic lab=RWLEN}
+C {lab_pin.sym} 760 -160 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 -70 0 0 {name=l29 sig_type=std_logic lab=RWLENB}
+C {lab_pin.sym} 760 -10 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -40 0 0 {name=l31 sig_type=std_logic lab=RWLEN}
+C {lab_pin.sym} 760 -40 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 80 0 0 {name=MRAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 110 0 0 {name=l33 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 760 50 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 80 0 0 {name=l35 sig_type=std_logic lab=RWLENB}
+C {lab_pin.sym} 760 80 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {NAND of RWLENB and SAENB} 780 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 80 0 0 {name=MRBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 110 0 0 {name=l37 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 960 50 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 80 0 0 {name=l39 sig_type=std_logic lab=SAENB}
+C {lab_pin.sym} 960 80 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MRAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 170 0 0 {name=l41 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 760 230 0 0 {name=l42 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 720 200 0 0 {name=l43 sig_type=std_logic lab=RWLENB}
+C {lab_pin.sym} 760 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 320 0 0 {name=MRBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 290 0 0 {name=l45 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 760 350 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 320 0 0 {name=l47 sig_type=std_logic lab=SAENB}
+C {lab_pin.sym} 760 320 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -160 0 0 {name=MR1P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 -130 0 0 {name=l49 sig_type=std_logic lab=RWL1}
+C {lab_pin.sym} 1160 -190 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -160 0 0 {name=l51 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1160 -160 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {taper of about 4} 1180 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -40 0 0 {name=MR1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 -70 0 0 {name=l53 sig_type=std_logic lab=RWL1}
+C {lab_pin.sym} 1160 -10 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -40 0 0 {name=l55 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1160 -40 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MR2P l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 110 0 0 {name=l57 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 1160 50 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 80 0 0 {name=l59 sig_type=std_logic lab=RWL1}
+C {lab_pin.sym} 1160 80 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {0.9 pF in under 200 ps} 1180 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 200 0 0 {name=MR2N l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 170 0 0 {name=l61 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 1160 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 200 0 0 {name=l63 sig_type=std_logic lab=RWL1}
+C {lab_pin.sym} 1160 200 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {load switches follow RWLON} 1500 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -160 0 0 {name=MMIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -130 0 0 {name=l65 sig_type=std_logic lab=MRGB}
+C {lab_pin.sym} 1560 -190 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -160 0 0 {name=l67 sig_type=std_logic lab=MRG}
+C {lab_pin.sym} 1560 -160 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -40 0 0 {name=MMIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 -70 0 0 {name=l69 sig_type=std_logic lab=MRGB}
+C {lab_pin.sym} 1560 -10 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -40 0 0 {name=l71 sig_type=std_logic lab=MRG}
+C {lab_pin.sym} 1560 -40 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 80 0 0 {name=MNAP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 110 0 0 {name=l73 sig_type=std_logic lab=LDNB}
+C {lab_pin.sym} 1560 50 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 80 0 0 {name=l75 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1560 80 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {NAND: normal load on} 1580 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 80 0 0 {name=MNBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1760 110 0 0 {name=l77 sig_type=std_logic lab=LDNB}
+C {lab_pin.sym} 1760 50 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 80 0 0 {name=l79 sig_type=std_logic lab=MRGB}
+C {lab_pin.sym} 1760 80 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 200 0 0 {name=MNAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 170 0 0 {name=l81 sig_type=std_logic lab=LDNB}
+C {lab_pin.sym} 1560 230 0 0 {name=l82 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 1520 200 0 0 {name=l83 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1560 200 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {eight 4u switch gates} 1580 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 320 0 0 {name=MNBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1560 290 0 0 {name=l85 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 1560 350 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 320 0 0 {name=l87 sig_type=std_logic lab=MRGB}
+C {lab_pin.sym} 1560 320 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 80 0 0 {name=MMAP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 110 0 0 {name=l89 sig_type=std_logic lab=LDMB}
+C {lab_pin.sym} 1960 50 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 80 0 0 {name=l91 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1960 80 0 0 {name=l92 sig_type=std_logic lab=VDD}
+T {NAND: margin load on} 1980 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 80 0 0 {name=MMBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2160 110 0 0 {name=l93 sig_type=std_logic lab=LDMB}
+C {lab_pin.sym} 2160 50 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 80 0 0 {name=l95 sig_type=std_logic lab=MRG}
+C {lab_pin.sym} 2160 80 0 0 {name=l96 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 200 0 0 {name=MMAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 170 0 0 {name=l97 sig_type=std_logic lab=LDMB}
+C {lab_pin.sym} 1960 230 0 0 {name=l98 sig_type=std_logic lab=LM}
+C {lab_pin.sym} 1920 200 0 0 {name=l99 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1960 200 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 320 0 0 {name=MMBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 290 0 0 {name=l101 sig_type=std_logic lab=LM}
+C {lab_pin.sym} 1960 350 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 320 0 0 {name=l103 sig_type=std_logic lab=MRG}
+C {lab_pin.sym} 1960 320 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {PRE held on until RWL is up} 2400 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -160 0 0 {name=MPIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 -130 0 0 {name=l105 sig_type=std_logic lab=PRENB}
+C {lab_pin.sym} 2460 -190 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -160 0 0 {name=l107 sig_type=std_logic lab=PREN}
+C {lab_pin.sym} 2460 -160 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -40 0 0 {name=MPIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 -70 0 0 {name=l109 sig_type=std_logic lab=PRENB}
+C {lab_pin.sym} 2460 -10 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -40 0 0 {name=l111 sig_type=std_logic lab=PREN}
+C {lab_pin.sym} 2460 -40 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 80 0 0 {name=MPAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 110 0 0 {name=l113 sig_type=std_logic lab=PRE1}
+C {lab_pin.sym} 2460 50 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 80 0 0 {name=l115 sig_type=std_logic lab=PRENB}
+C {lab_pin.sym} 2460 80 0 0 {name=l116 sig_type=std_logic lab=VDD}
+T {NAND of PRENB and RWL} 2480 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 80 0 0 {name=MPBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 110 0 0 {name=l117 sig_type=std_logic lab=PRE1}
+C {lab_pin.sym} 2660 50 0 0 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 80 0 0 {name=l119 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 2660 80 0 0 {name=l120 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MPAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 170 0 0 {name=l121 sig_type=std_logic lab=PRE1}
+C {lab_pin.sym} 2460 230 0 0 {name=l122 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 2420 200 0 0 {name=l123 sig_type=std_logic lab=PRENB}
+C {lab_pin.sym} 2460 200 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 320 0 0 {name=MPBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 290 0 0 {name=l125 sig_type=std_logic lab=PN}
+C {lab_pin.sym} 2460 350 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 320 0 0 {name=l127 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 2460 320 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -160 0 0 {name=MP1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 -130 0 0 {name=l129 sig_type=std_logic lab=PRE2}
+C {lab_pin.sym} 2860 -190 0 0 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -160 0 0 {name=l131 sig_type=std_logic lab=PRE1}
+C {lab_pin.sym} 2860 -160 0 0 {name=l132 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -40 0 0 {name=MP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 -70 0 0 {name=l133 sig_type=std_logic lab=PRE2}
+C {lab_pin.sym} 2860 -10 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -40 0 0 {name=l135 sig_type=std_logic lab=PRE1}
+C {lab_pin.sym} 2860 -40 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 80 0 0 {name=MP2P l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 110 0 0 {name=l137 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2860 50 0 0 {name=l138 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 80 0 0 {name=l139 sig_type=std_logic lab=PRE2}
+C {lab_pin.sym} 2860 80 0 0 {name=l140 sig_type=std_logic lab=VDD}
+T {eight 2u gates and line} 2880 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 200 0 0 {name=MP2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 170 0 0 {name=l141 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2860 230 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 200 0 0 {name=l143 sig_type=std_logic lab=PRE2}
+C {lab_pin.sym} 2860 200 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1140 360 0 0 {name=CRL model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1140 330 0 0 {name=l145 sig_type=std_logic lab=RWL1}
+C {lab_pin.sym} 1140 390 0 0 {name=l146 sig_type=std_logic lab=VSS}
+T {local wire} 1160 368 0 0 0.15 0.15 {}
