@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * harness.spice    supplies, drivers and loads around the macro
 * ---------------------------------------------------------------------------
-* Each bench defines the stimulus sources (clkgate, rst_n_s, en_s, rd_s,
+* Each bench defines the stimulus sources (clk_s, rst_n_s, en_s, rd_s,
 * tm_s, pgm_s, a0_s to a2_s, fsource) and the fuse parameters.
 
 .include ../spice/sorfuse.spice
@@ -10,11 +10,8 @@
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* bench clock, 500 MHz, gated so that long program pulses run without it
-Vclkraw clkraw 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
-Xclk clk clkraw clkgate vdd vss sg13g2_and2_1
-
 * input drivers
+Xbclk clk   clk_s   vdd vss sg13g2_buf_2
 Xbrst rst_n rst_n_s vdd vss sg13g2_buf_1
 Xben  en    en_s    vdd vss sg13g2_buf_1
 Xbrd  rd    rd_s    vdd vss sg13g2_buf_1

@@ -24,7 +24,8 @@ Xseq CLK RST_N RD TM_EN PGM A0 A1 A2 RWLEN PREN SAE MRG
 
 * read drivers and trip reference
 Xdrv RWLEN PREN SAE MRG RWL PRE SAEN SAENB LDNB LDMB VDD VSS sorfuse_rddrv
-Xref EN VBIAS VDD VSS sorfuse_tripref
+* VFB is the replica load gate, tied here so a bench can break the loop
+Xref EN VBIAS VBIAS VDD VSS sorfuse_tripref
 
 * read row
 Xrow FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 RWL PRE LDNB LDMB SAEN SAENB VBIAS

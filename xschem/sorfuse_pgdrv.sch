@@ -18,20 +18,20 @@ C {lab_pin.sym} 260 -130 0 0 {name=l1 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 260 -190 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -160 0 0 {name=l3 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 260 -160 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {lv, 0.3u: small edge kick on SELB} 280 -152 0 0 0.15 0.15 {}
+T {0.3u: SELB drives about 20 fF of hv gates} 280 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -40 0 0 {name=MIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 260 -10 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -40 0 0 {name=l7 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 260 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum width, SELB load 20 fF} 280 -32 0 0 0.15 0.15 {}
+T {minimum width, SELB falls in under 0.4 ns} 280 -32 0 0 0.15 0.15 {}
 T {level shifter} 700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 -160 0 0 {name=MLP1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -130 0 0 {name=l9 sig_type=std_logic lab=LSB}
 C {lab_pin.sym} 760 -190 0 0 {name=l10 sig_type=std_logic lab=FSOURCE}
 C {lab_pin.sym} 720 -160 0 0 {name=l11 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 760 -160 0 0 {name=l12 sig_type=std_logic lab=FSOURCE}
-T {0.3u/2u: weak, loses to MLN1 at ss_cold} 780 -152 0 0 0.15 0.15 {}
+T {0.3u/2u: MLN1 still flips it at VDD 0.9 V, ss_cold, 3.6 V} 780 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -160 0 0 {name=MLP2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -130 0 0 {name=l13 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 1060 -190 0 0 {name=l14 sig_type=std_logic lab=FSOURCE}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 760 -70 0 0 {name=l17 sig_type=std_logic lab=LSB}
 C {lab_pin.sym} 760 -10 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -40 0 0 {name=l19 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 760 -40 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {6u: 0.24 V overdrive at ss_cold, 3x MLP1} 780 -32 0 0 0.15 0.15 {}
+T {6u: LS flips in 1.3 ns at 1.08 V, ss_cold, 3.6 V} 780 -32 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -40 0 0 {name=MLN2 l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -70 0 0 {name=l21 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 1060 -10 0 0 {name=l22 sig_type=std_logic lab=VSS}
@@ -68,27 +68,27 @@ C {lab_pin.sym} 1760 -130 0 0 {name=l33 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1760 -190 0 0 {name=l34 sig_type=std_logic lab=FSOURCE}
 C {lab_pin.sym} 1720 -160 0 0 {name=l35 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 1760 -160 0 0 {name=l36 sig_type=std_logic lab=FSOURCE}
-T {4u: 170 fF program gate up in about 2 ns} 1780 -152 0 0 0.15 0.15 {}
+T {4u: PG at 90% within 5 ns of SEL at every corner} 1780 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -40 0 0 {name=MB2N l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 -70 0 0 {name=l37 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1760 -10 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -40 0 0 {name=l39 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 1760 -40 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {2u: program gate down in about 2 ns} 1780 -32 0 0 0.15 0.15 {}
+T {2u: PG down within 2.5 ns at every corner} 1780 -32 0 0 0.15 0.15 {}
 T {program gate hold} 1400 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 200 0 0 {name=MH l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 0 {name=l41 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1460 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=l43 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 1460 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {holds PG at VSS while SEL is low, FSOURCE at 0 V too} 1480 208 0 0 0.15 0.15 {}
+T {2u: pulls PG under 1 mV after SEL falls, even with FSOURCE at 0 V} 1480 208 0 0 0.15 0.15 {}
 T {program device} 2100 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -100 0 0 {name=MP l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 -130 0 0 {name=l45 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 2160 -70 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -100 0 0 {name=l47 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2160 -100 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {100u in 20 fingers: 21 mA at ss 85 C, 42 fF on FN} 2180 -92 0 0 0.15 0.15 {}
+T {100u in 20 fingers: 21 mA at 3.0 V, ss, 85 C, and 46 fF on FN} 2180 -92 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -100 0 0 {name=CFN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2400 -130 0 0 {name=l49 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 2400 -70 0 0 {name=l50 sig_type=std_logic lab=VSS}

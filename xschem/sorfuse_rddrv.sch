@@ -52,7 +52,7 @@ C {lab_pin.sym} 260 410 0 0 {name=l21 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 260 470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 440 0 0 {name=l23 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 440 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {RWL held on until SAENB is back high} 700 -240 0 0 0.3 0.3 {}
+T {read hold: RWLEN high or SAENB low} 700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -130 0 0 {name=l25 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 -190 0 0 {name=l26 sig_type=std_logic lab=VDD}
@@ -64,18 +64,18 @@ C {lab_pin.sym} 760 -10 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -40 0 0 {name=l31 sig_type=std_logic lab=RWLEN}
 C {lab_pin.sym} 760 -40 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 80 0 0 {name=MRAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 110 0 0 {name=l33 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 760 110 0 0 {name=l33 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 760 50 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 80 0 0 {name=l35 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 80 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {NAND of RWLENB and SAENB} 780 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 80 0 0 {name=MRBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 110 0 0 {name=l37 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 960 110 0 0 {name=l37 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 960 50 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 80 0 0 {name=l39 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 960 80 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MRAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 170 0 0 {name=l41 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 760 170 0 0 {name=l41 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 760 230 0 0 {name=l42 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 720 200 0 0 {name=l43 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
@@ -84,24 +84,24 @@ C {lab_pin.sym} 760 290 0 0 {name=l45 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 760 350 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 0 {name=l47 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 760 320 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -160 0 0 {name=MR1P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -160 0 0 {name=MR1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -130 0 0 {name=l49 sig_type=std_logic lab=RWL1}
 C {lab_pin.sym} 1160 -190 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -160 0 0 {name=l51 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1160 -160 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {taper of about 4} 1180 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -40 0 0 {name=MR1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {taper of about 2.5} 1180 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -40 0 0 {name=MR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 -70 0 0 {name=l53 sig_type=std_logic lab=RWL1}
 C {lab_pin.sym} 1160 -10 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -40 0 0 {name=l55 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1160 -40 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MR2P l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MR2P l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 110 0 0 {name=l57 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1160 50 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 80 0 0 {name=l59 sig_type=std_logic lab=RWL1}
 C {lab_pin.sym} 1160 80 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {0.9 pF in under 200 ps} 1180 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 200 0 0 {name=MR2N l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5u: 0.45 ns edges, fuse-node kick under 100 uA} 1180 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 200 0 0 {name=MR2N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 170 0 0 {name=l61 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1160 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 200 0 0 {name=l63 sig_type=std_logic lab=RWL1}
@@ -176,20 +176,20 @@ C {lab_pin.sym} 2460 110 0 0 {name=l113 sig_type=std_logic lab=PRE1}
 C {lab_pin.sym} 2460 50 0 0 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 80 0 0 {name=l115 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 80 0 0 {name=l116 sig_type=std_logic lab=VDD}
-T {NAND of PRENB and RWL} 2480 88 0 0 0.15 0.15 {}
+T {NAND of PRENB, HOLD and RWL} 2480 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 80 0 0 {name=MPBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 110 0 0 {name=l117 sig_type=std_logic lab=PRE1}
 C {lab_pin.sym} 2660 50 0 0 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 80 0 0 {name=l119 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 2660 80 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MPAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MPAN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 170 0 0 {name=l121 sig_type=std_logic lab=PRE1}
 C {lab_pin.sym} 2460 230 0 0 {name=l122 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 2420 200 0 0 {name=l123 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 200 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 320 0 0 {name=MPBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 320 0 0 {name=MPBN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 290 0 0 {name=l125 sig_type=std_logic lab=PN}
-C {lab_pin.sym} 2460 350 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2460 350 0 0 {name=l126 sig_type=std_logic lab=PN2}
 C {lab_pin.sym} 2420 320 0 0 {name=l127 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 2460 320 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -160 0 0 {name=MP1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -217,3 +217,47 @@ C {sg13g2_pr/cap_cpara.sym} 1140 360 0 0 {name=CRL model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1140 330 0 0 {name=l145 sig_type=std_logic lab=RWL1}
 C {lab_pin.sym} 1140 390 0 0 {name=l146 sig_type=std_logic lab=VSS}
 T {local wire} 1160 368 0 0 0.15 0.15 {}
+T {RWL and loads held on until PRE is back up} 700 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 500 0 0 {name=MRCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 470 0 0 {name=l1001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 530 0 0 {name=l1002 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 720 500 0 0 {name=l1003 sig_type=std_logic lab=RWLENB}
+C {lab_pin.sym} 760 500 0 0 {name=l1004 sig_type=std_logic lab=VDD}
+T {NAND of RWLENB, SAENB and PRE} 780 508 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 500 0 0 {name=MRDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 470 0 0 {name=l1005 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 530 0 0 {name=l1006 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 920 500 0 0 {name=l1007 sig_type=std_logic lab=SAENB}
+C {lab_pin.sym} 960 500 0 0 {name=l1008 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 500 0 0 {name=MREP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 470 0 0 {name=l1009 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 530 0 0 {name=l1010 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1120 500 0 0 {name=l1011 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1160 500 0 0 {name=l1012 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 620 0 0 {name=MRCN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 590 0 0 {name=l1013 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 760 650 0 0 {name=l1014 sig_type=std_logic lab=RC1}
+C {lab_pin.sym} 720 620 0 0 {name=l1015 sig_type=std_logic lab=RWLENB}
+C {lab_pin.sym} 760 620 0 0 {name=l1016 sig_type=std_logic lab=VSS}
+T {3u: three in series} 780 628 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 740 0 0 {name=MRDN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 710 0 0 {name=l1017 sig_type=std_logic lab=RC1}
+C {lab_pin.sym} 760 770 0 0 {name=l1018 sig_type=std_logic lab=RC2}
+C {lab_pin.sym} 720 740 0 0 {name=l1019 sig_type=std_logic lab=SAENB}
+C {lab_pin.sym} 760 740 0 0 {name=l1020 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MREN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 830 0 0 {name=l1021 sig_type=std_logic lab=RC2}
+C {lab_pin.sym} 760 890 0 0 {name=l1022 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 860 0 0 {name=l1023 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 760 860 0 0 {name=l1024 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 440 0 0 {name=MPCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 410 0 0 {name=l1025 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2460 470 0 0 {name=l1026 sig_type=std_logic lab=PRE1}
+C {lab_pin.sym} 2420 440 0 0 {name=l1027 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2460 440 0 0 {name=l1028 sig_type=std_logic lab=VDD}
+T {PRE back before RWL falls} 2480 448 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 560 0 0 {name=MPCN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 530 0 0 {name=l1029 sig_type=std_logic lab=PN2}
+C {lab_pin.sym} 2460 590 0 0 {name=l1030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 560 0 0 {name=l1031 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2460 560 0 0 {name=l1032 sig_type=std_logic lab=VSS}

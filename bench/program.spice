@@ -1,0 +1,196 @@
+sorfuse program bench: start-up, program bit 3, release, runs the schematic
+* ---------------------------------------------------------------------------
+* program.spice    program current, leakage and stress of the macro
+* ---------------------------------------------------------------------------
+
+.param vdd=1.2 vfs=3.3
+.param rf0=100 rf1=100 rf2=100 rf3=100 rf4=100 rf5=100 rf6=100 rf7=100
+.param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
+.param rblown=50k qblow=1
+.csparam vdd={vdd}
+.csparam vfs={vfs}
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include harness.spice
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+* qblow of 1 C keeps every fuse at 100 ohm. EN is held high and RD low.
+* FSOURCE ramps while RST_N is still low, then PGM selects bit 3 from
+* 256.5 ns to 394.5 ns. The clock runs only around the two PGM edges.
+
+Vclk1 clk_s c1 pulse(0 {vdd} 252.5n 50p 50p 0.95n 2n 4)
+Vclk2 c1    0  pulse(0 {vdd} 390.5n 50p 50p 0.95n 2n 4)
+Vrst rst_n_s 0 pwl(0 0 250n 0 250.1n {vdd})
+Ven  en_s    0 dc {vdd}
+Vrd  rd_s    0 dc 0
+Vtm  tm_s    0 dc 0
+Vpgm pgm_s   0 pwl(0 0 254.7n 0 254.8n {vdd} 392.7n {vdd} 392.8n 0)
+Va0  a0_s    0 dc {vdd}
+Va1  a1_s    0 dc {vdd}
+Va2  a2_s    0 dc 0
+
+* Programming supply with its pad and wire resistance. The ramp takes 200 ns
+* because the fuse node charges through the fuse, about 1.4 uA at this rate.
+Vfs fsource_s 0 pwl(0 0 10n 0 210n {vfs})
+Rfs fsource_s fsource 2
+
+* Select registers power up selecting. Their slave latches are set by
+* instance, so these names must follow the synthesised netlist.
+.ic v(xdut.xseq.pgm_reg)={vdd}    v(xdut.xseq.x63.net5)={vdd} v(xdut.xseq.x63.net2)=0
++   v(xdut.xseq.sel_reg_0_)={vdd} v(xdut.xseq.x64.net5)={vdd} v(xdut.xseq.x64.net2)=0
++   v(xdut.xseq.sel_reg_1_)={vdd} v(xdut.xseq.x65.net5)={vdd} v(xdut.xseq.x65.net2)=0
++   v(xdut.xseq.sel_reg_2_)={vdd} v(xdut.xseq.x66.net5)={vdd} v(xdut.xseq.x66.net2)=0
++   v(xdut.xseq.sel_reg_3_)={vdd} v(xdut.xseq.x67.net5)={vdd} v(xdut.xseq.x67.net2)=0
++   v(xdut.xseq.sel_reg_4_)={vdd} v(xdut.xseq.x68.net5)={vdd} v(xdut.xseq.x68.net2)=0
++   v(xdut.xseq.sel_reg_5_)={vdd} v(xdut.xseq.x69.net5)={vdd} v(xdut.xseq.x69.net2)=0
++   v(xdut.xseq.sel_reg_6_)={vdd} v(xdut.xseq.x70.net5)={vdd} v(xdut.xseq.x70.net2)=0
++   v(xdut.xseq.sel_reg_7_)={vdd} v(xdut.xseq.x71.net5)={vdd} v(xdut.xseq.x71.net2)=0
+
+* ---------------------------------------------------------------------------
+* Saved nodes
+* ---------------------------------------------------------------------------
+
+.save v(fsource) v(vdd) v(vss) v(xdut.sel3)
++ i(v.xdut.xbit0.xfuse.vsense) i(v.xdut.xbit1.xfuse.vsense)
++ i(v.xdut.xbit2.xfuse.vsense) i(v.xdut.xbit3.xfuse.vsense)
++ i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
++ i(v.xdut.xbit6.xfuse.vsense) i(v.xdut.xbit7.xfuse.vsense)
++ v(xdut.pre) v(xdut.rwl) v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.vbias)
+.save v(xdut.xrow.xcol0.bl) v(xdut.xrow.xcol0.xn) v(xdut.xrow.xcol0.xm)
++ v(xdut.xrow.xcol0.so) v(xdut.xrow.xcol0.cp) v(xdut.xrow.xcol0.cn)
+.save v(xdut.xrow.xcol1.bl) v(xdut.xrow.xcol1.xn) v(xdut.xrow.xcol1.xm)
++ v(xdut.xrow.xcol1.so) v(xdut.xrow.xcol1.cp) v(xdut.xrow.xcol1.cn)
+.save v(xdut.xrow.xcol2.bl) v(xdut.xrow.xcol2.xn) v(xdut.xrow.xcol2.xm)
++ v(xdut.xrow.xcol2.so) v(xdut.xrow.xcol2.cp) v(xdut.xrow.xcol2.cn)
+.save v(xdut.xrow.xcol3.bl) v(xdut.xrow.xcol3.xn) v(xdut.xrow.xcol3.xm)
++ v(xdut.xrow.xcol3.so) v(xdut.xrow.xcol3.cp) v(xdut.xrow.xcol3.cn)
+.save v(xdut.xrow.xcol4.bl) v(xdut.xrow.xcol4.xn) v(xdut.xrow.xcol4.xm)
++ v(xdut.xrow.xcol4.so) v(xdut.xrow.xcol4.cp) v(xdut.xrow.xcol4.cn)
+.save v(xdut.xrow.xcol5.bl) v(xdut.xrow.xcol5.xn) v(xdut.xrow.xcol5.xm)
++ v(xdut.xrow.xcol5.so) v(xdut.xrow.xcol5.cp) v(xdut.xrow.xcol5.cn)
+.save v(xdut.xrow.xcol6.bl) v(xdut.xrow.xcol6.xn) v(xdut.xrow.xcol6.xm)
++ v(xdut.xrow.xcol6.so) v(xdut.xrow.xcol6.cp) v(xdut.xrow.xcol6.cn)
+.save v(xdut.xrow.xcol7.bl) v(xdut.xrow.xcol7.xn) v(xdut.xrow.xcol7.xm)
++ v(xdut.xrow.xcol7.so) v(xdut.xrow.xcol7.cp) v(xdut.xrow.xcol7.cn)
+.save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
++ v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
+.save v(xdut.xbit0.xprog.selb) v(xdut.xbit1.xprog.selb)
++ v(xdut.xbit2.xprog.selb) v(xdut.xbit3.xprog.selb)
++ v(xdut.xbit4.xprog.selb) v(xdut.xbit5.xprog.selb)
++ v(xdut.xbit6.xprog.selb) v(xdut.xbit7.xprog.selb)
+.save v(xdut.xbit0.xprog.ls) v(xdut.xbit0.xprog.pgb) v(xdut.xbit0.xprog.pg)
++ v(xdut.xbit1.xprog.ls) v(xdut.xbit1.xprog.pgb) v(xdut.xbit1.xprog.pg)
++ v(xdut.xbit2.xprog.ls) v(xdut.xbit2.xprog.pgb) v(xdut.xbit2.xprog.pg)
++ v(xdut.xbit3.xprog.ls) v(xdut.xbit3.xprog.pgb) v(xdut.xbit3.xprog.pg)
++ v(xdut.xbit4.xprog.ls) v(xdut.xbit4.xprog.pgb) v(xdut.xbit4.xprog.pg)
++ v(xdut.xbit5.xprog.ls) v(xdut.xbit5.xprog.pgb) v(xdut.xbit5.xprog.pg)
++ v(xdut.xbit6.xprog.ls) v(xdut.xbit6.xprog.pgb) v(xdut.xbit6.xprog.pg)
++ v(xdut.xbit7.xprog.ls) v(xdut.xbit7.xprog.pgb) v(xdut.xbit7.xprog.pg)
+
+* ---------------------------------------------------------------------------
+* Run and figures
+* ---------------------------------------------------------------------------
+* Windows: start-up 0 to 250 ns, steady program 300 to 390 ns, release 420
+* to 450 ns. Currents are taken as magnitudes, so a sign slip cannot hide one.
+
+.control
+tran 1n 450n
+
+* fuse currents
+foreach bit 0 1 2 3 4 5 6 7
+  let ifuse{$bit} = abs(i(v.xdut.xbit{$bit}.xfuse.vsense))
+end
+
+* start-up, every cell
+let istart = 0
+foreach bit 0 1 2 3 4 5 6 7
+  meas tran ipeak max ifuse{$bit} from=0 to=250n
+  if ipeak gt istart
+    let istart = ipeak
+  end
+  unlet ipeak
+end
+let i_startup = istart * 1e6
+
+* selected cell
+meas tran iavg avg ifuse3 from=300n to=390n
+meas tran imin min ifuse3 from=300n to=390n
+meas tran irel max ifuse3 from=420n to=450n
+let i_prog = iavg * 1e3
+let i_on = imin * 1e3
+let i_off = irel * 1e6
+
+* unselected cells
+let iworst = 0
+foreach bit 0 1 2 4 5 6 7
+  meas tran ileak max ifuse{$bit} from=300n to=390n
+  if ileak gt iworst
+    let iworst = ileak
+  end
+  unlet ileak
+end
+let i_unsel = iworst * 1e6
+
+* Thin-oxide stress is bounded by the spread between the highest and the
+* lowest node that any sg13_lv device of the bitlines, sense stages, load
+* stacks, read lines and select inverters connects to, supplies included.
+let vhigh = v(vdd)
+let vlow = v(vss)
+foreach node xdut.pre xdut.rwl xdut.ldnb xdut.ldmb xdut.saen xdut.saenb xdut.vbias
+  let vhigh = (vhigh + v($node) + abs(vhigh - v($node))) / 2
+  let vlow = (vlow + v($node) - abs(vlow - v($node))) / 2
+end
+foreach bit 0 1 2 3 4 5 6 7
+  foreach node bl xn xm so cp cn
+    let vnode = v(xdut.xrow.xcol{$bit}.{$node})
+    let vhigh = (vhigh + vnode + abs(vhigh - vnode)) / 2
+    let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
+  end
+  let vnode = v(xdut.sel{$bit})
+  let vhigh = (vhigh + vnode + abs(vhigh - vnode)) / 2
+  let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
+  let vnode = v(xdut.xbit{$bit}.xprog.selb)
+  let vhigh = (vhigh + vnode + abs(vhigh - vnode)) / 2
+  let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
+end
+let vspread = vhigh - vlow
+meas tran v_lv_max max vspread from=300n to=390n
+
+* hv PMOS at 0.5 um: buffer devices of every program driver, whole run
+let vdsworst = 0
+let vdgworst = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let vds1 = abs(v(fsource) - v(xdut.xbit{$bit}.xprog.pgb))
+  let vdg1 = abs(v(xdut.xbit{$bit}.xprog.pgb) - v(xdut.xbit{$bit}.xprog.ls))
+  let vds2 = abs(v(fsource) - v(xdut.xbit{$bit}.xprog.pg))
+  let vdg2 = abs(v(xdut.xbit{$bit}.xprog.pg) - v(xdut.xbit{$bit}.xprog.pgb))
+  meas tran vds1max max vds1 from=0 to=450n
+  meas tran vdg1max max vdg1 from=0 to=450n
+  meas tran vds2max max vds2 from=0 to=450n
+  meas tran vdg2max max vdg2 from=0 to=450n
+  let vdsworst = (vdsworst + vds1max + abs(vdsworst - vds1max)) / 2
+  let vdsworst = (vdsworst + vds2max + abs(vdsworst - vds2max)) / 2
+  let vdgworst = (vdgworst + vdg1max + abs(vdgworst - vdg1max)) / 2
+  let vdgworst = (vdgworst + vdg2max + abs(vdgworst - vdg2max)) / 2
+  unlet vds1max vdg1max vds2max vdg2max
+end
+let v_hv_short_vds = vdsworst
+let v_hv_short_vdg = vdgworst
+
+print i_prog
+print i_on
+print i_off
+print i_unsel
+print i_startup
+print v_lv_max
+print v_hv_short_vds
+print v_hv_short_vdg
+.endc
+
+.end

@@ -1,0 +1,132 @@
+sorfuse trip bench: normal and margin trip resistance from the read sequence, schematic
+* ---------------------------------------------------------------------------
+* trip.spice    trip resistance of both read modes
+* ---------------------------------------------------------------------------
+
+.param vdd=1.2 vfs=3.3
+.param tmode=0
+.param rf0=2k rf1=3k rf2=4k rf3=5k rf4=6k rf5=7k rf6=8k rf7=9k
+.param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
+.param rblown=10k qblow=1.5n
+.csparam vdd={vdd}
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include harness.spice
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+
+Vclk clk_s   0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 0.3n 0 0.4n {vdd})
+Ven  en_s    0 dc {vdd}
+Vpgm pgm_s   0 dc 0
+Va0  a0_s    0 dc 0
+Va1  a1_s    0 dc 0
+Va2  a2_s    0 dc 0
+Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} 2.6n {vdd} 2.7n 0)
+Vtm  tm_s    0 pwl(0 0 0.6n 0 0.7n {vdd*tmode} 2.6n {vdd*tmode} 2.7n 0)
+Vfs  fsource 0 dc 0
+
+* every latch starts at DOUT = 1, so a bit that reads 0 must flip it
+.ic v(xdut.xrow.xcol0.x)=0 v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)=0
++ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
++ v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+
+* ---------------------------------------------------------------------------
+* Search
+* ---------------------------------------------------------------------------
+* Each pass reads eight fuses spread evenly inside the bracket, and the
+* bracket shrinks to the step where DOUT turns from 0 to 1. A trip outside
+* the first bracket, or a row of DOUT that is not 0s then 1s, makes r_gap
+* negative so that its row fails.
+
+.control
+set valid = 1
+foreach mode 0 1
+  if $mode eq 0
+    set lo = 1000
+    set hi = 15000
+    set tend = 10e-9
+  else
+    alterparam tmode=1
+    set lo = 3000
+    set hi = 60000
+    set tend = 14e-9
+  end
+  set first_lo = $lo
+  set first_hi = $hi
+
+  foreach pass 1 2 3
+    let step = ($hi - $lo) / 9
+    let index = 0
+    foreach bit 0 1 2 3 4 5 6 7
+      let value = $lo + (index + 1) * step
+      alterparam rf$bit = $&value
+      let index = index + 1
+    end
+    reset
+    tran 0.1n $tend
+
+    let step = ($hi - $lo) / 9
+    let tsample = $tend - 0.5e-9
+    let ones = 0
+    let turn = 8
+    let index = 0
+    foreach bit 0 1 2 3 4 5 6 7
+      let dsample = -10
+      meas tran dsample find v(dout$bit) at=$&tsample
+      if dsample lt -5
+        set valid = 0
+      end
+      if dsample gt vdd / 2
+        let ones = ones + 1
+        if turn eq 8
+          let turn = index
+        end
+      end
+      let index = index + 1
+      unlet dsample
+    end
+    if ones ne 8 - turn
+      set valid = 0
+    end
+
+    let newlo = $lo + turn * step
+    let newhi = $lo + (turn + 1) * step
+    set lo = "$&newlo"
+    set hi = "$&newhi"
+  end
+
+  if $lo le $first_lo
+    set valid = 0
+  end
+  if $hi ge $first_hi
+    set valid = 0
+  end
+  let middle = ($lo + $hi) / 2e3
+  if $mode eq 0
+    set r_normal = "$&middle"
+  else
+    set r_margin = "$&middle"
+  end
+end
+
+let r_normal = $r_normal
+let r_margin = $r_margin
+let r_gap = r_margin - r_normal
+if $valid eq 0
+  let r_gap = -1
+end
+print r_normal
+print r_margin
+print r_gap
+.endc
+
+.end

@@ -1,0 +1,194 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------} -40 -340 0 0 0.4 0.4 {}
+T {sorfuse_tripref.sch    trip reference servoing the load bias} -40 -310 0 0 0.4 0.4 {}
+T {--------------------------------------------------} -40 -280 0 0 0.4 0.4 {}
+C {ipin.sym} 0 -200 0 0 {name=pEN lab=EN}
+C {opin.sym} 0 -170 0 0 {name=pVBIAS lab=VBIAS}
+C {ipin.sym} 0 -140 0 0 {name=pVFB lab=VFB}
+C {iopin.sym} 0 -110 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} 0 -80 0 0 {name=pVSS lab=VSS}
+T {enable buffer} 200 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -160 0 0 {name=MEBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -190 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -160 0 0 {name=l2 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 260 -130 0 0 {name=l3 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 260 -160 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {minimum: static, light load} 280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -40 0 0 {name=MEBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 220 -40 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 260 -10 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {minimum} 280 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 120 0 0 {name=MEHP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 90 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 120 0 0 {name=l10 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 260 150 0 0 {name=l11 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 260 120 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {minimum} 280 128 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 240 0 0 {name=MEHN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 210 0 0 {name=l13 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 220 240 0 0 {name=l14 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 260 270 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 240 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {minimum} 280 248 0 0 0.15 0.15 {}
+T {replica column, a quarter of one column} 700 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRL l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -190 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -160 0 0 {name=l18 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 760 -130 0 0 {name=l19 sig_type=std_logic lab=RXN}
+C {lab_pin.sym} 760 -160 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {2.5u/1u: one finger of the 10u/1u ng=4 column load} 780 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -40 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -70 0 0 {name=l21 sig_type=std_logic lab=RXN}
+C {lab_pin.sym} 720 -40 0 0 {name=l22 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 760 -10 0 0 {name=l23 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 760 -40 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {1u: one finger of the column switch, on while EN is high} 780 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 120 0 0 {name=MRR l=0.6u w=6.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 90 0 0 {name=l25 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 720 120 0 0 {name=l26 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 760 150 0 0 {name=l27 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 760 120 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {hv 6.75u/0.6u: a quarter of the read NMOS, gate at VDD while EN is high} 780 128 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 760 260 0 0 {name=RREF w=2e-6 l=154e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 230 0 0 {name=l29 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 760 290 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {2u x 154u rppd: 20 kOhm, four times the 5 kOhm trip} 780 268 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 120 0 0 {name=CRB model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 90 0 0 {name=l31 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 1000 150 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {replica bitline wire} 1020 128 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 260 0 0 {name=CRF model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 230 0 0 {name=l33 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} 1000 290 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {resistor wire} 1020 268 0 0 0.15 0.15 {}
+T {replica sense inverter} 1300 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -160 0 0 {name=MSEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -190 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -160 0 0 {name=l36 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1360 -130 0 0 {name=l37 sig_type=std_logic lab=SCP}
+C {lab_pin.sym} 1360 -160 0 0 {name=l38 sig_type=std_logic lab=VDD}
+T {column sense sizes, enables held on} 1380 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -40 0 0 {name=MSIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 -70 0 0 {name=l39 sig_type=std_logic lab=SCP}
+C {lab_pin.sym} 1320 -40 0 0 {name=l40 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 1360 -10 0 0 {name=l41 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 1360 -40 0 0 {name=l42 sig_type=std_logic lab=VDD}
+T {same} 1380 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 120 0 0 {name=MSIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 90 0 0 {name=l43 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 1320 120 0 0 {name=l44 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 1360 150 0 0 {name=l45 sig_type=std_logic lab=SCN}
+C {lab_pin.sym} 1360 120 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {same} 1380 128 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 240 0 0 {name=MSEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 210 0 0 {name=l47 sig_type=std_logic lab=SCN}
+C {lab_pin.sym} 1320 240 0 0 {name=l48 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 1360 270 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 240 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {same} 1380 248 0 0 0.15 0.15 {}
+T {threshold copy, input on output} 1800 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -190 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -160 0 0 {name=l52 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1860 -130 0 0 {name=l53 sig_type=std_logic lab=TCP}
+C {lab_pin.sym} 1860 -160 0 0 {name=l54 sig_type=std_logic lab=VDD}
+T {half the sense widths: trip within 1 %, 8 uA saved} 1880 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -40 0 0 {name=MTIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -70 0 0 {name=l55 sig_type=std_logic lab=TCP}
+C {lab_pin.sym} 1820 -40 0 0 {name=l56 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1860 -10 0 0 {name=l57 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1860 -40 0 0 {name=l58 sig_type=std_logic lab=VDD}
+T {same ratio as the column inverter} 1880 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 120 0 0 {name=MTIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 90 0 0 {name=l59 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1820 120 0 0 {name=l60 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1860 150 0 0 {name=l61 sig_type=std_logic lab=TCN}
+C {lab_pin.sym} 1860 120 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {same} 1880 128 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 240 0 0 {name=MTEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 210 0 0 {name=l63 sig_type=std_logic lab=TCN}
+C {lab_pin.sym} 1820 240 0 0 {name=l64 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 1860 270 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 240 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {same} 1880 248 0 0 0.15 0.15 {}
+T {gain setting} 2300 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 2340 -120 0 0 {name=RSH w=0.5e-6 l=33.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2340 -150 0 0 {name=l67 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 2340 -90 0 0 {name=l68 sig_type=std_logic lab=VM}
+T {100 kOhm: caps the replica bitline gain at ss_cold, no current at balance} 2360 -112 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2340 60 0 0 {name=RAV w=0.5e-6 l=6.66e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2340 30 0 0 {name=l69 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 2340 90 0 0 {name=l70 sig_type=std_logic lab=VM}
+T {20 kOhm: sense stage gain near 4, flat over corners} 2360 68 0 0 0.15 0.15 {}
+T {error amplifier} 2800 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -160 0 0 {name=MAMD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 -190 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -160 0 0 {name=l72 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 2860 -130 0 0 {name=l73 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 2860 -160 0 0 {name=l74 sig_type=std_logic lab=VDD}
+T {mirror, long for low offset} 2880 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -160 0 0 {name=MAMO l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3260 -190 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 -160 0 0 {name=l76 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 3260 -130 0 0 {name=l77 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 3260 -160 0 0 {name=l78 sig_type=std_logic lab=VDD}
+T {same as MAMD} 3280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -20 0 0 {name=MAIB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 -50 0 0 {name=l79 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 2820 -20 0 0 {name=l80 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 2860 10 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2860 -20 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {1u/4u: its gm sets the crossover, 5 MHz at tt} 2880 -12 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 -20 0 0 {name=MAIA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3260 -50 0 0 {name=l83 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 3220 -20 0 0 {name=l84 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 3260 10 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3260 -20 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {same as MAIB} 3280 -12 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 110 0 0 {name=MAST l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3260 80 0 0 {name=l87 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 3220 110 0 0 {name=l88 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 3260 140 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3260 110 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {hv 4u: off while RSO sits near VM, slews VBIAS down at start-up} 3280 118 0 0 0.15 0.15 {}
+T {bias line} 2800 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 260 0 0 {name=CBIAS model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2860 230 0 0 {name=l91 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2860 290 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {10 pF: dominant pole, holds the load switching kick near 10 mV} 2880 268 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3260 260 0 0 {name=CWB model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 3260 230 0 0 {name=l93 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 3260 290 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {bias wire along the row} 3280 268 0 0 0.15 0.15 {}
+T {power down} 3700 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -160 0 0 {name=MDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3760 -190 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720 -160 0 0 {name=l96 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 3760 -130 0 0 {name=l97 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 3760 -160 0 0 {name=l98 sig_type=std_logic lab=VDD}
+T {VBIAS to VDD: column loads off} 3780 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -20 0 0 {name=MDM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3760 -50 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3720 -20 0 0 {name=l100 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 3760 10 0 0 {name=l101 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 3760 -20 0 0 {name=l102 sig_type=std_logic lab=VDD}
+T {mirror off} 3780 -12 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 120 0 0 {name=MDS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 90 0 0 {name=l103 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 3720 120 0 0 {name=l104 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3760 150 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3760 120 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {amplifier inputs low} 3780 128 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 240 0 0 {name=MDT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3760 210 0 0 {name=l107 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 3720 240 0 0 {name=l108 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3760 270 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3760 240 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {same} 3780 248 0 0 0.15 0.15 {}
