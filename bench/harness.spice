@@ -6,9 +6,10 @@
 
 .include ../spice/sorfuse.spice
 
-* supplies
+* supplies, with the macro's VDD through its own ammeter
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
+Vidd vdd vddm 0
 
 * input drivers
 Xbclk clk   clk_s   vdd vss sg13g2_buf_2
@@ -23,7 +24,7 @@ Xba2  a2    a2_s    vdd vss sg13g2_buf_1
 
 * macro
 Xdut clk rst_n en rd tm_en pgm a0 a1 a2
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid fsource vdd vss sorfuse
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dvalid fsource vddm vss sorfuse
 + rf0={rf0} rf1={rf1} rf2={rf2} rf3={rf3} rf4={rf4} rf5={rf5} rf6={rf6} rf7={rf7}
 + bl0={bl0} bl1={bl1} bl2={bl2} bl3={bl3} bl4={bl4} bl5={bl5} bl6={bl6} bl7={bl7}
 + rblown={rblown} qblow={qblow}

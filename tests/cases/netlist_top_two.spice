@@ -1,0 +1,5 @@
+**.subckt first A
+**.ends
+**.subckt second B
+**.ends
+.end
