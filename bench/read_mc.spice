@@ -82,7 +82,7 @@ foreach swap 0 1
       set errors = "$&sum"
     end
     let vbl = -10
-    meas tran vbl find v(xdut.xrow.xcol$bit.bl) at=$&thold
+    meas tran vbl find v(xdut.xrow.xcol{$bit}.bl) at=$&thold
     let distance = (vbl - vref) * 1e3
     if high eq 0
       let distance = -distance

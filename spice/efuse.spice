@@ -4,7 +4,9 @@
 * STATE runs from 0 (fresh) to 1 (blown). Program current above i_min charges
 * it, and q_blow of that charge brings it to one half, where a latch drives it
 * to 1 within about 1 ns and the resistance steps to r_blown. Read currents
-* stay far below i_min, so reads never move it.
+* stay far below i_min, so reads never move it. The latch acts only in the
+* transient: in the operating point it would make STATE bistable, and the
+* solver could start a fresh fuse blown.
 *
 *   r_fresh    unprogrammed resistance (100 to 200 ohm)
 *   r_blown    programmed resistance (8 kOhm or more)
@@ -18,7 +20,8 @@
 Bfuse TOP MID I = v(TOP,BOT) / (r_fresh + (r_blown - r_fresh) * min(max(2*v(STATE) - 1, 0), 1))
 
 * blow charge and latch
-Bcharge 0 STATE I = 0.5n / q_blow * max(abs(i(Vsense)) - i_min, 0) + u(v(STATE) - 0.5) * (1.05 - v(STATE))
+Bcharge 0 STATE I = 0.5n / q_blow * max(abs(i(Vsense)) - i_min, 0)
++ + u(time - 1p) * u(v(STATE) - 0.5) * (1.05 - v(STATE))
 Vsense MID BOT 0
 Cstate STATE 0 1n
 Rstate STATE INIT 1e12

@@ -1,0 +1,141 @@
+.. ==========================================================================
+.. failures.rst    design failures met while building sorfuse
+.. ==========================================================================
+
+====================
+sorfuse failure log
+====================
+
+Each design failure met while building the macro is kept below with its
+symptom, cause and fix. Figures name the run that showed them. Runs marked
+"scratch" were plain ngspice runs of the schematic netlists outside sign-off,
+with the trip reference replaced by a fixed 0.42 V bias where noted.
+
+1 Read path
+===========
+
+1.1 Fuse current spike when RWL falls
+-------------------------------------
+
+Symptom
+   A 100 ohm fuse carried 455 uA at the end of a normal read and the bitline
+   dropped to -0.42 V (scratch read run, tt, fixed bias).
+
+Cause
+   RWL, the load switch and the return of PRE all followed the same clock
+   edge. RWL fell while PRE was still off and the load switch had opened, so
+   the read NMOS coupled the floating bitline and the fuse node below VSS and
+   the fuse conducted from FSOURCE.
+
+Fix
+   The read driver now brings PRE back first. A hold term (RWLEN high or
+   SAENB low) keeps PRE off during the read, and RWL and the load switches
+   stay on until PRE is back up, so the bitline is clamped when RWL falls.
+   The end-of-read peak fell to 288 uA with the old RWL driver.
+
+1.2 Fuse current spike on the RWL edges
+---------------------------------------
+
+Symptom
+   With PRE fixed, 100 ohm fuses still carried -207 uA when RWL rose and
+   288 uA when it fell (scratch read run, tt, fixed bias), against the
+   150 uA limit.
+
+Cause
+   RWL switched in about 0.1 ns from a 24u/12u driver. The gate-drain
+   capacitance of the 27 um read NMOS injects its charge into the fuse node,
+   and the only path from there is the fuse itself.
+
+Fix
+   The last RWL stage is now 5u/2.5u, which gives 0.45 ns edges. The peak
+   fell to 92 uA (scratch) and to 90 uA with the trip reference in place
+   (signoff sim, read, tt). The access time rose by less than 0.1 ns because
+   PRE is released 1 ns after RWL starts anyway.
+
+2 Trip reference
+================
+
+2.1 Low phase margin at sf_cold
+-------------------------------
+
+Symptom
+   Phase margin of 17 degrees at sf_cold (tripref bench, first cut).
+
+Cause
+   The replica bitline's small-signal gain varied by about 23 dB over the
+   corners, since the replica read NMOS is saturated at ss_cold and in
+   triode at ff_hot.
+
+Fix
+   A 100 kOhm rhigh resistor from the replica bitline to the threshold copy
+   caps that gain. It carries no current at balance. A 20 kOhm resistor from
+   the replica inverter output to the threshold copy sets the sense stage
+   gain near 4.
+
+2.2 Slew-limited start-up at fs_hot
+-----------------------------------
+
+Symptom
+   VBIAS took 904 ns to settle from EN rise at fs_hot (tripref bench).
+
+Cause
+   From power-down VBIAS starts at VDD and the error amplifier's small
+   output current slews the 10 pF capacitor.
+
+Fix
+   An hv NMOS 4u/0.6u from VBIAS to VSS, gated by the replica inverter
+   output, slews VBIAS down while the loop is far from balance and stays off
+   near it. Settling is now 310 ns at fs_hot.
+
+2.3 VBIAS kick from the load switches
+-------------------------------------
+
+Symptom
+   VBIAS dropped 12 to 27 mV when the eight normal loads switched on, with a
+   4 pF capacitor (tripref bench, burst of eight reads).
+
+Cause
+   With its switch open each load's drain rests at VDD. Closing the switch
+   pulls it to about 0.7 V, and the gate-drain charge of eight 10u/1u loads
+   lands on VBIAS.
+
+Fix
+   The MIM capacitor is now 10 pF, which gives 9.5 mV at tt and 13.8 mV at
+   ff_hot for the normal loads, and 25 mV for the margin loads (signoff sim,
+   read, tt). This is still above the 5 mV aimed at, and is listed as open.
+
+2.4 Operating point of the AC bench at ss_cold
+----------------------------------------------
+
+Symptom
+   gmin and source stepping both failed for the broken loop, and the
+   transient fallback ran into NaN.
+
+Cause
+   The open loop has a very high gain node at the replica bitline.
+
+Fix
+   The tripref bench sets node guesses near balance and a 1e10 ohm shunt
+   option. That shunt discharges the 1e12 ohm state node of the fuse model,
+   so the bench uses kit resistors in place of the fuse model.
+
+3 Simulation time
+=================
+
+3.1 Function bench over ten minutes
+-----------------------------------
+
+Symptom
+   The function bench took 12.5 minutes at tt, which five corners and a
+   mismatch run cannot afford in CI.
+
+Cause
+   The 500 MHz clock ran through the whole program window, and every edge
+   switches about a thousand standard-cell transistors of the sequencer.
+   The step limit made no difference: a run with a 1 ns step took as long.
+
+Fix
+   The bench clock now runs only in the windows where the sequencer has
+   work (pulse sources with a pulse count), and the program pulses are
+   150 ns. Relative tolerance 1e-3 with gear integration halved the time
+   again. The function bench now takes about 4 minutes at tt.
