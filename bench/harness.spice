@@ -29,6 +29,10 @@ Xdut clk rst_n en rd tm_en pgm a0 a1 a2
 + bl0={bl0} bl1={bl1} bl2={bl2} bl3={bl3} bl4={bl4} bl5={bl5} bl6={bl6} bl7={bl7}
 + rblown={rblown} qblow={qblow}
 
+* The operating point of the whole macro converges only by source stepping,
+* and at ss_cold only with a guess near the trip reference's balance.
+.nodeset v(xdut.vbias)=0.45 v(xdut.xref.rbl)=0.5 v(xdut.xref.vm)=0.5 v(xdut.xref.rso)=0.5
+
 * output loads
 Xld0 load0 dout0  vdd vss sg13g2_inv_1
 Xld1 load1 dout1  vdd vss sg13g2_inv_1

@@ -52,6 +52,12 @@ Rfs fsource_s fsource 2
 +   v(xdut.xseq.sel_reg_6_)={vdd} v(xdut.xseq.x70.net5)={vdd} v(xdut.xseq.x70.net2)=0
 +   v(xdut.xseq.sel_reg_7_)={vdd} v(xdut.xseq.x71.net5)={vdd} v(xdut.xseq.x71.net2)=0
 
+* Column latches are set too, because an unset latch in all eight columns
+* stalls the operating point at ss_cold.
+.ic v(xdut.xrow.xcol0.x)=0 v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)=0
++   v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
++   v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
+
 * ---------------------------------------------------------------------------
 * Saved nodes
 * ---------------------------------------------------------------------------

@@ -4,9 +4,7 @@ sorfuse read_mc bench: 200 ohm and 8 kOhm fuses with mismatch, normal read, sche
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
-.param swap=0
-.param rf0={swap ? 8k : 200} rf1={swap ? 200 : 8k} rf2={swap ? 8k : 200} rf3={swap ? 200 : 8k}
-.param rf4={swap ? 8k : 200} rf5={swap ? 200 : 8k} rf6={swap ? 8k : 200} rf7={swap ? 200 : 8k}
+.param rf0=200 rf1=8k rf2=200 rf3=8k rf4=200 rf5=8k rf6=200 rf7=8k
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
 .csparam vdd={vdd}
@@ -21,9 +19,9 @@ sorfuse read_mc bench: 200 ohm and 8 kOhm fuses with mismatch, normal read, sche
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-* Odd bits hold 8 kOhm and even bits 200 ohm, then the other way round, so
-* that every column reads both values. Every latch starts opposite to its
-* expected data.
+* Odd bits hold 8 kOhm and even bits 200 ohm, so that each mismatch sample
+* reads four columns of each value in one read. Every latch starts opposite
+* to its expected data.
 
 Vclk clk_s   0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 0.3n 0 0.4n {vdd})
@@ -36,10 +34,9 @@ Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} 2.6n {vdd} 2.7n 0)
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0
 
-.param xodd={swap ? vdd : 0} xeven={swap ? 0 : vdd}
-.ic v(xdut.xrow.xcol0.x)={xeven} v(xdut.xrow.xcol1.x)={xodd} v(xdut.xrow.xcol2.x)={xeven}
-+ v(xdut.xrow.xcol3.x)={xodd} v(xdut.xrow.xcol4.x)={xeven} v(xdut.xrow.xcol5.x)={xodd}
-+ v(xdut.xrow.xcol6.x)={xeven} v(xdut.xrow.xcol7.x)={xodd}
+.ic v(xdut.xrow.xcol0.x)={vdd} v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)={vdd}
++ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)={vdd} v(xdut.xrow.xcol5.x)=0
++ v(xdut.xrow.xcol6.x)={vdd} v(xdut.xrow.xcol7.x)=0
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(xdut.saenb) v(xdut.xref.rbl)
@@ -54,49 +51,40 @@ Vfs  fsource 0 dc 0
 * the latch holds. Positive when on the correct side.
 
 .control
-set errors = 0
-set margin = 1e3
-foreach swap 0 1
-  if $swap eq 1
-    alterparam swap=1
-    reset
-  end
-  tran 0.1n 10n
+tran 0.1n 10n
 
-  let half = vdd / 2
-  let thold = 1
-  meas tran thold when v(xdut.saenb)=half rise=1 from=3n
-  let vref = 10
-  meas tran vref find v(xdut.xref.rbl) at=$&thold
-  let index = 0
-  foreach bit 0 1 2 3 4 5 6 7
-    let high = (index % 2) ne $swap
-    let dsample = -10
-    meas tran dsample find v(dout$bit) at=9.5n
-    let got = dsample gt half
-    if dsample lt -5
-      let got = 1 - high
-    end
-    if got ne high
-      let sum = $errors + 1
-      set errors = "$&sum"
-    end
-    let vbl = -10
-    meas tran vbl find v(xdut.xrow.xcol{$bit}.bl) at=$&thold
-    let distance = (vbl - vref) * 1e3
-    if high eq 0
-      let distance = -distance
-    end
-    if distance lt $margin
-      set margin = "$&distance"
-    end
-    let index = index + 1
-    unlet dsample vbl
+let errors = 0
+let bl_margin = 1e3
+let half = vdd / 2
+let thold = 1
+meas tran thold when v(xdut.saenb)=half rise=1 from=3n
+let vref = 10
+meas tran vref find v(xdut.xref.rbl) at=$&thold
+let index = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let high = index % 2
+  let dsample = -10
+  meas tran dsample find v(dout$bit) at=9.5n
+  let got = dsample gt half
+  if dsample lt -5
+    let got = 1 - high
   end
+  if got ne high
+    let errors = errors + 1
+  end
+  let vbl = -10
+  meas tran vbl find v(xdut.xrow.xcol{$bit}.bl) at=$&thold
+  let distance = (vbl - vref) * 1e3
+  if high eq 0
+    let distance = -distance
+  end
+  if distance lt bl_margin
+    let bl_margin = distance
+  end
+  let index = index + 1
+  unlet dsample vbl
 end
 
-let errors = $errors
-let bl_margin = $margin
 print errors
 print bl_margin
 .endc

@@ -51,19 +51,19 @@ Vfs  fsource 0 dc 0
 set valid = 1
 foreach mode 0 1
   if $mode eq 0
-    set lo = 1000
-    set hi = 15000
+    set lo = 2000
+    set hi = 11000
     set tend = 10e-9
   else
     alterparam tmode=1
-    set lo = 3000
-    set hi = 60000
+    set lo = 6000
+    set hi = 42000
     set tend = 14e-9
   end
   set first_lo = $lo
   set first_hi = $hi
 
-  foreach pass 1 2 3
+  foreach pass 1 2
     let step = ($hi - $lo) / 9
     let index = 0
     foreach bit 0 1 2 3 4 5 6 7

@@ -24,7 +24,7 @@ Bcharge 0 STATE I = 0.5n / q_blow * max(abs(i(Vsense)) - i_min, 0)
 + + u(time - 1p) * u(v(STATE) - 0.5) * (1.05 - v(STATE))
 Vsense MID BOT 0
 Cstate STATE 0 1n
-Rstate STATE INIT 1e12
+Rstate STATE INIT 1e6
 Vinit INIT 0 {blown * 1.05}
 
 .ends efuse

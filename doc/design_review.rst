@@ -1,0 +1,170 @@
+.. ==========================================================================
+.. design_review.rst    review findings and the runs that cover them
+.. ==========================================================================
+
+=====================
+sorfuse design review
+=====================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before any circuit was drawn, by working concrete
+cases through it by hand. Twelve findings came out of that round, and the
+plan was changed for each. The table below gives each finding with the run
+that now covers it and what that run showed. "tt" figures come from
+``signoff sim signoff/sorfuse.toml BENCH --corner tt`` on the schematics;
+figures at other corners come from ``signoff run signoff/sorfuse.toml``,
+also on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 14 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR-1
+     - The replica read NMOS sat on RWL, so the reference lost its pull-down
+       between reads and recovered during the develop window.
+     - high
+     - The replica read NMOS has its own gate level, high while EN is high.
+     - read bench, VBIAS probed
+     - VBIAS stays settled between reads. The load switching still kicks it
+       during a read (DR-2).
+   * - DR-2
+     - Switching the load gates from VDD onto VBIAS dumped about 0.7 pC on
+       VBIAS at the start of every read.
+     - high
+     - The load gates sit on VBIAS permanently and each load has a PMOS
+       switch in its drain.
+     - read bench, vbias_step; tripref bench, vbias_kick
+     - The gate step is gone, but the drain switches still kick VBIAS by
+       9.5 mV (normal) and 25 mV (margin) at tt, over the 5 mV aimed at.
+       Open, see section 2, case 3.
+   * - DR-3
+     - A loop restarted at every read could not settle in 2 ns and keep
+       60 degrees of phase margin at every corner.
+     - high
+     - The reference runs continuously while EN is high, with its dominant
+       pole on a 10 pF MIM capacitor.
+     - tripref bench, rows tripref_stability and tripref_startup
+     - 87 degrees and 99 ns at tt.
+   * - DR-4
+     - At ss_cold an 8 kOhm bitline crossed the threshold after the latch
+       held.
+     - high
+     - Develop window of 4 ns (normal) and 8 ns (margin); program NMOS
+       folded at 100 um; fuse node under 80 fF.
+     - read_mc bench, bl_margin; trip bench
+     - See the results table of the README at each corner.
+   * - DR-5
+     - A 0.45 um read NMOS took the full FSOURCE in unselected cells.
+     - high
+     - Read NMOS is sg13_hv at 27u/0.6u.
+     - program bench, largest V_DS and V_DG of hv devices shorter than
+       0.6 um
+     - Only the hv PMOS of the level shifter and buffer are shorter than
+       0.6 um (0.5 um, within their rating).
+   * - DR-6
+     - DOUT came out inverted.
+     - high
+     - Inverting DOUT buffer after the latch.
+     - function bench, 0xA5 in both modes
+     - 0 errors at tt.
+   * - DR-7
+     - Select registers left unknown at power-up could select a cell while
+       FSOURCE ramps.
+     - high
+     - Asynchronous reset of the PGM and A registers, every select gated
+       by RST_N.
+     - program bench, i_startup; function bench ramps FSOURCE with RST_N
+       low
+     - See the README results table.
+   * - DR-8
+     - Releasing PRE before RWL is up lets the bitline float up and then
+       discharge through the fuse.
+     - medium
+     - PRE is released only once RWL is up, and now also returns before
+       RWL falls (failure log 1.1).
+     - read bench, i_peak
+     - 90 uA at tt.
+   * - DR-9
+     - A 2% column mismatch budget was tighter than the read NMOS allows.
+     - low
+     - Budget of 3% sigma, window for 4.5 sigma.
+     - read_mc bench, 10 samples per corner, bl_margin
+     - See the README results table.
+   * - DR-10
+     - An OTA with inputs near 0.43 V at VDD 1.08 V has no common-mode room.
+     - medium
+     - The replica sense inverter is the first stage, followed by a
+       pseudo-differential pair with no tail device.
+     - tripref bench at ss_cold
+     - See the README results table.
+   * - DR-11
+     - CI holds 30 minutes only if the program pulses stay short.
+     - medium
+     - The fuse model blows after 1.5 nC above 1 mA, about 100 ns at 15 mA.
+       The function bench programs four bits with 150 ns pulses and runs
+       the clock only where the sequencer works.
+     - CI duration, printed by the CI script
+     - See the README.
+   * - DR-12
+     - Programming current is lowest in a slow, hot device.
+     - medium
+     - program_current runs at -40 and 85 C at every corner.
+     - program bench, row program_current
+     - See the README results table.
+
+2 Cases from the second review
+==============================
+
+A second review of the plan found four more cases. Each was run as stated
+below, and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Run and status
+   * - 1
+     - At ss, -40 C, VDD 1.08 V and FSOURCE 3.6 V the level shifter's
+       pull-down has 0.24 V of overdrive against a PMOS 60% stronger than
+       at 3.0 V, and no row switched a cell on and off at 3.6 V.
+     - The program bench switches the selected cell on and then off in
+       every run. Two rows of the project's configuration hold it at
+       FSOURCE 3.6 V at every corner.
+     - program bench, i_on and i_off at 3.6 V
+   * - 2
+     - With FSOURCE removed before PGM, the FSOURCE-domain buffer cannot
+       pull the program gate down, and a floating 100 um program NMOS
+       leaks in parallel with a programmed fuse during verify reads.
+     - An sg13_hv NMOS from each program gate to VSS, driven by the
+       inverted VDD-level select.
+     - function bench: bits 0 and 2 are programmed with FSOURCE removed
+       first and read back 4 ns after the select falls, bits 5 and 7 with
+       PGM removed first. 0 errors at tt.
+   * - 3
+     - Switching eight loads kicks VBIAS, and the loop restores the average
+       over a burst, so the trip depends on the read history.
+     - 10 pF MIM capacitor on VBIAS. A cancelling device driven from the
+       inverted load switch, tried in a scratch copy, brought the develop
+       window error to -0.9 and +2.7 mV at tt, and is not yet in the
+       column.
+     - Still open and listed: the kick is 9.5 mV (normal) and 25 mV
+       (margin) at tt, and the trip after a long burst is not measured yet.
+   * - 4
+     - Only one read column was checked and extracted, not the row of
+       eight with its shared lines.
+     - The eight columns and their shared RWL, PRE, load switch, sense
+       enable and VBIAS lines are one block, sorfuse_rdrow, instanced once
+       in the macro. sorfuse_bit holds only the fuse and program driver.
+     - Done for the schematic. The drawn row, its checks and extraction
+       are not built yet and are listed.
