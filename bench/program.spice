@@ -114,8 +114,8 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 
 * start-up, every cell
-let istart = 0
-foreach bit 0 1 2 3 4 5 6 7
+meas tran istart max ifuse0 from=0 to=250n
+foreach bit 1 2 3 4 5 6 7
   meas tran ipeak max ifuse{$bit} from=0 to=250n
   if ipeak gt istart
     let istart = ipeak
@@ -133,8 +133,8 @@ let i_on = imin * 1e3
 let i_off = irel * 1e6
 
 * unselected cells
-let iworst = 0
-foreach bit 0 1 2 4 5 6 7
+meas tran iworst max ifuse0 from=300n to=390n
+foreach bit 1 2 4 5 6 7
   meas tran ileak max ifuse{$bit} from=300n to=390n
   if ileak gt iworst
     let iworst = ileak
@@ -169,8 +169,9 @@ let vspread = vhigh - vlow
 meas tran v_lv_max max vspread from=300n to=390n
 
 * hv PMOS at 0.5 um: buffer devices of every program driver, whole run
-let vdsworst = 0
-let vdgworst = 0
+let vzero = v(fsource) - v(fsource)
+meas tran vdsworst max vzero from=0 to=450n
+meas tran vdgworst max vzero from=0 to=450n
 foreach bit 0 1 2 3 4 5 6 7
   let vds1 = abs(v(fsource) - v(xdut.xbit{$bit}.xprog.pgb))
   let vdg1 = abs(v(xdut.xbit{$bit}.xprog.pgb) - v(xdut.xbit{$bit}.xprog.ls))

@@ -52,8 +52,7 @@ Vfs  fsource 0 dc 0
 * nothing cannot pass.
 
 .control
-let ipeak_all = 0
-let vstep_all = 0
+set ipeak = 0
 foreach mode 0 1
   if $mode eq 1
     alterparam tmode=1
@@ -85,11 +84,12 @@ foreach mode 0 1
     let ilow = -1
     meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n to=20n
     meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n to=20n
-    if ihigh * 1e6 gt ipeak_all
-      let ipeak_all = ihigh * 1e6
+    let largest = ihigh * 1e6
+    if -ilow * 1e6 gt largest
+      let largest = -ilow * 1e6
     end
-    if -ilow * 1e6 gt ipeak_all
-      let ipeak_all = -ilow * 1e6
+    if largest gt $ipeak
+      set ipeak = "$&largest"
     end
     unlet ihigh ilow
   end
@@ -104,24 +104,22 @@ foreach mode 0 1
   if (vrest - vlow) * 1e3 gt vstep
     let vstep = (vrest - vlow) * 1e3
   end
-  if vstep gt vstep_all
-    let vstep_all = vstep
-  end
-
   if $mode eq 0
     let t_access = access
+    let vbias_step = vstep
     print t_access
+    print vbias_step
   else
     let t_access_margin = access
+    let vbias_step_margin = vstep
     print t_access_margin
+    print vbias_step_margin
   end
   unlet trd vrest vhigh vlow
 end
 
-let i_peak = ipeak_all
-let vbias_step = vstep_all
+let i_peak = $ipeak
 print i_peak
-print vbias_step
 .endc
 
 .end

@@ -4,7 +4,7 @@ sorfuse trip bench: normal and margin trip resistance from the read sequence, sc
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
-.param tmode=0
+.param tmode=0 rdend=2.6n
 .param rf0=2k rf1=3k rf2=4k rf3=5k rf4=6k rf5=7k rf6=8k rf7=9k
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -28,7 +28,7 @@ Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} 2.6n {vdd} 2.7n 0)
+Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} {rdend} {vdd} {rdend+0.1n} 0)
 Vtm  tm_s    0 pwl(0 0 0.6n 0 0.7n {vdd*tmode} 2.6n {vdd*tmode} 2.7n 0)
 Vfs  fsource 0 dc 0
 
@@ -46,6 +46,11 @@ Vfs  fsource 0 dc 0
 * bracket shrinks to the step where DOUT turns from 0 to 1. A trip outside
 * the first bracket, or a row of DOUT that is not 0s then 1s, makes r_gap
 * negative so that its row fails.
+*
+* Last, sixteen normal reads run back to back with the fuses spread in 2%
+* steps around the normal trip. The first and the last read give the trip
+* before and after the loop has answered the load switching of the burst.
+* A trip outside that spread prints trip_shift as 1000.
 
 .control
 set valid = 1
@@ -118,15 +123,73 @@ foreach mode 0 1
   end
 end
 
+alterparam tmode=0
+alterparam rdend=92.6n
+let index = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let value = $r_normal * 1e3 * (1 + (index - 3.5) * 0.02)
+  alterparam rf$bit = $&value
+  let index = index + 1
+end
+reset
+tran 0.1n 99n
+
+set burst_valid = 1
+foreach sample 1 2
+  if $sample eq 1
+    let tsample = 8.7e-9
+  else
+    let tsample = 98.7e-9
+  end
+  let turn = 8
+  let ones = 0
+  let index = 0
+  foreach bit 0 1 2 3 4 5 6 7
+    let dsample = -10
+    meas tran dsample find v(dout$bit) at=$&tsample
+    if dsample lt -5
+      set burst_valid = 0
+    end
+    if dsample gt vdd / 2
+      let ones = ones + 1
+      if turn eq 8
+        let turn = index
+      end
+    end
+    let index = index + 1
+    unlet dsample
+  end
+  if ones ne 8 - turn
+    set burst_valid = 0
+  end
+  if turn eq 0
+    set burst_valid = 0
+  end
+  if turn eq 8
+    set burst_valid = 0
+  end
+  let trip = $r_normal * (1 + (turn - 4) * 0.02)
+  set trip_$sample = "$&trip"
+end
+
 let r_normal = $r_normal
 let r_margin = $r_margin
 let r_gap = r_margin - r_normal
 if $valid eq 0
   let r_gap = -1
 end
+let r_first = $trip_1
+let r_burst = $trip_2
+let trip_shift = (r_burst - r_first) / r_first * 100
+if $burst_valid eq 0
+  let trip_shift = 1e3
+end
 print r_normal
 print r_margin
 print r_gap
+print r_first
+print r_burst
+print trip_shift
 .endc
 
 .end

@@ -52,6 +52,42 @@ Fix
    (signoff sim, read, tt). The access time rose by less than 0.1 ns because
    PRE is released 1 ns after RWL starts anyway.
 
+1.3 Fresh fuses read as programmed in one mismatch sample
+---------------------------------------------------------
+
+Symptom
+   In one tt mismatch sample of the read_mc bench all eight columns read 1,
+   although four held 200 ohm fuses (signoff run, read_mc, tt sample 9).
+
+Cause
+   The blow latch of the fuse model made its state node bistable in the
+   operating point. After gmin stepping failed, the solver settled every
+   fuse in the blown state.
+
+Fix
+   The latch term acts only in the transient (time above 1 ps), so the
+   operating point has one solution, set by the initial state.
+
+1.4 Operating point at ss_cold
+------------------------------
+
+Symptom
+   The read bench at ss_cold stopped with "Transient op failed, timestep
+   too small" (signoff run, read, ss_cold).
+
+Cause
+   Newton iteration fails for the whole macro at every corner, so the
+   operating point depends on gmin or source stepping. The nodes left
+   floating while FSOURCE is at 0 V (inside the level shifters) and the
+   high-gain trip reference loop made both fail at ss_cold.
+
+Fix
+   A 1 GOhm shunt on every node (simulator option) and node guesses near
+   the trip reference's balance in the bench harness. Source stepping then
+   converges at every corner. The fuse model's state resistor was lowered to
+   1 MOhm so that the shunt cannot move it. The shunt sets a floor of about
+   3.5 nA on the unselected-cell current at 3.6 V.
+
 2 Trip reference
 ================
 
@@ -102,7 +138,31 @@ Cause
 Fix
    The MIM capacitor is now 10 pF, which gives 9.5 mV at tt and 13.8 mV at
    ff_hot for the normal loads, and 25 mV for the margin loads (signoff sim,
-   read, tt). This is still above the 5 mV aimed at, and is listed as open.
+   read, tt). A burst of sixteen reads then moved the normal trip up by 4%
+   at tt (signoff sim, trip, tt), because the loop restores the average
+   bias over the burst. See 2.5.
+
+2.5 Trip moving with the read history
+-------------------------------------
+
+Symptom
+   The normal trip was 4% higher after sixteen back-to-back reads than on
+   the first read (signoff sim, trip, tt), against a 3% sigma budget for
+   column mismatch.
+
+Cause
+   The load switching kick of 2.3 shifts VBIAS by 6 to 9 mV through the
+   develop window of every read. Over a burst the loop pulls the average
+   back, so the first read and the last read see different load currents.
+
+Fix
+   Each column now has a charge cancellation device for each load: an
+   inverter drives a PMOS MOS capacitor on VBIAS from the inverted switch
+   signal, so the charge that the closing switch takes from VBIAS is
+   returned. Sized at 3u/1u (normal) and 8u/1u (margin) in a scratch copy,
+   it held VBIAS within +0.7 to +2.3 mV (normal) and -2.8 to +3.0 mV
+   (margin) through the develop window at tt, against -8.8 to -5.7 mV and
+   -24.7 to -16.0 mV without it.
 
 2.4 Operating point of the AC bench at ss_cold
 ----------------------------------------------
@@ -139,3 +199,19 @@ Fix
    work (pulse sources with a pulse count), and the program pulses are
    150 ns. Relative tolerance 1e-3 with gear integration halved the time
    again. The function bench now takes about 4 minutes at tt.
+
+3.2 Start-up current with a fast FSOURCE ramp
+---------------------------------------------
+
+Symptom
+   The start-up current reached 8.3 uA against the 10 uA limit (program
+   bench, first cut, tt).
+
+Cause
+   With a 30 ns FSOURCE ramp the 77 fF fuse node charges through the fuse
+   itself.
+
+Fix
+   The program bench ramps FSOURCE over 200 ns, which gives 1.4 uA. The
+   datasheet must state a slowest FSOURCE slew rate. The function bench
+   still ramps in 30 ns, where the charging current is not judged.

@@ -81,7 +81,7 @@ C {lab_pin.sym} 1460 170 0 0 {name=l41 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1460 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=l43 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 1460 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {2u: pulls PG under 1 mV after SEL falls, even with FSOURCE at 0 V} 1480 208 0 0 0.15 0.15 {}
+T {2u: PG under 1 mV 5 ns after SEL falls, FSOURCE at 0 V too} 1480 208 0 0 0.15 0.15 {}
 T {program device} 2100 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 -100 0 0 {name=MP l=0.6u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2160 -130 0 0 {name=l45 sig_type=std_logic lab=FN}
