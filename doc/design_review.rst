@@ -42,9 +42,10 @@ also on the schematics.
      - The load gates sit on VBIAS permanently and each load has a PMOS
        switch in its drain.
      - read bench, vbias_step; tripref bench, vbias_kick
-     - The gate step is gone, but the drain switches still kick VBIAS by
-       9.5 mV (normal) and 25 mV (margin) at tt, over the 5 mV aimed at.
-       Open, see section 2, case 3.
+     - The gate step is gone. The drain switches still kick VBIAS at their
+       edges by 6.1 mV (normal) and 17.9 mV (margin) at tt, over the 5 mV
+       aimed at, and this stays listed. Through the develop window the
+       charge cancellation of case 3 holds VBIAS within 3 mV.
    * - DR-3
      - A loop restarted at every read could not settle in 2 ns and keep
        60 degrees of phase margin at every corner.
@@ -123,8 +124,8 @@ also on the schematics.
 2 Cases from the second review
 ==============================
 
-A second review of the plan found four more cases. Each was run as stated
-below, and each held for the plan.
+A second review of the plan found four more cases. Each held for the plan.
+The table gives the run that now covers each and its outcome.
 
 .. list-table::
    :header-rows: 1
@@ -141,25 +142,35 @@ below, and each held for the plan.
      - The program bench switches the selected cell on and then off in
        every run. Two rows of the project's configuration hold it at
        FSOURCE 3.6 V at every corner.
-     - program bench, i_on and i_off at 3.6 V
+     - Already handled by the shifter's sizing, and now covered. The
+       program bench prints i_on and i_off: 29.0 mA and 0.0036 uA at tt
+       (signoff sim, program, schematic). A plain ngspice run of the bench
+       at ss, -40 C, VDD 1.08 V and FSOURCE 3.6 V gave 29.9 mA on and
+       4e-6 uA after release, and the shifter still flips at VDD 0.9 V.
    * - 2
      - With FSOURCE removed before PGM, the FSOURCE-domain buffer cannot
        pull the program gate down, and a floating 100 um program NMOS
        leaks in parallel with a programmed fuse during verify reads.
      - An sg13_hv NMOS from each program gate to VSS, driven by the
        inverted VDD-level select.
-     - function bench: bits 0 and 2 are programmed with FSOURCE removed
-       first and read back 4 ns after the select falls, bits 5 and 7 with
-       PGM removed first. 0 errors at tt.
+     - Already handled by the hold NMOS, and now covered. The function
+       bench programs bits 0 and 2 with FSOURCE removed first and reads
+       them 4 ns after the select falls, and bits 5 and 7 with PGM removed
+       first: 0 errors at every corner (signoff run, schematic). A block
+       run of the program driver in both orders at five corners left the
+       program gate under 0.6 mV 5 ns after the select fell, with under
+       22 nA through the program NMOS at 0.5 V (plain ngspice, schematic).
    * - 3
      - Switching eight loads kicks VBIAS, and the loop restores the average
        over a burst, so the trip depends on the read history.
-     - 10 pF MIM capacitor on VBIAS. A cancelling device driven from the
-       inverted load switch, tried in a scratch copy, brought the develop
-       window error to -0.9 and +2.7 mV at tt, and is not yet in the
-       column.
-     - Still open and listed: the kick is 9.5 mV (normal) and 25 mV
-       (margin) at tt, and the trip after a long burst is not measured yet.
+     - 10 pF MIM capacitor on VBIAS, and in each column a PMOS MOS
+       capacitor on VBIAS for each load, driven from the inverted load
+       switch signal, which returns the charge the closing switch takes.
+     - Fixed. The trip bench now reads sixteen normal reads back to back
+       with the fuses in 2% steps around the trip. Before the fix the trip
+       after the burst was 4% above the first read's at tt; with it the two
+       agree within the 2% step at tt and ss_cold (signoff sim, trip,
+       schematic). The edge kick itself stays listed under DR-2.
    * - 4
      - Only one read column was checked and extracted, not the row of
        eight with its shared lines.
