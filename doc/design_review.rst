@@ -15,7 +15,7 @@ plan was changed for each. The table below gives each finding with the run
 that now covers it and what that run showed. "tt" figures come from
 ``signoff sim signoff/sorfuse.toml BENCH --corner tt`` on the schematics;
 figures at other corners come from ``signoff run signoff/sorfuse.toml``,
-also on the schematics.
+also on the schematics, from one run of the CI script in a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,8 @@ also on the schematics.
      - The reference runs continuously while EN is high, with its dominant
        pole on a 10 pF MIM capacitor.
      - tripref bench, rows tripref_stability and tripref_startup
-     - 87 degrees and 99 ns at tt.
+     - 87.2 degrees and 100 ns at tt, 77.8 degrees (sf_cold) and 316 ns
+       (fs_hot) at worst.
    * - DR-4
      - At ss_cold an 8 kOhm bitline crossed the threshold after the latch
        held.
@@ -61,7 +62,8 @@ also on the schematics.
      - Develop window of 4 ns (normal) and 8 ns (margin); program NMOS
        folded at 100 um; fuse node under 80 fF.
      - read_mc bench, bl_margin; trip bench
-     - See the results table of the README at each corner.
+     - The normal trip lands at 4.7 to 6.9 kOhm (highest at ss_cold) and
+       8 kOhm reads 1 in every mismatch sample at every corner.
    * - DR-5
      - A 0.45 um read NMOS took the full FSOURCE in unselected cells.
      - high
@@ -84,7 +86,7 @@ also on the schematics.
        by RST_N.
      - program bench, i_startup; function bench ramps FSOURCE with RST_N
        low
-     - See the README results table.
+     - At most 1.43 uA (ss_cold) against the 10 uA limit.
    * - DR-8
      - Releasing PRE before RWL is up lets the bitline float up and then
        discharge through the fuse.
@@ -92,20 +94,21 @@ also on the schematics.
      - PRE is released only once RWL is up, and now also returns before
        RWL falls (failure log 1.1).
      - read bench, i_peak
-     - 90 uA at tt.
+     - 93.9 uA at tt, 141.9 uA at ff_hot.
    * - DR-9
      - A 2% column mismatch budget was tighter than the read NMOS allows.
      - low
      - Budget of 3% sigma, window for 4.5 sigma.
      - read_mc bench, 10 samples per corner, bl_margin
-     - See the README results table.
+     - 0 wrong bits in 10 samples at every corner. The smallest bitline
+       margin at the hold instant was 262 mV (ss_cold, sample 10).
    * - DR-10
      - An OTA with inputs near 0.43 V at VDD 1.08 V has no common-mode room.
      - medium
      - The replica sense inverter is the first stage, followed by a
        pseudo-differential pair with no tail device.
      - tripref bench at ss_cold
-     - See the README results table.
+     - 89.0 degrees and 208 ns at ss_cold.
    * - DR-11
      - CI holds 30 minutes only if the program pulses stay short.
      - medium
@@ -113,13 +116,13 @@ also on the schematics.
        The function bench programs four bits with 150 ns pulses and runs
        the clock only where the sequencer works.
      - CI duration, printed by the CI script
-     - See the README.
+     - 837 s for the whole run on 8 cores.
    * - DR-12
      - Programming current is lowest in a slow, hot device.
      - medium
      - program_current runs at -40 and 85 C at every corner.
      - program bench, row program_current
-     - See the README results table.
+     - At least 21.3 mA (ss_cold, 85 C).
 
 2 Cases from the second review
 ==============================

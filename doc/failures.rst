@@ -198,7 +198,8 @@ Fix
    The bench clock now runs only in the windows where the sequencer has
    work (pulse sources with a pulse count), and the program pulses are
    150 ns. Relative tolerance 1e-3 with gear integration halved the time
-   again. The function bench now takes about 4 minutes at tt.
+   again. The whole sign-off run, all benches at five corners with the
+   mismatch samples, now takes 837 s on 8 cores (CI script, fresh clone).
 
 3.2 Start-up current with a fast FSOURCE ramp
 ---------------------------------------------

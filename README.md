@@ -46,46 +46,50 @@ The macro contains the blocks below.
 
 Every row of the specification's limits is listed below with its figure at
 tt and its worst figure over the five corners (tt, ss_cold, ff_hot, sf_cold,
-fs_hot). All figures come from `signoff run signoff/sorfuse.toml` on the
-schematics, with no layout extracted, except where the run is named
-otherwise. The two rows at the end are the project's own.
+fs_hot). All figures come from one run of `.ci/run` in a fresh clone on
+2026-12-23 (`signoff run signoff/sorfuse.toml`, 837 s on 8 cores), on the
+schematics with no layout extracted. The two rows at the end are the
+project's own.
 
-| Row | Limit | tt | Worst, corner | Run | Status |
-|-----|-------|----|---------------|-----|--------|
-| function_tt | 0 wrong bits | 0 | | signoff run, tt, schematic | met |
-| function | 0 wrong bits | 0 | 0 | signoff run, schematic | met |
-| access_time | at most 8 ns | 5.31 ns | 6.50 ns, ss_cold | signoff run, schematic | met |
-| access_time_stretch | at most 6 ns | 5.31 ns | 6.50 ns, ss_cold | signoff run, schematic | missed at ss_cold (stretch, gates nothing) |
-| read_peak_current | at most 150 uA | 96.2 uA | 138.3 uA, ff_hot | signoff run, schematic | met |
-| normal_read | 0 wrong bits, 10 samples | 0 | 0 | signoff run, mismatch, schematic | met |
-| margin_trip_gap | at least 4 kOhm | 13.4 kOhm | 10.2 kOhm, ff_hot | signoff run, schematic | met |
-| read_energy | at most 12 pJ | 7.97 pJ | tt only | signoff run, tt, schematic | met |
-| program_current | at least 15 mA | 24.9 mA (-40 C), 22.1 mA (85 C) | 21.3 mA, ss_cold 85 C | signoff run, schematic | met |
-| program_unselected | at most 10 uA | 0.0035 uA | see note | signoff sim program, tt, schematic | met at tt |
-| program_lv_stress | at most 1.32 V | 1.20 V | 1.32 V, ff_hot | signoff run, schematic | met |
-| program_startup | at most 10 uA | 1.40 uA | 1.43 uA, ss_cold | signoff run, schematic | met |
-| tripref_startup | at most 1000 ns | 98.6 ns | 310 ns, fs_hot | signoff run, schematic | met |
-| tripref_stability | at least 60 deg | 87.1 deg | 77.7 deg, sf_cold | signoff run, schematic | met |
-| model_sense_delay | at most 15 % | | | model not built | pending |
-| sequencer_bench, sequencer_reset | 0 | | | not built | pending |
-| sequencer_routing, setup and hold slack | 0 violations, slack at least 0 | | | flow not run | pending |
-| program_select_high_fsource | at least 15 mA | 29.0 mA | | signoff sim program, tt, schematic | met at tt |
-| program_release_high_fsource | at most 10 uA | 0.0036 uA | | signoff sim program, tt, schematic | met at tt |
+| Row | Limit | tt | Worst, corner | Status |
+|-----|-------|----|---------------|--------|
+| function_tt | 0 wrong bits | 0 | | met |
+| function | 0 wrong bits | 0 | 0 | met |
+| access_time | at most 8 ns | 5.46 ns | 6.74 ns, ss_cold | met |
+| access_time_stretch | at most 6 ns | 5.46 ns | 6.74 ns, ss_cold | missed at ss_cold (stretch, gates nothing) |
+| read_peak_current | at most 150 uA | 93.9 uA | 141.9 uA, ff_hot | met |
+| normal_read | 0 wrong bits, 10 samples | 0 | 0 | met |
+| margin_trip_gap | at least 4 kOhm | 16.2 kOhm | 12.2 kOhm, ff_hot | met |
+| read_energy | at most 12 pJ | 8.05 pJ | tt only | met |
+| program_current | at least 15 mA | 24.9 mA (-40 C), 22.1 mA (85 C) | 21.3 mA, ss_cold 85 C | met |
+| program_unselected | at most 10 uA | 0.0035 uA | 0.0039 uA, ff_hot | met |
+| program_lv_stress | at most 1.32 V | 1.20 V | 1.32 V, ff_hot | met |
+| program_startup | at most 10 uA | 1.40 uA | 1.43 uA, ss_cold | met |
+| tripref_startup | at most 1000 ns | 100 ns | 316 ns, fs_hot | met |
+| tripref_stability | at least 60 deg | 87.2 deg | 77.8 deg, sf_cold | met |
+| model_sense_delay | at most 15 % | | | pending, model not built |
+| sequencer_bench, sequencer_reset | 0 | | | pending, not built |
+| sequencer_routing and the four slack rows | 0 violations, slack at least 0 | | | pending, flow not run |
+| program_select_high_fsource | at least 15 mA | 29.0 mA | 27.9 mA, fs_hot | met |
+| program_release_high_fsource | at most 10 uA | 0.0036 uA | 0.0040 uA, ff_hot | met |
 
 Notes on the table:
 
 - The unselected-cell and release currents are set by the 1 GOhm node shunt
-  that the simulator options add for convergence. Without it, the program
-  driver alone leaks 4e-6 uA at tt and 4e-4 uA at ff_hot (plain ngspice runs
-  of the program bench, schematic).
+  that the simulator options add for convergence. Without it the program
+  driver leaks 4e-6 uA at tt and 4e-4 uA at ff_hot (plain ngspice runs of
+  the program bench, schematic).
 - The largest sg13_lv voltage is the supply itself at ff_hot and sf_cold
-  (VDD = 1.32 V). Every lv node covered by the program bench stays between
+  (VDD = 1.32 V). Every lv node that the program bench covers stays between
   VSS and VDD while FSOURCE is at 3.6 V.
-- The normal trip lands at 4.5 kOhm (ff_hot) to 6.5 kOhm (ss_cold), and the
-  margin trip at 14.7 to 24.9 kOhm (trip bench, signoff run, schematic).
+- The normal trip lands at 4.7 kOhm (ff_hot) to 6.9 kOhm (ss_cold) and the
+  margin trip at 16.9 to 29.3 kOhm. After sixteen back-to-back reads the
+  normal trip stays within one 2% step of the first read's at every corner
+  (trip bench, same run).
+- The margin read's access is 7.72 ns at tt and 9.13 ns at ss_cold (read
+  bench, same run). It is a test mode and no row bounds it.
 - Each corner's figures are in `build/signoff/sorfuse/spec/values.csv` after
   a run.
-
 
 ## 3 Use
 
