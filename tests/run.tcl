@@ -74,6 +74,19 @@ if {[file exists $seq]} {
     check "sequencer netlist uses kit cells only" \
         [expr {![regexp {(?n)^X\S+ .* (?!sg13g2_)\S+$} $text]}]
     check "sequencer has no net named 0" [expr {![regexp {(?n)^X.* 0 } $text]}]
+
+    # The program bench sets these flops by instance name.
+    set flops [list X63 pgm_reg]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend flops X[expr {64 + $bit}] sel_reg_${bit}_
+    }
+    set named 1
+    foreach {instance net} $flops {
+        if {![regexp "(?n)^$instance $net CLK \\S+ RST_N VDD VSS sg13g2_dfrbpq_1\$" $text]} {
+            set named 0
+        }
+    }
+    check "select flops keep the instance names the program bench sets" $named
 } else {
     check "sequencer netlist exists" 0 "$seq missing"
 }
