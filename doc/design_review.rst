@@ -71,7 +71,10 @@ also on the schematics, from one run of the CI script in a fresh clone.
      - program bench, largest V_DS and V_DG of hv devices shorter than
        0.6 um
      - Only the hv PMOS of the level shifter and buffer are shorter than
-       0.6 um (0.5 um, within their rating).
+       0.6 um, at the 0.5 um PMOS minimum, and none sits on a fuse node.
+       They see up to 3.61 V V_DS and 3.79 V V_DG at FSOURCE 3.6 V, the
+       gate figure during switching (signoff run, program, schematic).
+       No row bounds it.
    * - DR-6
      - DOUT came out inverted.
      - high
