@@ -102,8 +102,10 @@ Rfs fsource_s fsource 2
 * ---------------------------------------------------------------------------
 * Run and figures
 * ---------------------------------------------------------------------------
-* Windows: start-up 0 to 250 ns, steady program 300 to 390 ns, release 420
-* to 450 ns. Currents are taken as magnitudes, so a sign slip cannot hide one.
+* Windows: start-up 0 to 250 ns, selected cell steady 300 to 390 ns and
+* released 420 to 450 ns. Unselected cells and thin-oxide stress are taken
+* over 215 to 450 ns, all the time FSOURCE is at full value, select edges
+* included. Currents are taken as magnitudes, so a sign slip cannot hide one.
 
 .control
 tran 1n 450n
@@ -133,9 +135,9 @@ let i_on = imin * 1e3
 let i_off = irel * 1e6
 
 * unselected cells
-meas tran iworst max ifuse0 from=300n to=390n
+meas tran iworst max ifuse0 from=215n to=450n
 foreach bit 1 2 4 5 6 7
-  meas tran ileak max ifuse{$bit} from=300n to=390n
+  meas tran ileak max ifuse{$bit} from=215n to=450n
   if ileak gt iworst
     let iworst = ileak
   end
@@ -166,7 +168,7 @@ foreach bit 0 1 2 3 4 5 6 7
   let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
 end
 let vspread = vhigh - vlow
-meas tran v_lv_max max vspread from=300n to=390n
+meas tran v_lv_max max vspread from=215n to=450n
 
 * hv PMOS at 0.5 um: buffer devices of every program driver, whole run
 let vzero = v(fsource) - v(fsource)

@@ -164,6 +164,12 @@ meas ac phcross find phase at=fcross
 meas ac phzero  find phase at=10
 
 let phase_margin = 180 - abs(phzero - phcross)
+
+* A loop that does not invert at low frequency is positive feedback, and no
+* phase margin applies to it.
+if abs(abs(phzero) - 180) gt 20
+  let phase_margin = -1
+end
 let f_cross      = fcross / 1e6
 
 echo "f_cross = $&f_cross"

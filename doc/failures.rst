@@ -216,3 +216,31 @@ Fix
    The program bench ramps FSOURCE over 200 ns, which gives 1.4 uA. The
    datasheet must state a slowest FSOURCE slew rate. The function bench
    still ramps in 30 ns, where the charging current is not judged.
+
+4 Program path
+==============
+
+4.1 Thin-oxide nodes kicked past the rails at the select edges
+--------------------------------------------------------------
+
+Symptom
+   With the stress window widened from the steady program interval to all
+   the time FSOURCE is at full value, the largest thin-oxide voltage became
+   1.342 V at sf_cold and 1.331 V at ff_hot, against 1.32 V (signoff sim,
+   program, schematic). The unselected-cell current rose to 9.1 uA at
+   sf_cold, against 10 uA.
+
+Cause
+   When a cell is selected or released, its fuse node and level shifter
+   nodes swing by FSOURCE within a few nanoseconds. Through the gate-drain
+   capacitance of the hv devices this kicks the VDD-level select (+18 mV),
+   the inverted select (+7 mV) and RWL (+12 mV) past the rails for under a
+   nanosecond (plain ngspice copy of the sf_cold deck, VDD 1.2 V). At VDD
+   1.32 V any kick above the rail exceeds the limit. The same edges move
+   FSOURCE by the selected cell's current through the supply resistance,
+   and the unselected fuse nodes follow through their fuses.
+
+Fix
+   Not made yet, and program_lv_stress is listed as unmet. Slower program
+   gate edges and a stronger local drive of the select inside the program
+   driver are the candidates.

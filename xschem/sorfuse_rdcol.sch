@@ -39,11 +39,13 @@ C {lab_pin.sym} 720 -160 0 0 {name=l11 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 760 -160 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {three units in series: a third of the current} 780 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -40 0 0 {name=MLM2 l=1u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same unit as MLM1} 780 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 -10 0 0 {name=l13 sig_type=std_logic lab=XM2}
 C {lab_pin.sym} 760 -70 0 0 {name=l14 sig_type=std_logic lab=XM1}
 C {lab_pin.sym} 720 -40 0 0 {name=l15 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 760 -40 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 80 0 0 {name=MLM3 l=1u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same unit as MLM1} 780 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 110 0 0 {name=l17 sig_type=std_logic lab=XM}
 C {lab_pin.sym} 760 50 0 0 {name=l18 sig_type=std_logic lab=XM2}
 C {lab_pin.sym} 720 80 0 0 {name=l19 sig_type=std_logic lab=VBIAS}
@@ -83,6 +85,7 @@ C {lab_pin.sym} 1220 -160 0 0 {name=l39 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 1260 -160 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {ratio sets V_M near 0.43 VDD} 1280 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -40 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: with MNI sets V_M} 1280 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 -10 0 0 {name=l41 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1260 -70 0 0 {name=l42 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1220 -40 0 0 {name=l43 sig_type=std_logic lab=BL}
@@ -94,27 +97,32 @@ C {lab_pin.sym} 1220 80 0 0 {name=l47 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1260 80 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {twice the PMOS: threshold below mid-rail} 1280 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MNE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: same as MNI, adds no threshold shift} 1280 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 170 0 0 {name=l49 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1260 230 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l51 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 1260 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {latch, transparent while SAENB is low} 1700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -160 0 0 {name=MTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: pass gate into the latch node} 1780 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1760 -190 0 0 {name=l53 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1760 -130 0 0 {name=l54 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1720 -160 0 0 {name=l55 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 1760 -160 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 -40 0 0 {name=MTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5u: pass gate into the latch node} 1780 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1760 -10 0 0 {name=l57 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1760 -70 0 0 {name=l58 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1720 -40 0 0 {name=l59 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 1760 -40 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 80 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5u: latch inverter, light load on X} 1780 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1760 110 0 0 {name=l61 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1760 50 0 0 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 80 0 0 {name=l63 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1760 80 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: latch inverter, light load on X} 1780 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1760 170 0 0 {name=l65 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1760 230 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 200 0 0 {name=l67 sig_type=std_logic lab=X}
@@ -126,16 +134,19 @@ C {lab_pin.sym} 2120 -160 0 0 {name=l71 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 2160 -160 0 0 {name=l72 sig_type=std_logic lab=VDD}
 T {weak keeper, off while transparent} 2180 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -40 0 0 {name=MFP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.3u: weak keeper, as MFP1} 2180 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2160 -10 0 0 {name=l73 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2160 -70 0 0 {name=l74 sig_type=std_logic lab=KP}
 C {lab_pin.sym} 2120 -40 0 0 {name=l75 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 2160 -40 0 0 {name=l76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 80 0 0 {name=MFN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3u: weak keeper, as MFP1} 2180 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2160 50 0 0 {name=l77 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2160 110 0 0 {name=l78 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 2120 80 0 0 {name=l79 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 2160 80 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 200 0 0 {name=MFN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3u: weak keeper, as MFP1} 2180 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2160 170 0 0 {name=l81 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 2160 230 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 200 0 0 {name=l83 sig_type=std_logic lab=XB}
@@ -148,6 +159,7 @@ C {lab_pin.sym} 2520 -160 0 0 {name=l87 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2560 -160 0 0 {name=l88 sig_type=std_logic lab=VDD}
 T {drives a standard-cell input and 10 fF} 2580 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -40 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u: half of MOP, mid-rail switch point} 2580 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2560 -70 0 0 {name=l89 sig_type=std_logic lab=DOUT}
 C {lab_pin.sym} 2560 -10 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 -40 0 0 {name=l91 sig_type=std_logic lab=X}
@@ -164,6 +176,7 @@ C {lab_pin.sym} 2920 -160 0 0 {name=l503 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 2960 -160 0 0 {name=l504 sig_type=std_logic lab=VDD}
 T {LDN rises as the normal load switch closes} 2980 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -40 0 0 {name=MCNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: half of MCNP, light load on LDNB} 2980 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2960 -70 0 0 {name=l505 sig_type=std_logic lab=LDN}
 C {lab_pin.sym} 2960 -10 0 0 {name=l506 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 -40 0 0 {name=l507 sig_type=std_logic lab=LDNB}
@@ -181,6 +194,7 @@ C {lab_pin.sym} 3320 -160 0 0 {name=l515 sig_type=std_logic lab=LDMB}
 C {lab_pin.sym} 3360 -160 0 0 {name=l516 sig_type=std_logic lab=VDD}
 T {same for the margin load} 3380 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -40 0 0 {name=MCMN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: half of MCMP, light load on LDMB} 3380 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3360 -70 0 0 {name=l517 sig_type=std_logic lab=LDM}
 C {lab_pin.sym} 3360 -10 0 0 {name=l518 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3320 -40 0 0 {name=l519 sig_type=std_logic lab=LDMB}

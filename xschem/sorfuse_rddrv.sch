@@ -27,16 +27,19 @@ C {lab_pin.sym} 220 -160 0 0 {name=l3 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 -160 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {eight columns, 60 fF} 280 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -40 0 0 {name=MSBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: half of MSBP} 280 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 260 -10 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -40 0 0 {name=l7 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: small first stage, light load on SAE} 280 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 110 0 0 {name=l9 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 50 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 80 0 0 {name=l11 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 80 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: half of MS1P} 280 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 170 0 0 {name=l13 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l15 sig_type=std_logic lab=SAE}
@@ -48,17 +51,20 @@ C {lab_pin.sym} 220 320 0 0 {name=l19 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 320 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {eight columns, 60 fF} 280 328 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 440 0 0 {name=MSAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: half of MSAP} 280 448 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 410 0 0 {name=l21 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 260 470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 440 0 0 {name=l23 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 440 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {read hold: RWLEN high or SAENB low} 700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: RWLEN inverter, light load} 780 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 -130 0 0 {name=l25 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 -190 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -160 0 0 {name=l27 sig_type=std_logic lab=RWLEN}
 C {lab_pin.sym} 760 -160 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: half of MRIP} 780 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 -70 0 0 {name=l29 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 -10 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -40 0 0 {name=l31 sig_type=std_logic lab=RWLEN}
@@ -70,16 +76,19 @@ C {lab_pin.sym} 720 80 0 0 {name=l35 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 80 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {NAND of RWLENB and SAENB} 780 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 80 0 0 {name=MRBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MRAP} 980 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 110 0 0 {name=l37 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 960 50 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 80 0 0 {name=l39 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 960 80 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MRAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: series pair, as MRAP} 780 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 170 0 0 {name=l41 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 760 230 0 0 {name=l42 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 720 200 0 0 {name=l43 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 320 0 0 {name=MRBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: series pair, as MRAP} 780 328 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 290 0 0 {name=l45 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 760 350 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 0 {name=l47 sig_type=std_logic lab=SAENB}
@@ -91,6 +100,7 @@ C {lab_pin.sym} 1120 -160 0 0 {name=l51 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1160 -160 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {taper of about 2.5} 1180 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -40 0 0 {name=MR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u: half of MR1P} 1180 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1160 -70 0 0 {name=l53 sig_type=std_logic lab=RWL1}
 C {lab_pin.sym} 1160 -10 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -40 0 0 {name=l55 sig_type=std_logic lab=RWLON}
@@ -102,17 +112,20 @@ C {lab_pin.sym} 1120 80 0 0 {name=l59 sig_type=std_logic lab=RWL1}
 C {lab_pin.sym} 1160 80 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {5u: 0.45 ns edges, fuse-node kick under 100 uA} 1180 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 200 0 0 {name=MR2N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5u: half of MR2P, equal RWL edges} 1180 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1160 170 0 0 {name=l61 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1160 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 200 0 0 {name=l63 sig_type=std_logic lab=RWL1}
 C {lab_pin.sym} 1160 200 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {load switches follow RWLON} 1500 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -160 0 0 {name=MMIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: MRG inverter, light load} 1580 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 -130 0 0 {name=l65 sig_type=std_logic lab=MRGB}
 C {lab_pin.sym} 1560 -190 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -160 0 0 {name=l67 sig_type=std_logic lab=MRG}
 C {lab_pin.sym} 1560 -160 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -40 0 0 {name=MMIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: half of MMIP} 1580 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 -70 0 0 {name=l69 sig_type=std_logic lab=MRGB}
 C {lab_pin.sym} 1560 -10 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -40 0 0 {name=l71 sig_type=std_logic lab=MRG}
@@ -124,6 +137,7 @@ C {lab_pin.sym} 1520 80 0 0 {name=l75 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1560 80 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {NAND: normal load on} 1580 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1740 80 0 0 {name=MNBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MNAP} 1780 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1760 110 0 0 {name=l77 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 1760 50 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 80 0 0 {name=l79 sig_type=std_logic lab=MRGB}
@@ -135,6 +149,7 @@ C {lab_pin.sym} 1520 200 0 0 {name=l83 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1560 200 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {eight 4u switch gates} 1580 208 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 320 0 0 {name=MNBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u: series pair with MNAN} 1580 328 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 290 0 0 {name=l85 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1560 350 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 320 0 0 {name=l87 sig_type=std_logic lab=MRGB}
@@ -146,27 +161,32 @@ C {lab_pin.sym} 1920 80 0 0 {name=l91 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1960 80 0 0 {name=l92 sig_type=std_logic lab=VDD}
 T {NAND: margin load on} 1980 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 80 0 0 {name=MMBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MMAP} 2180 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2160 110 0 0 {name=l93 sig_type=std_logic lab=LDMB}
 C {lab_pin.sym} 2160 50 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 80 0 0 {name=l95 sig_type=std_logic lab=MRG}
 C {lab_pin.sym} 2160 80 0 0 {name=l96 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 200 0 0 {name=MMAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u: same as MNAN} 1980 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 170 0 0 {name=l97 sig_type=std_logic lab=LDMB}
 C {lab_pin.sym} 1960 230 0 0 {name=l98 sig_type=std_logic lab=LM}
 C {lab_pin.sym} 1920 200 0 0 {name=l99 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1960 200 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 320 0 0 {name=MMBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u: series pair with MMAN} 1980 328 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 290 0 0 {name=l101 sig_type=std_logic lab=LM}
 C {lab_pin.sym} 1960 350 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 320 0 0 {name=l103 sig_type=std_logic lab=MRG}
 C {lab_pin.sym} 1960 320 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {PRE held on until RWL is up} 2400 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -160 0 0 {name=MPIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: PREN inverter, light load} 2480 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2460 -130 0 0 {name=l105 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 -190 0 0 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -160 0 0 {name=l107 sig_type=std_logic lab=PREN}
 C {lab_pin.sym} 2460 -160 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -40 0 0 {name=MPIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: half of MPIP} 2480 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2460 -70 0 0 {name=l109 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 -10 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -40 0 0 {name=l111 sig_type=std_logic lab=PREN}
@@ -178,26 +198,31 @@ C {lab_pin.sym} 2420 80 0 0 {name=l115 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 80 0 0 {name=l116 sig_type=std_logic lab=VDD}
 T {NAND of PRENB, HOLD and RWL} 2480 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 80 0 0 {name=MPBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MPAP} 2680 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2660 110 0 0 {name=l117 sig_type=std_logic lab=PRE1}
 C {lab_pin.sym} 2660 50 0 0 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 80 0 0 {name=l119 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 2660 80 0 0 {name=l120 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 200 0 0 {name=MPAN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u: three in series} 2480 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2460 170 0 0 {name=l121 sig_type=std_logic lab=PRE1}
 C {lab_pin.sym} 2460 230 0 0 {name=l122 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 2420 200 0 0 {name=l123 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 200 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 320 0 0 {name=MPBN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u: three in series} 2480 328 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2460 290 0 0 {name=l125 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 2460 350 0 0 {name=l126 sig_type=std_logic lab=PN2}
 C {lab_pin.sym} 2420 320 0 0 {name=l127 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 2460 320 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -160 0 0 {name=MP1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: first PRE buffer stage, taper of 4} 2880 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2860 -130 0 0 {name=l129 sig_type=std_logic lab=PRE2}
 C {lab_pin.sym} 2860 -190 0 0 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 -160 0 0 {name=l131 sig_type=std_logic lab=PRE1}
 C {lab_pin.sym} 2860 -160 0 0 {name=l132 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -40 0 0 {name=MP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u: half of MP1P} 2880 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2860 -70 0 0 {name=l133 sig_type=std_logic lab=PRE2}
 C {lab_pin.sym} 2860 -10 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -40 0 0 {name=l135 sig_type=std_logic lab=PRE1}
@@ -209,6 +234,7 @@ C {lab_pin.sym} 2820 80 0 0 {name=l139 sig_type=std_logic lab=PRE2}
 C {lab_pin.sym} 2860 80 0 0 {name=l140 sig_type=std_logic lab=VDD}
 T {eight 2u gates and line} 2880 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 200 0 0 {name=MP2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: half of MP2P} 2880 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2860 170 0 0 {name=l141 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2860 230 0 0 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l143 sig_type=std_logic lab=PRE2}
@@ -225,11 +251,13 @@ C {lab_pin.sym} 720 500 0 0 {name=l1003 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 500 0 0 {name=l1004 sig_type=std_logic lab=VDD}
 T {NAND of RWLENB, SAENB and PRE} 780 508 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 500 0 0 {name=MRDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MRCP} 980 508 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 470 0 0 {name=l1005 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 530 0 0 {name=l1006 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 920 500 0 0 {name=l1007 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 960 500 0 0 {name=l1008 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 500 0 0 {name=MREP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MRCP} 1180 508 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1160 470 0 0 {name=l1009 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 530 0 0 {name=l1010 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1120 500 0 0 {name=l1011 sig_type=std_logic lab=PRE}
@@ -241,11 +269,13 @@ C {lab_pin.sym} 720 620 0 0 {name=l1015 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 620 0 0 {name=l1016 sig_type=std_logic lab=VSS}
 T {3u: three in series} 780 628 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 740 0 0 {name=MRDN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as MRCN} 780 748 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 710 0 0 {name=l1017 sig_type=std_logic lab=RC1}
 C {lab_pin.sym} 760 770 0 0 {name=l1018 sig_type=std_logic lab=RC2}
 C {lab_pin.sym} 720 740 0 0 {name=l1019 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 760 740 0 0 {name=l1020 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MREN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as MRCN} 780 868 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 830 0 0 {name=l1021 sig_type=std_logic lab=RC2}
 C {lab_pin.sym} 760 890 0 0 {name=l1022 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 860 0 0 {name=l1023 sig_type=std_logic lab=PRE}
@@ -257,6 +287,7 @@ C {lab_pin.sym} 2420 440 0 0 {name=l1027 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 2460 440 0 0 {name=l1028 sig_type=std_logic lab=VDD}
 T {PRE back before RWL falls} 2480 448 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 560 0 0 {name=MPCN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u: three in series, as MPAN} 2480 568 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2460 530 0 0 {name=l1029 sig_type=std_logic lab=PN2}
 C {lab_pin.sym} 2460 590 0 0 {name=l1030 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 560 0 0 {name=l1031 sig_type=std_logic lab=HOLD}
