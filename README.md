@@ -46,9 +46,11 @@ The macro contains the blocks below.
 
 Every row of the specification's limits is listed below with its figure at
 tt and its worst figure over the five corners (tt, ss_cold, ff_hot, sf_cold,
-fs_hot). All figures come from one run of `.ci/run` in a fresh clone on
-2026-12-23 (`signoff run signoff/sorfuse.toml`, 837 s on 8 cores), on the
-schematics with no layout extracted. The two rows at the end are the
+fs_hot). All figures come from `.ci/run` in a fresh clone on 2026-12-23
+(`signoff run signoff/sorfuse.toml`, 837 s on 8 cores), on the schematics
+with no layout extracted. The two program rows marked below come from the
+later run of the same script (787 s), after their window was widened to the
+whole time FSOURCE is at full value. The two rows at the end are the
 project's own.
 
 | Row | Limit | tt | Worst, corner | Status |
@@ -62,8 +64,8 @@ project's own.
 | margin_trip_gap | at least 4 kOhm | 16.2 kOhm | 12.2 kOhm, ff_hot | met |
 | read_energy | at most 12 pJ | 8.05 pJ | tt only | met |
 | program_current | at least 15 mA | 24.9 mA (-40 C), 22.1 mA (85 C) | 21.3 mA, ss_cold 85 C | met |
-| program_unselected | at most 10 uA | 0.0035 uA | 0.0039 uA, ff_hot | met |
-| program_lv_stress | at most 1.32 V | 1.20 V | 1.32 V, ff_hot | met |
+| program_unselected (later run) | at most 10 uA | 7.07 uA | 9.14 uA, sf_cold | met |
+| program_lv_stress (later run) | at most 1.32 V | 1.22 V | 1.342 V, sf_cold | **unmet**, listed in `signoff/pending` |
 | program_startup | at most 10 uA | 1.40 uA | 1.43 uA, ss_cold | met |
 | tripref_startup | at most 1000 ns | 100 ns | 316 ns, fs_hot | met |
 | tripref_stability | at least 60 deg | 87.2 deg | 77.8 deg, sf_cold | met |
@@ -75,13 +77,15 @@ project's own.
 
 Notes on the table:
 
-- The unselected-cell and release currents are set by the 1 GOhm node shunt
-  that the simulator options add for convergence. Without it the program
-  driver leaks 4e-6 uA at tt and 4e-4 uA at ff_hot (plain ngspice runs of
-  the program bench, schematic).
-- The largest sg13_lv voltage is the supply itself at ff_hot and sf_cold
-  (VDD = 1.32 V). Every lv node that the program bench covers stays between
-  VSS and VDD while FSOURCE is at 3.6 V.
+- The unselected-cell current is set by the select edges: the selected
+  cell's current moves FSOURCE through the bench's 2 ohm supply resistance,
+  and the unselected fuse nodes follow through their fuses. In the steady
+  program interval it is 0.004 uA, set by the 1 GOhm node shunt that the
+  simulator options add for convergence. The release current is 0.004 uA.
+- The largest sg13_lv voltage exceeds the limit at the select and release
+  edges, where FSOURCE-domain nodes kick the VDD-level select and RWL past
+  the rails for under a nanosecond (`doc/failures.rst`, 4.1). In the steady
+  program interval every covered lv node stays between VSS and VDD.
 - The normal trip lands at 4.7 kOhm (ff_hot) to 6.9 kOhm (ss_cold) and the
   margin trip at 16.9 to 29.3 kOhm. After sixteen back-to-back reads the
   normal trip stays within one 2% step of the first read's at every corner
