@@ -91,5 +91,166 @@ if {[file exists $seq]} {
     check "sequencer netlist exists" 0 "$seq missing"
 }
 
+# ---------------------------------------------------------------------------
+# layout_rules.tcl
+# ---------------------------------------------------------------------------
+
+# Exit status of layout_rules: 0 pass, 1 violation, 2 error.
+proc measure_gds {gds {top top}} {
+    global root
+    set status 0
+    if {[catch {exec tclsh [file join $root scripts layout_rules.tcl] $gds $top 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "crash"}]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $status $output]
+}
+
+# writes a text case as GDS under build/tests and measures it
+proc measure {case {top top}} {
+    global root cases work
+    set gds [file join $work [file rootname $case].gds]
+    if {[catch {exec tclsh [file join $root tests gds_write.tcl] [file join $cases $case] $gds 2>@1} output]} {
+        return [list unwritten $output]
+    }
+    return [measure_gds $gds $top]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+proc violations {output} {
+    return [regexp -all -inline -line {^violation .*$} $output]
+}
+
+proc last_line {output} {
+    return [lindex [split [string trim $output] "\n"] end]
+}
+
+# LU.b figure is at most 0.01 um below the true distance
+proc distance_is {output value} {
+    set measured [figure $output lu_b_max_distance_um]
+    return [expr {[string is double -strict $measured] && $measured <= $value && $measured >= $value - 0.01}]
+}
+
+proc passes {result} {
+    lassign $result status output
+    return [expr {$status == 0 && [last_line $output] eq "layout_rules PASS"}]
+}
+
+proc fails {result} {
+    lassign $result status output
+    return [expr {$status == 1 && [last_line $output] eq "layout_rules FAIL"}]
+}
+
+proc errors {result} {
+    lassign $result status output
+    return [expr {$status == 2 && [last_line $output] eq "layout_rules FAIL"}]
+}
+
+# LU.b
+set result [measure rules_lu_near.txt]
+set output [lindex $result 1]
+check "LU.b passes N+ 15 um from a tie on a diagonal" \
+    [expr {[passes $result] && [distance_is $output 15.0]}] $output
+
+set result [measure rules_lu_axis_x.txt]
+set output [lindex $result 1]
+check "LU.b passes N+ 18 um from a tie along x" \
+    [expr {[passes $result] && [distance_is $output 18.0]}] $output
+
+set result [measure rules_lu_axis_y.txt]
+set output [lindex $result 1]
+check "LU.b passes N+ 18 um from a tie along y" \
+    [expr {[passes $result] && [distance_is $output 18.0]}] $output
+
+set result [measure rules_lu_far.txt]
+set output [lindex $result 1]
+check "LU.b fails N+ 25 um from a tie" \
+    [expr {[fails $result] && [distance_is $output 25.0] && [figure $output lu_b_violations] == 1}] $output
+
+set result [measure rules_lu_split.txt]
+set output [lindex $result 1]
+check "LU.b splits one Activ into tie and N+ by pSD" \
+    [expr {[fails $result] && [distance_is $output 29.0] && [figure $output lu_b_violations] == 1}] $output
+
+set result [measure rules_lu_well.txt]
+set output [lindex $result 1]
+check "LU.b leaves out Activ inside NWell" \
+    [expr {[passes $result] && [distance_is $output 4.0]}] $output
+
+set result [measure rules_lu_notie.txt]
+set output [lindex $result 1]
+check "LU.b fails N+ with no tie" \
+    [expr {[fails $result] && [figure $output lu_b_max_distance_um] eq "inf" \
+        && [figure $output lu_b_violations] == 1}] $output
+
+set result [measure rules_lu_none.txt]
+set output [lindex $result 1]
+check "LU.b notes a layout with no N+ area" \
+    [expr {[passes $result] && [figure $output lu_b_max_distance_um] == 0 \
+        && [regexp -line {^note: no N\+ area} $output]}] $output
+
+# wide-metal spacing: case, outcome, expected violation lines
+set wide_cases {
+    rules_m1_020.txt        fails  {{violation M1.e Metal1 at 0.350 0.000 0.550 2.000 space 0.200 required 0.220}}
+    rules_m1_022.txt        passes {}
+    rules_m1_narrow.txt     passes {}
+    rules_m1_one_wide.txt   fails  {{violation M1.e Metal1 at 0.350 0.000 0.550 2.000 space 0.200 required 0.220}}
+    rules_m1_short.txt      passes {}
+    rules_m1_020_y.txt      fails  {{violation M1.e Metal1 at 0.000 0.350 2.000 0.550 space 0.200 required 0.220}}
+    rules_m2_023.txt        fails  {{violation M2.e Metal2 at 0.400 0.000 0.630 2.000 space 0.230 required 0.240}}
+    rules_m2_024.txt        passes {}
+    rules_m1_plate_050.txt  fails  {{violation M1.f Metal1 at 11.000 0.000 11.500 11.000 space 0.500 required 0.600}}
+    rules_m1_plate_060.txt  passes {}
+    rules_tm2.txt           fails  {{violation TM2.bR TopMetal2 at 6.000 0.000 10.000 60.000 space 4.000 required 5.000}}
+    rules_flat_sref.txt     fails  {{violation M1.e Metal1 at 11.350 0.000 11.550 2.000 space 0.200 required 0.220}}
+    rules_flat_aref.txt     fails  {{violation M1.e Metal1 at 0.000 0.000 0.200 2.000 space 0.200 required 0.220}}
+    rules_path.txt          fails  {{violation M1.e Metal1 at 0.350 0.000 0.550 2.000 space 0.200 required 0.220}
+                                    {violation M1.e Metal1 at 10.350 0.000 10.550 2.000 space 0.200 required 0.220}}
+    rules_poly.txt          fails  {{violation M1.e Metal1 at 0.350 0.550 0.550 2.000 space 0.200 required 0.220}}
+    rules_box.txt           fails  {{violation M1.e Metal1 at 0.350 0.000 0.550 2.000 space 0.200 required 0.220}}
+}
+foreach {case outcome expected} $wide_cases {
+    set result [measure $case]
+    set output [lindex $result 1]
+    check "wide spacing $outcome [file rootname $case]" \
+        [expr {[$outcome $result] && [violations $output] eq [list {*}$expected] \
+            && [figure $output wide_space_violations] == [llength $expected]}] $output
+}
+
+# worst first, whatever the order in the file
+set first [lindex [measure rules_order_ab.txt] 1]
+set second [lindex [measure rules_order_ba.txt] 1]
+check "wide spacing reports the worst first in either file order" \
+    [expr {[llength [violations $first]] == 2 && [violations $first] eq [violations $second] \
+        && [string match "* space 0.200 *" [lindex [violations $first] 0]]}] "$first\n$second"
+
+# bad input
+check "layout_rules fails on a missing file" \
+    [errors [measure_gds [file join $work rules_missing.gds]]]
+check "layout_rules fails on an unknown top cell" [errors [measure rules_m1_022.txt missing_top]]
+foreach case {rules_bad_angle.txt rules_bad_mag.txt rules_bad_slant.txt rules_bad_round.txt} {
+    set result [measure $case]
+    check "layout_rules fails on [file rootname $case]" [errors $result] [lindex $result 1]
+}
+
+# cut a clean stream in the middle of a record, and just before ENDLIB
+set handle [open [file join $work rules_m1_022.gds] rb]
+set stream [read $handle]
+close $handle
+foreach {name length} [list middle [expr {[string length $stream] / 2 + 1}] end [expr {[string length $stream] - 4}]] {
+    set cut [file join $work rules_cut_$name.gds]
+    set handle [open $cut wb]
+    puts -nonewline $handle [string range $stream 0 $length-1]
+    close $handle
+    check "layout_rules fails on a stream cut at the $name" [errors [measure_gds $cut]]
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
