@@ -5,7 +5,7 @@
 PDK      ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := sorfuse_rdcol sorfuse_tripref sorfuse_rddrv sorfuse_pgdrv
+LEAVES   := sorfuse_rdcol sorfuse_rdrep sorfuse_rdend sorfuse_tripref sorfuse_rddrv sorfuse_pgdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ      := build/rtl/sorfuse_seq.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

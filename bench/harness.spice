@@ -31,7 +31,7 @@ Xdut clk rst_n en rd tm_en pgm a0 a1 a2
 
 * The operating point of the whole macro converges only by source stepping,
 * and at ss_cold only with a guess near the trip reference's balance.
-.nodeset v(xdut.vbias)=0.45 v(xdut.xref.rbl)=0.5 v(xdut.xref.vm)=0.5 v(xdut.xref.rso)=0.5
+.nodeset v(xdut.vbias)=0.45 v(xdut.rbl)=0.5 v(xdut.xref.vm)=0.5 v(xdut.rso)=0.5
 
 * output loads
 Xld0 load0 dout0  vdd vss sg13g2_inv_1

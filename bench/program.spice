@@ -40,17 +40,17 @@ Va2  a2_s    0 dc 0
 Vfs fsource_s 0 pwl(0 0 10n 0 210n {vfs})
 Rfs fsource_s fsource 2
 
-* Select registers power up selecting. Their slave latches are set by
-* instance, so these names must follow the synthesised netlist.
-.ic v(xdut.xseq.pgm_reg)={vdd}    v(xdut.xseq.x63.net5)={vdd} v(xdut.xseq.x63.net2)=0
-+   v(xdut.xseq.sel_reg_0_)={vdd} v(xdut.xseq.x64.net5)={vdd} v(xdut.xseq.x64.net2)=0
-+   v(xdut.xseq.sel_reg_1_)={vdd} v(xdut.xseq.x65.net5)={vdd} v(xdut.xseq.x65.net2)=0
-+   v(xdut.xseq.sel_reg_2_)={vdd} v(xdut.xseq.x66.net5)={vdd} v(xdut.xseq.x66.net2)=0
-+   v(xdut.xseq.sel_reg_3_)={vdd} v(xdut.xseq.x67.net5)={vdd} v(xdut.xseq.x67.net2)=0
-+   v(xdut.xseq.sel_reg_4_)={vdd} v(xdut.xseq.x68.net5)={vdd} v(xdut.xseq.x68.net2)=0
-+   v(xdut.xseq.sel_reg_5_)={vdd} v(xdut.xseq.x69.net5)={vdd} v(xdut.xseq.x69.net2)=0
-+   v(xdut.xseq.sel_reg_6_)={vdd} v(xdut.xseq.x70.net5)={vdd} v(xdut.xseq.x70.net2)=0
-+   v(xdut.xseq.sel_reg_7_)={vdd} v(xdut.xseq.x71.net5)={vdd} v(xdut.xseq.x71.net2)=0
+* Select registers power up selecting. Their slave latches are set through
+* the instance names that synthesis gives each register.
+.ic v(xdut.xseq.pgm_reg)={vdd}    v(xdut.xseq.xpgm_reg.net5)={vdd} v(xdut.xseq.xpgm_reg.net2)=0
++   v(xdut.xseq.sel_reg_0_)={vdd} v(xdut.xseq.xsel_reg_0_.net5)={vdd} v(xdut.xseq.xsel_reg_0_.net2)=0
++   v(xdut.xseq.sel_reg_1_)={vdd} v(xdut.xseq.xsel_reg_1_.net5)={vdd} v(xdut.xseq.xsel_reg_1_.net2)=0
++   v(xdut.xseq.sel_reg_2_)={vdd} v(xdut.xseq.xsel_reg_2_.net5)={vdd} v(xdut.xseq.xsel_reg_2_.net2)=0
++   v(xdut.xseq.sel_reg_3_)={vdd} v(xdut.xseq.xsel_reg_3_.net5)={vdd} v(xdut.xseq.xsel_reg_3_.net2)=0
++   v(xdut.xseq.sel_reg_4_)={vdd} v(xdut.xseq.xsel_reg_4_.net5)={vdd} v(xdut.xseq.xsel_reg_4_.net2)=0
++   v(xdut.xseq.sel_reg_5_)={vdd} v(xdut.xseq.xsel_reg_5_.net5)={vdd} v(xdut.xseq.xsel_reg_5_.net2)=0
++   v(xdut.xseq.sel_reg_6_)={vdd} v(xdut.xseq.xsel_reg_6_.net5)={vdd} v(xdut.xseq.xsel_reg_6_.net2)=0
++   v(xdut.xseq.sel_reg_7_)={vdd} v(xdut.xseq.xsel_reg_7_.net5)={vdd} v(xdut.xseq.xsel_reg_7_.net2)=0
 
 * Column latches are set too, because an unset latch in all eight columns
 * stalls the operating point at ss_cold.

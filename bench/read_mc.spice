@@ -39,7 +39,7 @@ Vfs  fsource 0 dc 0
 + v(xdut.xrow.xcol6.x)={vdd} v(xdut.xrow.xcol7.x)=0
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(xdut.saenb) v(xdut.xref.rbl)
++ v(xdut.saenb) v(xdut.rbl)
 + v(xdut.xrow.xcol0.bl) v(xdut.xrow.xcol1.bl) v(xdut.xrow.xcol2.bl) v(xdut.xrow.xcol3.bl)
 + v(xdut.xrow.xcol4.bl) v(xdut.xrow.xcol5.bl) v(xdut.xrow.xcol6.bl) v(xdut.xrow.xcol7.bl)
 
@@ -59,7 +59,7 @@ let half = vdd / 2
 let thold = 1
 meas tran thold when v(xdut.saenb)=half rise=1 from=3n
 let vref = 10
-meas tran vref find v(xdut.xref.rbl) at=$&thold
+meas tran vref find v(xdut.rbl) at=$&thold
 let index = 0
 foreach bit 0 1 2 3 4 5 6 7
   let high = index % 2

@@ -1,4 +1,4 @@
-tripref bench: runs the sorfuse_tripref schematic on the bias line of the eight sorfuse_rdcol columns
+tripref bench: runs the sorfuse_tripref schematic with its replica column on the bias line of the eight sorfuse_rdcol columns
 * ---------------------------------------------------------------------------
 * tripref.spice    trip reference start-up, loop margin and read kick
 * ---------------------------------------------------------------------------
@@ -14,6 +14,8 @@ tripref bench: runs the sorfuse_tripref schematic on the bias line of the eight 
 .include ../build/xschem/sorfuse_rdcol.spice
 .include ../build/xschem/sorfuse_rddrv.spice
 .include ../build/xschem/sorfuse_tripref.spice
+.include ../build/xschem/sorfuse_rdrep.spice
+.include ../build/xschem/sorfuse_rdend.spice
 
 * ---------------------------------------------------------------------------
 * Timing
@@ -27,8 +29,8 @@ tripref bench: runs the sorfuse_tripref schematic on the bias line of the eight 
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-* The reference has its own supply source, so that its current is measured
-* alone.
+* The reference core has its own supply source. Its replica column draws from
+* the row supply, where nothing else draws between reads.
 
 Vvdd    vdd    0 {vdd}
 Vvddref vddref 0 {vdd}
@@ -49,7 +51,7 @@ Xben     en     en_s vdd 0 sg13g2_buf_1
 * Lbreak and Cinject are altered to a short and an open for the transient,
 * and to 1 GH and 1 GF for the loop analysis.
 
-Xref    en vbias vfb vddref 0 sorfuse_tripref
+Xref    en rbl rso rfn vbias enb enh vddref 0 sorfuse_tripref
 Lbreak  vbias vfb 1G
 Cinject vfb inject 1G
 Vinject inject 0 dc 0 ac 1
@@ -66,9 +68,9 @@ Xbpre  pren    pren_s  vdd 0 sg13g2_buf_1
 Xbsae  sae     sae_s   vdd 0 sg13g2_buf_1
 Xbmrg  mrg     0       vdd 0 sg13g2_buf_1
 
-Xdrv rwlen pren sae mrg rwl pre saen saenb ldnb ldmb vdd 0 sorfuse_rddrv
+Xdrv rwlen pren sae mrg 0 saed rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
 Xrow fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rwl pre ldnb ldmb saen saenb vbias
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sorfuse_rdrow
++ vfb enb enh rfn rbl rso saed dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sorfuse_rdrow
 
 * fuses on kit resistors, even bits unprogrammed
 Xf0 fn0 fsource 0 rsil w=1e-6   l=20.3e-6 m=1 b=0
@@ -92,11 +94,11 @@ Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 
 * The loop analysis needs a guess near balance and a 10 GOhm shunt on every
 * node, or its operating point fails at ss_cold.
-.nodeset v(vbias)=0.45 v(vfb)=0.45 v(xref.rbl)=0.5 v(xref.vm)=0.5 v(xref.rso)=0.5
+.nodeset v(vbias)=0.45 v(vfb)=0.45 v(rbl)=0.5 v(xref.vm)=0.5 v(rso)=0.5
 
 .options method=gear reltol=1e-4 rshunt=1e10
 
-.save v(vbias) v(vfb) v(en) v(xref.rbl) v(xref.vm) i(vvddref) v(dout0) v(dout1)
+.save v(vbias) v(vfb) v(en) v(rbl) v(xref.vm) i(vvddref) i(vvdd) v(dout0) v(dout1)
 
 .control
 let vsupply = @vvdd[dc]
@@ -112,6 +114,7 @@ tran 10p 2.049u 0 1n
 
 meas tran vsettled avg v(vbias)    from=1.9u  to=2u
 meas tran isupply  avg i(vvddref)  from=1.9u  to=2u
+meas tran irow     avg i(vvdd)     from=1.9u  to=2u
 meas tran ioff     avg i(vvddref)  from=5n    to=15n
 meas tran tenrise  when v(en)='vsupply/2' rise=1
 meas tran vfirst   avg v(vbias)    from=1.999u to=2u
@@ -130,7 +133,7 @@ meas tran dzero find v(dout0) at=2.0465u
 meas tran done  find v(dout1) at=2.0465u
 
 let t_settle    = (tlast - tenrise) * 1e9
-let i_standby   = -isupply * 1e6
+let i_standby   = -(isupply + irow) * 1e6
 let i_disabled  = -ioff * 1e6
 let vbias_kick  = 1e3 * ((vhigh - vsettled) gt (vsettled - vlow)) * (vhigh - vsettled) + 1e3 * ((vhigh - vsettled) le (vsettled - vlow)) * (vsettled - vlow)
 let vbias_drift = (vlast - vfirst) * 1e3
@@ -154,7 +157,7 @@ alter lbreak  = 1e9
 alter cinject = 1e9
 alter venhold dc = $&vsupply
 op
-let vmbalance = 1e3 * abs(v(xref.rbl) - v(xref.vm))
+let vmbalance = 1e3 * abs(v(rbl) - v(xref.vm))
 echo "rbl_offset = $&vmbalance"
 ac dec 20 10 1e9
 let gain  = db(v(vbias) / v(vfb))

@@ -14,7 +14,7 @@ module sorfuse_seq (
   output logic       SAE,
   output logic       MRG,
   output logic [7:0] SEL,
-  output logic       DVALID
+  output logic       DONE
 );
 
   // Steps of a read, one per clock
@@ -41,6 +41,7 @@ module sorfuse_seq (
   logic sense_rise;
   logic sense_fall;
   logic release_rise;
+  logic valid_fall;
 
   // ==========================================================================
   // Step control
@@ -70,7 +71,6 @@ module sorfuse_seq (
     if (!RST_N) begin
       step          <= StepIdle;
       MRG           <= 1'b0;
-      DVALID        <= 1'b0;
       wordline_rise <= 1'b0;
       sense_rise    <= 1'b0;
       release_rise  <= 1'b0;
@@ -79,7 +79,6 @@ module sorfuse_seq (
     end else begin
       step   <= step_next;
       MRG    <= margin_next;
-      DVALID <= start ? 1'b0 : (busy && last) ? 1'b1 : DVALID;
 
       // Normal read: steps 1 to 3, margin read: steps 1 to 5
       wordline_rise <= step_next == 3'd1 || step_next == 3'd2
@@ -103,9 +102,17 @@ module sorfuse_seq (
     if (!RST_N) begin
       wordline_fall <= 1'b0;
       sense_fall    <= 1'b0;
+      valid_fall    <= 1'b0;
     end else begin
       wordline_fall <= wordline_rise;
       sense_fall    <= sense_rise;
+
+      // Set on the edge that ends the sense window, cleared once the next
+      // window has opened; DONE already fell with sense_rise by then.
+      if (sense_fall && !sense_rise)
+        valid_fall <= 1'b1;
+      else if (sense_rise)
+        valid_fall <= 1'b0;
     end
   end
 
@@ -117,6 +124,11 @@ module sorfuse_seq (
   assign RWLEN = wordline_rise || wordline_fall;
   assign SAE   = sense_rise || sense_fall;
   assign PREN  = !(wordline_fall || release_rise);
+
+  // A read that starts on the last step of the one before keeps DONE high
+  // until its own latch opens, so RD held high still shows every result.
+  // The read driver holds DVALID back until SAEN has fallen at the row's end.
+  assign DONE  = valid_fall && !sense_rise;
 
   // RST_N gates every select last, whatever state the registers power up in.
   assign SEL = sel_reg & {8{RST_N}};

@@ -94,7 +94,7 @@ write_spice $raw
 
 set ports {
   CLK RST_N RD TM_EN PGM A0 A1 A2 RWLEN PREN SAE MRG
-  SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DVALID
+  SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DONE
 }
 set ports [concat $ports $power]
 
@@ -110,7 +110,7 @@ set pattern "module $top\\((\[^)\]*)\\);"
 if {![regexp $pattern $text -> written]} {
   error "no module header in $top.v"
 }
-set verilog_ports {CLK RST_N RD TM_EN PGM A RWLEN PREN SAE MRG SEL DVALID}
+set verilog_ports {CLK RST_N RD TM_EN PGM A RWLEN PREN SAE MRG SEL DONE}
 if {![same_set [regexp -all -inline {\w+} $written] $verilog_ports]} {
   error "unexpected ports in $top.v: $written"
 }
@@ -142,6 +142,11 @@ foreach line [split $text "\n"] {
       error "unknown cell $cell in $instance"
     }
     set nets [lmap net $nets {expr {[string is digit $net] ? "n$net" : $net}}]
+
+    # Registers are named after their output, so benches can set them.
+    if {[string match sg13g2_df* $cell] && [regexp {^[a-z_]+_reg(_\d+_)?$} [lindex $nets 0]]} {
+      set instance X[lindex $nets 0]
+    }
     set line "$instance [join $nets] [join $power] $cell"
   } elseif {[regexp {^[^*\s]} $line]} {
     error "unexpected line in SPICE netlist: $line"

@@ -8,6 +8,8 @@
 .include sorfuse_bit.spice
 .include sorfuse_rdrow.spice
 .include ../build/xschem/sorfuse_rdcol.spice
+.include ../build/xschem/sorfuse_rdrep.spice
+.include ../build/xschem/sorfuse_rdend.spice
 .include ../build/xschem/sorfuse_rddrv.spice
 .include ../build/xschem/sorfuse_tripref.spice
 .include ../build/xschem/sorfuse_pgdrv.spice
@@ -20,16 +22,16 @@
 
 * sequencer
 Xseq CLK RST_N RD TM_EN PGM A0 A1 A2 RWLEN PREN SAE MRG
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DVALID VDD VSS sorfuse_seq
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DONE VDD VSS sorfuse_seq
 
 * read drivers and trip reference
-Xdrv RWLEN PREN SAE MRG RWL PRE SAEN SAENB LDNB LDMB VDD VSS sorfuse_rddrv
-* VFB is the replica load gate, tied here so a bench can break the loop
-Xref EN VBIAS VBIAS VDD VSS sorfuse_tripref
+Xdrv RWLEN PREN SAE MRG DONE SAED RWL PRE SAEN SAENB LDNB LDMB DVALID VDD VSS sorfuse_rddrv
+Xref EN RBL RSO RFN VBIAS ENB ENH VDD VSS sorfuse_tripref
 
 * read row
+* VFB is the replica load gate, tied to VBIAS here so a bench can break the loop
 Xrow FN0 FN1 FN2 FN3 FN4 FN5 FN6 FN7 RWL PRE LDNB LDMB SAEN SAENB VBIAS
-+ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD VSS sorfuse_rdrow
++ VBIAS ENB ENH RFN RBL RSO SAED DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD VSS sorfuse_rdrow
 
 * fuse bits
 Xbit0 SEL0 FN0 FSOURCE VDD VSS sorfuse_bit r_fresh={rf0} r_blown={rblown} blown={bl0} q_blow={qblow}

@@ -68,7 +68,7 @@ check "netlist_top fails on a missing netlist" [expr {$status != 0}]
 set seq [file join $root build rtl sorfuse_seq.spice]
 if {[file exists $seq]} {
     set text [slurp $seq]
-    set ports "CLK RST_N RD TM_EN PGM A0 A1 A2 RWLEN PREN SAE MRG SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DVALID VDD VSS"
+    set ports "CLK RST_N RD TM_EN PGM A0 A1 A2 RWLEN PREN SAE MRG SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DONE VDD VSS"
     check "sequencer netlist has the macro's port order" \
         [regexp "(?n)^\\.subckt sorfuse_seq $ports\$" $text]
     check "sequencer netlist uses kit cells only" \
@@ -76,9 +76,9 @@ if {[file exists $seq]} {
     check "sequencer has no net named 0" [expr {![regexp {(?n)^X.* 0 } $text]}]
 
     # The program bench sets these flops by instance name.
-    set flops [list X63 pgm_reg]
+    set flops [list Xpgm_reg pgm_reg]
     for {set bit 0} {$bit < 8} {incr bit} {
-        lappend flops X[expr {64 + $bit}] sel_reg_${bit}_
+        lappend flops Xsel_reg_${bit}_ sel_reg_${bit}_
     }
     set named 1
     foreach {instance net} $flops {

@@ -63,12 +63,12 @@ C {lab_pin.sym} 260 230 0 0 {name=l26 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 220 200 0 0 {name=l27 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 260 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {hv, 0.6 um: FN reaches FSOURCE; 27u for trip current at ss_cold} 280 208 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 340 0 0 {name=MPC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 340 0 0 {name=MPC l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 310 0 0 {name=l29 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 260 370 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 340 0 0 {name=l31 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 260 340 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {2u: holds BL under 0.2 V against the load} 280 348 0 0 0.15 0.15 {}
+T {4u in two fingers: holds BL near VSS through the RWL rise, so less of the rise charge reaches the fuse} 280 348 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 500 340 0 0 {name=CBL model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 310 0 0 {name=l33 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 500 370 0 0 {name=l34 sig_type=std_logic lab=VSS}
@@ -78,26 +78,26 @@ C {lab_pin.sym} 500 170 0 0 {name=l35 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 500 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {read NMOS to fuse wire} 520 208 0 0 0.15 0.15 {}
 T {clocked sense inverter} 1200 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 0 {name=MPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -130 0 0 {name=l37 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1260 -190 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -160 0 0 {name=l39 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 1260 -160 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {ratio sets V_M near 0.43 VDD} 1280 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -40 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1u: with MNI sets V_M} 1280 -32 0 0 0.15 0.15 {}
+T {same as MPI} 1280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -40 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak PMOS against MNI: V_M about 0.35 VDD, lower read current for one trip} 1280 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 -10 0 0 {name=l41 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1260 -70 0 0 {name=l42 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1220 -40 0 0 {name=l43 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1260 -40 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 80 0 0 {name=MNI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 80 0 0 {name=MNI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 50 0 0 {name=l45 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1260 110 0 0 {name=l46 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1220 80 0 0 {name=l47 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1260 80 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {twice the PMOS: threshold below mid-rail} 1280 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MNE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2u: same as MNI, adds no threshold shift} 1280 208 0 0 0.15 0.15 {}
+T {4u: skews the threshold low, copied in the replica} 1280 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MNE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as MNI, adds no threshold shift} 1280 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 170 0 0 {name=l49 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1260 230 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l51 sig_type=std_logic lab=SAEN}

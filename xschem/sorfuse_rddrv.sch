@@ -17,6 +17,9 @@ C {opin.sym} 0 -20 0 0 {name=pSAEN lab=SAEN}
 C {opin.sym} 0 10 0 0 {name=pSAENB lab=SAENB}
 C {opin.sym} 0 40 0 0 {name=pLDNB lab=LDNB}
 C {opin.sym} 0 70 0 0 {name=pLDMB lab=LDMB}
+C {ipin.sym} 0 160 0 0 {name=pDONE lab=DONE}
+C {ipin.sym} 0 190 0 0 {name=pSAED lab=SAED}
+C {opin.sym} 0 220 0 0 {name=pDVALID lab=DVALID}
 C {iopin.sym} 0 100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 130 0 0 {name=pVSS lab=VSS}
 T {sense enables, SAENB one stage ahead of SAEN} 200 -240 0 0 0.3 0.3 {}
@@ -93,30 +96,6 @@ C {lab_pin.sym} 760 290 0 0 {name=l45 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 760 350 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 0 {name=l47 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 760 320 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -160 0 0 {name=MR1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 -130 0 0 {name=l49 sig_type=std_logic lab=RWL1}
-C {lab_pin.sym} 1160 -190 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -160 0 0 {name=l51 sig_type=std_logic lab=RWLON}
-C {lab_pin.sym} 1160 -160 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {taper of about 2.5} 1180 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -40 0 0 {name=MR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1u: half of MR1P} 1180 -32 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1160 -70 0 0 {name=l53 sig_type=std_logic lab=RWL1}
-C {lab_pin.sym} 1160 -10 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 -40 0 0 {name=l55 sig_type=std_logic lab=RWLON}
-C {lab_pin.sym} 1160 -40 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MR2P l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 110 0 0 {name=l57 sig_type=std_logic lab=RWL}
-C {lab_pin.sym} 1160 50 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 80 0 0 {name=l59 sig_type=std_logic lab=RWL1}
-C {lab_pin.sym} 1160 80 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {5u: 0.45 ns edges, fuse-node kick under 100 uA} 1180 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 200 0 0 {name=MR2N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2.5u: half of MR2P, equal RWL edges} 1180 208 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1160 170 0 0 {name=l61 sig_type=std_logic lab=RWL}
-C {lab_pin.sym} 1160 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 200 0 0 {name=l63 sig_type=std_logic lab=RWL1}
-C {lab_pin.sym} 1160 200 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {load switches follow RWLON} 1500 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -160 0 0 {name=MMIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1u: MRG inverter, light load} 1580 -152 0 0 0.15 0.15 {}
@@ -239,10 +218,6 @@ C {lab_pin.sym} 2860 170 0 0 {name=l141 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2860 230 0 0 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l143 sig_type=std_logic lab=PRE2}
 C {lab_pin.sym} 2860 200 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1140 360 0 0 {name=CRL model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1140 330 0 0 {name=l145 sig_type=std_logic lab=RWL1}
-C {lab_pin.sym} 1140 390 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {local wire} 1160 368 0 0 0.15 0.15 {}
 T {RWL and loads held on until PRE is back up} 700 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 500 0 0 {name=MRCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 470 0 0 {name=l1001 sig_type=std_logic lab=VDD}
@@ -292,3 +267,85 @@ C {lab_pin.sym} 2460 530 0 0 {name=l1029 sig_type=std_logic lab=PN2}
 C {lab_pin.sym} 2460 590 0 0 {name=l1030 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 560 0 0 {name=l1031 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 2460 560 0 0 {name=l1032 sig_type=std_logic lab=VSS}
+T {RWL driver, each edge shaped in its own predriver} 3300 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -160 0 0 {name=MRPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 -190 0 0 {name=l300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 -160 0 0 {name=l301 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 3360 -130 0 0 {name=l302 sig_type=std_logic lab=RWLP}
+C {lab_pin.sym} 3360 -160 0 0 {name=l303 sig_type=std_logic lab=VDD}
+T {turns the RWL PMOS off fast} 3380 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -40 0 0 {name=MRPN l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3360 -70 0 0 {name=l304 sig_type=std_logic lab=RWLP}
+C {lab_pin.sym} 3320 -40 0 0 {name=l305 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 3360 -10 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 -40 0 0 {name=l307 sig_type=std_logic lab=VSS}
+T {weak: RWL rises in about 0.5 ns at ff_hot, rise spike under 100 uA} 3380 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 80 0 0 {name=MRNP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 50 0 0 {name=l308 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 80 0 0 {name=l309 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 3360 110 0 0 {name=l310 sig_type=std_logic lab=RWLN}
+C {lab_pin.sym} 3360 80 0 0 {name=l311 sig_type=std_logic lab=VDD}
+T {weak: RWL falls in about 1 ns at ff_hot, fall spike near 50 uA} 3380 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3340 200 0 0 {name=MRNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3360 170 0 0 {name=l312 sig_type=std_logic lab=RWLN}
+C {lab_pin.sym} 3320 200 0 0 {name=l313 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 3360 230 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 200 0 0 {name=l315 sig_type=std_logic lab=VSS}
+T {turns the RWL NMOS off fast} 3380 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 320 0 0 {name=MR2P l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 290 0 0 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 320 0 0 {name=l317 sig_type=std_logic lab=RWLP}
+C {lab_pin.sym} 3360 350 0 0 {name=l318 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 3360 320 0 0 {name=l319 sig_type=std_logic lab=VDD}
+T {8u: holds RWL within 30 mV of VDD while programmed bitlines rise} 3380 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3340 440 0 0 {name=MR2N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3360 410 0 0 {name=l320 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 3320 440 0 0 {name=l321 sig_type=std_logic lab=RWLN}
+C {lab_pin.sym} 3360 470 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3360 440 0 0 {name=l323 sig_type=std_logic lab=VSS}
+T {2.5u: static hold low, as stiff as before against FSOURCE edges} 3380 448 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 560 0 0 {name=CRLP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3360 530 0 0 {name=l324 sig_type=std_logic lab=RWLP}
+C {lab_pin.sym} 3360 590 0 0 {name=l325 sig_type=std_logic lab=VSS}
+T {local wire} 3380 568 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3360 680 0 0 {name=CRLN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3360 650 0 0 {name=l326 sig_type=std_logic lab=RWLN}
+C {lab_pin.sym} 3360 710 0 0 {name=l327 sig_type=std_logic lab=VSS}
+T {local wire} 3380 688 0 0 0.15 0.15 {}
+T {DVALID once SAEN has fallen at the far end} 3800 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -160 0 0 {name=MVAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 -190 0 0 {name=l400 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 -160 0 0 {name=l401 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 3860 -130 0 0 {name=l402 sig_type=std_logic lab=DVN}
+C {lab_pin.sym} 3860 -160 0 0 {name=l403 sig_type=std_logic lab=VDD}
+T {minimum} 3880 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -40 0 0 {name=MVBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 -70 0 0 {name=l404 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 -40 0 0 {name=l405 sig_type=std_logic lab=SAED}
+C {lab_pin.sym} 3860 -10 0 0 {name=l406 sig_type=std_logic lab=DVN}
+C {lab_pin.sym} 3860 -40 0 0 {name=l407 sig_type=std_logic lab=VDD}
+T {minimum} 3880 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 80 0 0 {name=MVAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 50 0 0 {name=l408 sig_type=std_logic lab=DVN}
+C {lab_pin.sym} 3820 80 0 0 {name=l409 sig_type=std_logic lab=DONE}
+C {lab_pin.sym} 3860 110 0 0 {name=l410 sig_type=std_logic lab=DVM}
+C {lab_pin.sym} 3860 80 0 0 {name=l411 sig_type=std_logic lab=VSS}
+T {minimum} 3880 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 200 0 0 {name=MVBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 170 0 0 {name=l412 sig_type=std_logic lab=DVM}
+C {lab_pin.sym} 3820 200 0 0 {name=l413 sig_type=std_logic lab=SAED}
+C {lab_pin.sym} 3860 230 0 0 {name=l414 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 200 0 0 {name=l415 sig_type=std_logic lab=VSS}
+T {minimum} 3880 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 320 0 0 {name=MVOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 290 0 0 {name=l416 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 320 0 0 {name=l417 sig_type=std_logic lab=DVN}
+C {lab_pin.sym} 3860 350 0 0 {name=l418 sig_type=std_logic lab=DVALID}
+C {lab_pin.sym} 3860 320 0 0 {name=l419 sig_type=std_logic lab=VDD}
+T {2u: drives the port and a gate load} 3880 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 440 0 0 {name=MVON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 410 0 0 {name=l420 sig_type=std_logic lab=DVALID}
+C {lab_pin.sym} 3820 440 0 0 {name=l421 sig_type=std_logic lab=DVN}
+C {lab_pin.sym} 3860 470 0 0 {name=l422 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3860 440 0 0 {name=l423 sig_type=std_logic lab=VSS}
+T {1u: half of MVOP} 3880 448 0 0 0.15 0.15 {}

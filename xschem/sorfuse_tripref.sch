@@ -9,7 +9,11 @@ T {sorfuse_tripref.sch    trip reference servoing the load bias} -40 -310 0 0 0.
 T {--------------------------------------------------} -40 -280 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -200 0 0 {name=pEN lab=EN}
 C {opin.sym} 0 -170 0 0 {name=pVBIAS lab=VBIAS}
-C {ipin.sym} 0 -140 0 0 {name=pVFB lab=VFB}
+C {opin.sym} 0 -140 0 0 {name=pENB lab=ENB}
+C {opin.sym} 0 -50 0 0 {name=pENH lab=ENH}
+C {ipin.sym} 0 -20 0 0 {name=pRBL lab=RBL}
+C {ipin.sym} 0 10 0 0 {name=pRSO lab=RSO}
+C {iopin.sym} 0 40 0 0 {name=pRFN lab=RFN}
 C {iopin.sym} 0 -110 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 -80 0 0 {name=pVSS lab=VSS}
 T {enable buffer} 200 -240 0 0 0.3 0.3 {}
@@ -37,82 +41,34 @@ C {lab_pin.sym} 220 240 0 0 {name=l14 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 260 270 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 240 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {minimum} 280 248 0 0 0.15 0.15 {}
-T {replica column, a quarter of one column} 700 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRL l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -190 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -160 0 0 {name=l18 sig_type=std_logic lab=VFB}
-C {lab_pin.sym} 760 -130 0 0 {name=l19 sig_type=std_logic lab=RXN}
-C {lab_pin.sym} 760 -160 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {2.5u/1u: one finger of the 10u/1u ng=4 column load} 780 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -40 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -70 0 0 {name=l21 sig_type=std_logic lab=RXN}
-C {lab_pin.sym} 720 -40 0 0 {name=l22 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 760 -10 0 0 {name=l23 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 760 -40 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {1u: one finger of the column switch, on while EN is high} 780 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 120 0 0 {name=MRR l=0.6u w=6.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 90 0 0 {name=l25 sig_type=std_logic lab=RFN}
-C {lab_pin.sym} 720 120 0 0 {name=l26 sig_type=std_logic lab=ENH}
-C {lab_pin.sym} 760 150 0 0 {name=l27 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 760 120 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {hv 6.75u/0.6u: a quarter of the read NMOS, gate at VDD while EN is high} 780 128 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 760 260 0 0 {name=RREF w=2e-6 l=154e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 260 0 0 {name=RREF w=2e-6 l=122e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 230 0 0 {name=l29 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 760 290 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {2u x 154u rppd: 20 kOhm, four times the 5 kOhm trip} 780 268 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 120 0 0 {name=CRB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 90 0 0 {name=l31 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 1000 150 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {replica bitline wire} 1020 128 0 0 0.15 0.15 {}
+T {2u x 122u rppd: 15.8 kOhm, four times a 4 kOhm static trip; the columns trip 5 to 35 % higher in the 4 ns window} 780 268 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 260 0 0 {name=CRF model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 230 0 0 {name=l33 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 1000 290 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {resistor wire} 1020 268 0 0 0.15 0.15 {}
-T {replica sense inverter} 1300 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -160 0 0 {name=MSEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 -190 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -160 0 0 {name=l36 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1360 -130 0 0 {name=l37 sig_type=std_logic lab=SCP}
-C {lab_pin.sym} 1360 -160 0 0 {name=l38 sig_type=std_logic lab=VDD}
-T {column sense sizes, enables held on} 1380 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -40 0 0 {name=MSIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 -70 0 0 {name=l39 sig_type=std_logic lab=SCP}
-C {lab_pin.sym} 1320 -40 0 0 {name=l40 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 1360 -10 0 0 {name=l41 sig_type=std_logic lab=RSO}
-C {lab_pin.sym} 1360 -40 0 0 {name=l42 sig_type=std_logic lab=VDD}
-T {same} 1380 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 120 0 0 {name=MSIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 90 0 0 {name=l43 sig_type=std_logic lab=RSO}
-C {lab_pin.sym} 1320 120 0 0 {name=l44 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 1360 150 0 0 {name=l45 sig_type=std_logic lab=SCN}
-C {lab_pin.sym} 1360 120 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {same} 1380 128 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 240 0 0 {name=MSEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 210 0 0 {name=l47 sig_type=std_logic lab=SCN}
-C {lab_pin.sym} 1320 240 0 0 {name=l48 sig_type=std_logic lab=ENH}
-C {lab_pin.sym} 1360 270 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 240 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {same} 1380 248 0 0 0.15 0.15 {}
 T {threshold copy, input on output} 1800 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -190 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 -160 0 0 {name=l52 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1860 -130 0 0 {name=l53 sig_type=std_logic lab=TCP}
 C {lab_pin.sym} 1860 -160 0 0 {name=l54 sig_type=std_logic lab=VDD}
-T {half the sense widths: trip within 1 %, 8 uA saved} 1880 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -40 0 0 {name=MTIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense sizes: a narrower copy misses the replica threshold by 30 mV} 1880 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -40 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -70 0 0 {name=l55 sig_type=std_logic lab=TCP}
 C {lab_pin.sym} 1820 -40 0 0 {name=l56 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 1860 -10 0 0 {name=l57 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 1860 -40 0 0 {name=l58 sig_type=std_logic lab=VDD}
 T {same ratio as the column inverter} 1880 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 120 0 0 {name=MTIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 120 0 0 {name=MTIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 90 0 0 {name=l59 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 1820 120 0 0 {name=l60 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 1860 150 0 0 {name=l61 sig_type=std_logic lab=TCN}
 C {lab_pin.sym} 1860 120 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {same} 1880 128 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 240 0 0 {name=MTEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 240 0 0 {name=MTEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 210 0 0 {name=l63 sig_type=std_logic lab=TCN}
 C {lab_pin.sym} 1820 240 0 0 {name=l64 sig_type=std_logic lab=ENH}
 C {lab_pin.sym} 1860 270 0 0 {name=l65 sig_type=std_logic lab=VSS}
@@ -192,3 +148,34 @@ C {lab_pin.sym} 3720 240 0 0 {name=l108 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3760 270 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3760 240 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {same} 3780 248 0 0 0.15 0.15 {}
+T {up-slew assist} 4200 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -160 0 0 {name=MUDP l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4260 -190 0 0 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 -160 0 0 {name=l201 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 4260 -130 0 0 {name=l202 sig_type=std_logic lab=UPD}
+C {lab_pin.sym} 4260 -160 0 0 {name=l203 sig_type=std_logic lab=VDD}
+T {weak and long: trips well below V_M, about 1 uA at balance} 4280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 -40 0 0 {name=MUDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4260 -70 0 0 {name=l204 sig_type=std_logic lab=UPD}
+C {lab_pin.sym} 4220 -40 0 0 {name=l205 sig_type=std_logic lab=RSO}
+C {lab_pin.sym} 4260 -10 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4260 -40 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {minimum} 4280 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 80 0 0 {name=MUIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4260 50 0 0 {name=l208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 80 0 0 {name=l209 sig_type=std_logic lab=UPD}
+C {lab_pin.sym} 4260 110 0 0 {name=l210 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 4260 80 0 0 {name=l211 sig_type=std_logic lab=VDD}
+T {minimum} 4280 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 200 0 0 {name=MUIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4260 170 0 0 {name=l212 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 4220 200 0 0 {name=l213 sig_type=std_logic lab=UPD}
+C {lab_pin.sym} 4260 230 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4260 200 0 0 {name=l215 sig_type=std_logic lab=VSS}
+T {minimum} 4280 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 320 0 0 {name=MAUP l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4260 290 0 0 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 320 0 0 {name=l217 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 4260 350 0 0 {name=l218 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 4260 320 0 0 {name=l219 sig_type=std_logic lab=VDD}
+T {pulls VBIAS up while RSO sits low; off at balance} 4280 328 0 0 0.15 0.15 {}
