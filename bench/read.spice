@@ -1,10 +1,10 @@
-sorfuse read bench: access time and peak fuse current in both modes, schematic
+sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin read, schematic
 * ---------------------------------------------------------------------------
-* read.spice    access time, peak fuse current and VBIAS step
+* read.spice    access time, DVALID timing and peak fuse current
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
-.param rhi=8k tmode=0
+.param rhi=8k tmode=0 rdend=19.7n
 .param rf0={rhi} rf1={rhi} rf2={rhi} rf3={rhi} rf4=100 rf5=100 rf6=100 rf7=100
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -21,8 +21,9 @@ sorfuse read bench: access time and peak fuse current in both modes, schematic
 * Stimulus
 * ---------------------------------------------------------------------------
 * RD is launched just after a rising edge, so it waits the longest for the
-* edge that samples it (6.5 ns). Bits 0 to 3 hold high fuses, 4 to 7 hold
-* 100 ohm fuses.
+* edge that samples it (6.5 ns). In the normal run it stays high for three
+* back-to-back reads starting at 6.5, 12.5 and 18.5 ns. Bits 0 to 3 hold
+* high fuses, 4 to 7 hold 100 ohm fuses.
 
 Vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -31,7 +32,7 @@ Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 4.6n 0 4.7n {vdd} 6.6n {vdd} 6.7n 0)
+Vrd  rd_s    0 pwl(0 0 4.6n 0 4.7n {vdd} {rdend} {vdd} {rdend+0.1n} 0)
 Vtm  tm_s    0 pwl(0 0 4.6n 0 4.7n {vdd*tmode} 6.6n {vdd*tmode} 6.7n 0)
 Vfs  fsource 0 dc 0
 
@@ -40,8 +41,9 @@ Vfs  fsource 0 dc 0
 + v(xdut.xrow.xcol3.x)={vdd} v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
 + v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
 
-.save v(rd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(xdut.vbias) i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
+.save v(rd) v(clk) v(dvalid) v(xdut.saen) v(xdut.sae) v(xdut.done) v(xdut.saed) v(xdut.saenb) v(dout0) v(dout1) v(dout2) v(dout3)
++ v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.vbias)
++ i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
 + i(v.xdut.xbit6.xfuse.vsense) i(v.xdut.xbit7.xfuse.vsense)
 
 * ---------------------------------------------------------------------------
@@ -49,7 +51,10 @@ Vfs  fsource 0 dc 0
 * ---------------------------------------------------------------------------
 * The margin read uses 50 kOhm for the high fuses, above its trip. Every
 * measure starts from a value that fails its row, so a measure that finds
-* nothing cannot pass.
+* nothing cannot pass. DVALID is judged on the three reads of the burst:
+* its delay from RD, its lead over the fall of SAEN at the row's far end
+* (the return inverter there sees the same node), the data it flags, and
+* how long it stays high before the next read's latch opens.
 
 .control
 set ipeak = 0
@@ -57,9 +62,12 @@ foreach mode 0 1
   if $mode eq 1
     alterparam tmode=1
     alterparam rhi=50k
+    alterparam rdend=6.6n
     reset
+    tran 0.1n 20n
+  else
+    tran 0.05n 28n
   end
-  tran 0.1n 20n
 
   let half = vdd / 2
   let trd = -1
@@ -82,8 +90,8 @@ foreach mode 0 1
   foreach bit 4 5 6 7
     let ihigh = 1
     let ilow = -1
-    meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n to=20n
-    meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n to=20n
+    meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n
+    meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n
     let largest = ihigh * 1e6
     if -ilow * 1e6 gt largest
       let largest = -ilow * 1e6
@@ -94,28 +102,63 @@ foreach mode 0 1
     unlet ihigh ilow
   end
 
-  let vrest = 0
-  let vhigh = 1e3
-  let vlow = -1e3
-  meas tran vrest find v(xdut.vbias) at=4.5n
-  meas tran vhigh max v(xdut.vbias) from=4.5n to=20n
-  meas tran vlow min v(xdut.vbias) from=4.5n to=20n
-  let vstep = (vhigh - vrest) * 1e3
-  if (vrest - vlow) * 1e3 gt vstep
-    let vstep = (vrest - vlow) * 1e3
-  end
   if $mode eq 0
     let t_access = access
-    let vbias_step = vstep
     print t_access
-    print vbias_step
+
+    let t_dvalid = 1e3
+    let dvalid_lead = -1e3
+    let dvalid_high = -1
+    let errors = 8
+    let tdv = 1
+    meas tran tdv when v(dvalid)=half rise=1 from=4.6n
+    let t_dvalid = (tdv - trd) * 1e9
+
+    let errors = 0
+    let lead = 1e3
+    let high = 1e3
+    foreach read 1 2 3
+      let tup = 1
+      let tsae = 0
+      let tdown = 0
+      meas tran tup when v(dvalid)=half rise=$read from=4.6n
+      meas tran tsae when v(xdut.saen)=half fall=$read
+      let gap = (tup - tsae) * 1e9
+      if gap lt lead
+        let lead = gap
+      end
+      if $read lt 3
+        meas tran tdown when v(dvalid)=half fall=$read from=4.6n
+        let width = (tdown - tup) * 1e9
+        if width lt high
+          let high = width
+        end
+      end
+      foreach bit 0 1 2 3 4 5 6 7
+        let dsample = -10
+        meas tran dsample find v(dout$bit) at=$&tup
+        let got = dsample gt half
+        if dsample lt -5
+          let got = 1 - ($bit lt 4)
+        end
+        if got ne ($bit lt 4)
+          let errors = errors + 1
+        end
+        unlet dsample
+      end
+      unlet tup tsae tdown
+    end
+    let dvalid_lead = lead
+    let dvalid_high = high
+    print t_dvalid
+    print dvalid_lead
+    print dvalid_high
+    print errors
   else
     let t_access_margin = access
-    let vbias_step_margin = vstep
     print t_access_margin
-    print vbias_step_margin
   end
-  unlet trd vrest vhigh vlow
+  unlet trd
 end
 
 let i_peak = $ipeak

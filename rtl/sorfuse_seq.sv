@@ -122,7 +122,10 @@ module sorfuse_seq (
 
   // PREN falls with wordline_fall and rises when release_rise falls.
   assign RWLEN = wordline_rise || wordline_fall;
-  assign SAE   = sense_rise || sense_fall;
+  // The window closes on the falling clock edge itself, not on the register
+  // behind it, which takes a clock-to-output delay out of DVALID. At the
+  // rising edge before, the AND term rises before sense_rise falls.
+  assign SAE   = sense_rise || (sense_fall && CLK);
   assign PREN  = !(wordline_fall || release_rise);
 
   // A read that starts on the last step of the one before keeps DONE high

@@ -35,26 +35,26 @@ C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 260 -10 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -40 0 0 {name=l7 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MS1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1u: small first stage, light load on SAE} 280 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MS1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u: SAEN falls soon after the window closes, DVALID waits on it} 280 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 110 0 0 {name=l9 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 50 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 80 0 0 {name=l11 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 80 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5u: half of MS1P} 280 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=MS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of MS1P} 280 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 170 0 0 {name=l13 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l15 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=MSAP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=MSAP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 350 0 0 {name=l17 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 260 290 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 320 0 0 {name=l19 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 320 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {eight columns, 60 fF} 280 328 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 440 0 0 {name=MSAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2u: half of MSAP} 280 448 0 0 0.15 0.15 {}
+T {8u: eight sense enables and the latch gates} 280 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 440 0 0 {name=MSAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u: fast fall, it closes every latch} 280 448 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 410 0 0 {name=l21 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 260 470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 440 0 0 {name=l23 sig_type=std_logic lab=SAE1}
@@ -313,30 +313,30 @@ C {lab_pin.sym} 3360 650 0 0 {name=l326 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3360 710 0 0 {name=l327 sig_type=std_logic lab=VSS}
 T {local wire} 3380 688 0 0 0.15 0.15 {}
 T {DVALID once SAEN has fallen at the far end} 3800 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -160 0 0 {name=MVAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -160 0 0 {name=MVAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3860 -190 0 0 {name=l400 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3820 -160 0 0 {name=l401 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 3860 -130 0 0 {name=l402 sig_type=std_logic lab=DVN}
 C {lab_pin.sym} 3860 -160 0 0 {name=l403 sig_type=std_logic lab=VDD}
-T {minimum} 3880 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -40 0 0 {name=MVBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: on the DVALID path} 3880 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -40 0 0 {name=MVBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3860 -70 0 0 {name=l404 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3820 -40 0 0 {name=l405 sig_type=std_logic lab=SAED}
 C {lab_pin.sym} 3860 -10 0 0 {name=l406 sig_type=std_logic lab=DVN}
 C {lab_pin.sym} 3860 -40 0 0 {name=l407 sig_type=std_logic lab=VDD}
-T {minimum} 3880 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 80 0 0 {name=MVAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u: on the DVALID path} 3880 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 80 0 0 {name=MVAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 50 0 0 {name=l408 sig_type=std_logic lab=DVN}
 C {lab_pin.sym} 3820 80 0 0 {name=l409 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 3860 110 0 0 {name=l410 sig_type=std_logic lab=DVM}
 C {lab_pin.sym} 3860 80 0 0 {name=l411 sig_type=std_logic lab=VSS}
-T {minimum} 3880 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 200 0 0 {name=MVBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u: on the DVALID path} 3880 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 200 0 0 {name=MVBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 170 0 0 {name=l412 sig_type=std_logic lab=DVM}
 C {lab_pin.sym} 3820 200 0 0 {name=l413 sig_type=std_logic lab=SAED}
 C {lab_pin.sym} 3860 230 0 0 {name=l414 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3860 200 0 0 {name=l415 sig_type=std_logic lab=VSS}
-T {minimum} 3880 208 0 0 0.15 0.15 {}
+T {1u: on the DVALID path} 3880 208 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3840 320 0 0 {name=MVOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3860 290 0 0 {name=l416 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3820 320 0 0 {name=l417 sig_type=std_logic lab=DVN}
