@@ -32,12 +32,18 @@ Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} {rdend} {vdd} {rdend+0.1n} 0)
 Vtm  tm_s    0 pwl(0 0 0.6n 0 0.7n {vdd*tmode} 2.6n {vdd*tmode} 2.7n 0)
 Vfs  fsource 0 dc 0
 
+* A copy of the reference resistor of sorfuse_tripref, same geometry, at the
+* replica's current. A quarter of it is the static trip that the loop aims
+* at; the test suite checks that the two geometries agree.
+Xrefcopy nref 0 0 rppd w=2e-6 l=122e-6 m=1 b=0
+Iref     0 nref 10u
+
 * every latch starts at DOUT = 1, so a bit that reads 0 must flip it
 .ic v(xdut.xrow.xcol0.x)=0 v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)=0
 + v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
 + v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
 
-.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(nref) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 
 * ---------------------------------------------------------------------------
 * Search
@@ -184,7 +190,13 @@ let trip_shift = (r_burst - r_first) / r_first * 100
 if $burst_valid eq 0
   let trip_shift = 1e3
 end
+let vref = 0
+meas tran vref find v(nref) at=1n
+let r_ref = vref / 10e-6 / 4e3
+let loop_error = (r_normal / r_ref - 1) * 100
 print r_normal
+print r_ref
+print loop_error
 print r_margin
 print r_gap
 print r_first

@@ -92,13 +92,15 @@ Xld5 load5 dout5 vdd 0 sg13g2_inv_1
 Xld6 load6 dout6 vdd 0 sg13g2_inv_1
 Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 
-* The loop analysis needs a guess near balance and a 10 GOhm shunt on every
-* node, or its operating point fails at ss_cold.
-.nodeset v(vbias)=0.45 v(vfb)=0.45 v(rbl)=0.5 v(xref.vm)=0.5 v(rso)=0.5
+* The loop analysis starts its operating point from the balance that the
+* transient reached, so these guesses are replaced before it runs.
+.param nvbias=0.45 nrbl=0.45 nvm=0.45 nrso=0.45 nmir=0.5 nupb={vdd}
+.nodeset v(vbias)={nvbias} v(vfb)={nvbias} v(rbl)={nrbl} v(xref.vm)={nvm}
++ v(rso)={nrso} v(xref.mir)={nmir} v(xref.upb)={nupb}
 
-.options method=gear reltol=1e-4 rshunt=1e10
+.options method=gear reltol=1e-4 itl1=1000 gminsteps=100
 
-.save v(vbias) v(vfb) v(en) v(rbl) v(xref.vm) i(vvddref) i(vvdd) v(dout0) v(dout1)
+.save v(vbias) v(vfb) v(en) v(rbl) v(rso) v(xref.vm) v(xref.mir) v(xref.upb) i(vvddref) i(vvdd) v(dout0) v(dout1)
 
 .control
 let vsupply = @vvdd[dc]
@@ -153,6 +155,18 @@ echo "vbias_drift = $&vbias_drift"
 * VFB is broken from VBIAS at AC only. The phase is taken as the lag from
 * 10 Hz, where the loop gain is still flat.
 
+meas tran settledrbl avg v(rbl)      from=1.9u to=2u
+meas tran settledrso avg v(rso)      from=1.9u to=2u
+meas tran settledvm  avg v(xref.vm)  from=1.9u to=2u
+meas tran settledmir avg v(xref.mir) from=1.9u to=2u
+meas tran settledupb avg v(xref.upb) from=1.9u to=2u
+alterparam nvbias = $&vsettled
+alterparam nrbl   = $&settledrbl
+alterparam nrso   = $&settledrso
+alterparam nvm    = $&settledvm
+alterparam nmir   = $&settledmir
+alterparam nupb   = $&settledupb
+reset
 alter lbreak  = 1e9
 alter cinject = 1e9
 alter venhold dc = $&vsupply

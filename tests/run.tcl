@@ -252,5 +252,21 @@ foreach {name length} [list middle [expr {[string length $stream] / 2 + 1}] end 
     check "layout_rules fails on a stream cut at the $name" [errors [measure_gds $cut]]
 }
 
+# ---------------------------------------------------------------------------
+# Trip bench reference copy
+# ---------------------------------------------------------------------------
+# The trip bench splits the trip spread into the reference resistor's share
+# and the loop's own error with a copy of the reference resistor.
+
+set tripref [file join $root build xschem sorfuse_tripref.spice]
+if {[file exists $tripref]} {
+    regexp -line {^XRREF \S+ \S+ \S+ rppd (w=\S+ l=\S+)} [slurp $tripref] -> schematic
+    regexp -line {^Xrefcopy \S+ \S+ \S+ rppd (w=\S+ l=\S+)} [slurp [file join $root bench trip.spice]] -> copy
+    check "trip bench copies the reference resistor's geometry" \
+        [expr {[info exists schematic] && [info exists copy] && $schematic eq $copy}]
+} else {
+    check "trip reference netlist exists" 0 "$tripref missing"
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

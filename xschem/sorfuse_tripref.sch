@@ -96,29 +96,29 @@ C {lab_pin.sym} 3220 -160 0 0 {name=l76 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 3260 -130 0 0 {name=l77 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 3260 -160 0 0 {name=l78 sig_type=std_logic lab=VDD}
 T {same as MAMD} 3280 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -20 0 0 {name=MAIB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -20 0 0 {name=MAIB l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 -50 0 0 {name=l79 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 2820 -20 0 0 {name=l80 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 2860 10 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2860 -20 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {1u/4u: its gm sets the crossover, 5 MHz at tt} 2880 -12 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3240 -20 0 0 {name=MAIA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5u/4u: its gm sets the crossover, 1 MHz at fs_hot to 19 MHz at sf_cold} 2880 -12 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 -20 0 0 {name=MAIA l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3260 -50 0 0 {name=l83 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 3220 -20 0 0 {name=l84 sig_type=std_logic lab=RSO}
 C {lab_pin.sym} 3260 10 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3260 -20 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {same as MAIB} 3280 -12 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3240 110 0 0 {name=MAST l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3240 110 0 0 {name=MAST l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3260 80 0 0 {name=l87 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 3220 110 0 0 {name=l88 sig_type=std_logic lab=RSO}
 C {lab_pin.sym} 3260 140 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3260 110 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {hv 4u: off while RSO sits near VM, slews VBIAS down at start-up} 3280 118 0 0 0.15 0.15 {}
+T {hv 8u: off while RSO sits near VM, slews VBIAS down at start-up, start-up under 1 us at fs_hot} 3280 118 0 0 0.15 0.15 {}
 T {bias line} 2800 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2860 260 0 0 {name=CBIAS model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2860 260 0 0 {name=CBIAS model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2860 230 0 0 {name=l91 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2860 290 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {10 pF: dominant pole, holds the load switching kick near 10 mV} 2880 268 0 0 0.15 0.15 {}
+T {6 pF: dominant pole, crossover 1 MHz at fs_hot and 17 MHz at sf_cold} 2880 268 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3260 260 0 0 {name=CWB model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 3260 230 0 0 {name=l93 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 3260 290 0 0 {name=l94 sig_type=std_logic lab=VSS}
@@ -149,33 +149,21 @@ C {lab_pin.sym} 3760 270 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3760 240 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {same} 3780 248 0 0 0.15 0.15 {}
 T {up-slew assist} 4200 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -160 0 0 {name=MUDP l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -160 0 0 {name=MUDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4260 -190 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4220 -160 0 0 {name=l201 sig_type=std_logic lab=RSO}
-C {lab_pin.sym} 4260 -130 0 0 {name=l202 sig_type=std_logic lab=UPD}
+C {lab_pin.sym} 4220 -160 0 0 {name=l201 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 4260 -130 0 0 {name=l202 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 4260 -160 0 0 {name=l203 sig_type=std_logic lab=VDD}
-T {weak and long: trips well below V_M, about 1 uA at balance} 4280 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 -40 0 0 {name=MUDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4260 -70 0 0 {name=l204 sig_type=std_logic lab=UPD}
-C {lab_pin.sym} 4220 -40 0 0 {name=l205 sig_type=std_logic lab=RSO}
+T {strong against MUDN: trips about 0.2 V above the replica bitline at balance} 4280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 -40 0 0 {name=MUDN l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4260 -70 0 0 {name=l204 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 4220 -40 0 0 {name=l205 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 4260 -10 0 0 {name=l206 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4260 -40 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {minimum} 4280 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 80 0 0 {name=MUIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4260 50 0 0 {name=l208 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4220 80 0 0 {name=l209 sig_type=std_logic lab=UPD}
-C {lab_pin.sym} 4260 110 0 0 {name=l210 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 4260 80 0 0 {name=l211 sig_type=std_logic lab=VDD}
-T {minimum} 4280 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 200 0 0 {name=MUIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4260 170 0 0 {name=l212 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 4220 200 0 0 {name=l213 sig_type=std_logic lab=UPD}
-C {lab_pin.sym} 4260 230 0 0 {name=l214 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4260 200 0 0 {name=l215 sig_type=std_logic lab=VSS}
-T {minimum} 4280 208 0 0 0.15 0.15 {}
+T {weak and long: about 1 uA at balance, none in power-down} 4280 -32 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4240 320 0 0 {name=MAUP l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4260 290 0 0 {name=l216 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4220 320 0 0 {name=l217 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 4260 350 0 0 {name=l218 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 4260 320 0 0 {name=l219 sig_type=std_logic lab=VDD}
-T {pulls VBIAS up while RSO sits low; off at balance} 4280 328 0 0 0.15 0.15 {}
+T {pulls VBIAS up while the replica bitline sits far too high} 4280 328 0 0 0.15 0.15 {}

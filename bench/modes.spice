@@ -1,0 +1,294 @@
+sorfuse modes bench: mode changes and disturbances during a read, schematic
+* ---------------------------------------------------------------------------
+* modes.spice    reads under RD, TM_EN, PGM, RST_N, EN, VDD and FSOURCE events
+* ---------------------------------------------------------------------------
+
+.param vdd=1.2 vfs=3.3
+.param rf0=8k rf1=200 rf2=8k rf3=200 rf4=200 rf5=8k rf6=200 rf7=8k
+.param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
+.param rblown=10k qblow=1.5n
+.csparam vdd={vdd}
+
+* event times, pushed past the run where a case does not use them
+.param rdend=6.6n ttm=1 tpgm=1 trst=1 ten=1 vfsread=0
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include harness.spice
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+* The fuses hold 0xA5 (8 kOhm programmed, 200 ohm fresh). RD rises just
+* after the edge at 4.5 ns and is sampled at 6.5 ns (E0). Address 5 is
+* presented throughout, so a PGM event selects bit 5.
+
+Vclk clk_s   0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 2n 0 2.1n {vdd} {trst} {vdd} {trst+0.1n} 0)
+Ven  en_s    0 pwl(0 {vdd} {ten} {vdd} {ten+0.1n} 0)
+Vpgm pgm_s   0 pwl(0 0 {tpgm} 0 {tpgm+0.1n} {vdd})
+Va0  a0_s    0 dc {vdd}
+Va1  a1_s    0 dc 0
+Va2  a2_s    0 dc {vdd}
+Vrd  rd_s    0 pwl(0 0 4.6n 0 4.7n {vdd} {rdend} {vdd} {rdend+0.1n} 0)
+Vtm  tm_s    0 pwl(0 0 {ttm} 0 {ttm+0.1n} {vdd})
+Vfs  fsource 0 dc {vfsread}
+
+* latches start opposite to the data
+.ic v(xdut.xrow.xcol0.x)={vdd} v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)={vdd}
++ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)={vdd}
++ v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)={vdd}
+
+.save v(clk) v(rd) v(dvalid) v(vdd) v(vss) v(xdut.vbias) v(xdut.rwl) v(xdut.pre)
++ v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.sel5) v(rst_n)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ i(v.xdut.xbit0.xfuse.vsense) i(v.xdut.xbit1.xfuse.vsense)
++ i(v.xdut.xbit2.xfuse.vsense) i(v.xdut.xbit3.xfuse.vsense)
++ i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
++ i(v.xdut.xbit6.xfuse.vsense) i(v.xdut.xbit7.xfuse.vsense)
+.save v(xdut.xrow.xcol0.bl) v(xdut.xrow.xcol1.bl) v(xdut.xrow.xcol2.bl)
++ v(xdut.xrow.xcol3.bl) v(xdut.xrow.xcol4.bl) v(xdut.xrow.xcol5.bl)
++ v(xdut.xrow.xcol6.bl) v(xdut.xrow.xcol7.bl)
++ v(xdut.xrow.xcol0.so) v(xdut.xrow.xcol1.so) v(xdut.xrow.xcol2.so)
++ v(xdut.xrow.xcol3.so) v(xdut.xrow.xcol4.so) v(xdut.xrow.xcol5.so)
++ v(xdut.xrow.xcol6.so) v(xdut.xrow.xcol7.so)
+
+* ---------------------------------------------------------------------------
+* Cases
+* ---------------------------------------------------------------------------
+* Every figure starts from a value that fails its row. DOUT is checked
+* against 0xA5 with a procedure repeated in each case that reads it.
+
+.control
+let half = vdd / 2
+let expect = vector(8) * 0
+let expect[0] = 1
+let expect[2] = 1
+let expect[5] = 1
+let expect[7] = 1
+
+* ===========================================================================
+* 1 RD held high for four reads (edges at 6.5, 12.5, 18.5, 24.5 ns)
+* ===========================================================================
+
+alterparam rdend=25n
+reset
+tran 0.05n 34n
+let burst_errors = 0
+foreach read 1 2 3 4
+  let tup = 1
+  meas tran tup when v(dvalid)=half rise=$read from=4.6n
+  if tup gt 33e-9
+    let burst_errors = burst_errors + 8
+  end
+  let index = 0
+  foreach bit 0 1 2 3 4 5 6 7
+    let dsample = -10
+    meas tran dsample find v(dout$bit) at=$&tup
+    let got = dsample gt half
+    if got ne expect[index]
+      let burst_errors = burst_errors + 1
+    end
+    let index = index + 1
+    unlet dsample
+  end
+  unlet tup
+end
+print burst_errors
+
+* ===========================================================================
+* 2 TM_EN raised in the middle of a normal read
+* ===========================================================================
+* The read keeps its normal load (LDMB stays high) and its normal length
+* (DVALID by E0 + 6 ns).
+
+alterparam rdend=6.6n
+alterparam ttm=8.5n
+reset
+tran 0.05n 16n
+let tm_errors = 0
+let ldmb_low = 0
+meas tran ldmb_low min v(xdut.ldmb) from=6n to=16n
+if ldmb_low lt half
+  let tm_errors = tm_errors + 1
+end
+let tup = 1
+meas tran tup when v(dvalid)=half rise=1 from=4.6n
+if tup gt 12.5e-9
+  let tm_errors = tm_errors + 1
+end
+let index = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let dsample = -10
+  meas tran dsample find v(dout$bit) at=$&tup
+  let got = dsample gt half
+  if got ne expect[index]
+    let tm_errors = tm_errors + 1
+  end
+  let index = index + 1
+  unlet dsample
+end
+unlet tup
+print tm_errors
+
+* ===========================================================================
+* 3 PGM raised in the middle of a read, FSOURCE at 0 V
+* ===========================================================================
+* The read finishes with the right data, and the select of bit 5 rises only
+* after RWL has fallen. i_pgm_wait is the largest current through fuse 5
+* between the fall of RWL and the rise of its select.
+
+alterparam ttm=1
+alterparam tpgm=8.5n
+reset
+tran 0.05n 20n
+let pgm_errors = 0
+let tup = 1
+let trwl = 1
+let tsel = 0
+meas tran tup when v(dvalid)=half rise=1 from=4.6n
+meas tran trwl when v(xdut.rwl)=0.1*vdd fall=1 from=6n
+meas tran tsel when v(xdut.sel5)=half rise=1
+if tsel le trwl
+  let pgm_errors = pgm_errors + 1
+end
+let index = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let dsample = -10
+  meas tran dsample find v(dout$bit) at=$&tup
+  let got = dsample gt half
+  if got ne expect[index]
+    let pgm_errors = pgm_errors + 1
+  end
+  let index = index + 1
+  unlet dsample
+end
+let ifuse5 = abs(i(v.xdut.xbit5.xfuse.vsense))
+let iwait = 1
+meas tran iwait max ifuse5 from=$&trwl to=$&tsel
+let i_pgm_wait = iwait * 1e6
+let t_sel_wait = (tsel - trwl) * 1e9
+unlet tup trwl tsel iwait
+print pgm_errors
+print t_sel_wait
+print i_pgm_wait
+
+* ===========================================================================
+* 4 RST_N asserted in the middle of a read
+* ===========================================================================
+* RWL must be low and PRE on within 2 ns, with no fuse current spike above
+* the peak read current.
+
+alterparam tpgm=1
+alterparam trst=9n
+reset
+tran 0.05n 16n
+let trstf = 1
+let trwl = 1
+let tpre = 1
+meas tran trstf when v(rst_n)=half fall=1 from=8n
+meas tran trwl when v(xdut.rwl)=0.1*vdd fall=1 from=8n
+meas tran tpre when v(xdut.pre)=0.9*vdd rise=1 from=8n
+let t_rst_rwl = (trwl - trstf) * 1e9
+let t_rst_pre = (tpre - trstf) * 1e9
+let ireset = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let ifuse = abs(i(v.xdut.xbit{$bit}.xfuse.vsense))
+  let ibit = 1
+  meas tran ibit max ifuse from=$&trstf to=16n
+  if ibit gt ireset
+    let ireset = ibit
+  end
+  unlet ibit
+end
+let i_rst_peak = ireset * 1e6
+unlet trstf trwl tpre
+print t_rst_rwl
+print t_rst_pre
+print i_rst_peak
+
+* ===========================================================================
+* 5 EN taken low in the middle of a read
+* ===========================================================================
+* No row: the outcome is reported. The reference collapses and the loads
+* turn off, so programmed bits can read 0.
+
+alterparam trst=1
+alterparam ten=9n
+reset
+tran 0.05n 16n
+let en_dvalid = -1
+meas tran en_dvalid find v(dvalid) at=15.5n
+let en_dvalid = en_dvalid gt half
+let en_dout_errors = 0
+let index = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let dsample = -10
+  meas tran dsample find v(dout$bit) at=15.5n
+  let got = dsample gt half
+  if got ne expect[index]
+    let en_dout_errors = en_dout_errors + 1
+  end
+  let index = index + 1
+  unlet dsample
+end
+print en_dvalid
+print en_dout_errors
+
+* ===========================================================================
+* 6 FSOURCE left at 3.6 V through a read
+* ===========================================================================
+* Thin-oxide stress as in the program bench: the spread between the highest
+* and the lowest node that any sg13_lv device of the read path touches,
+* supplies included, through the read.
+
+alterparam ten=1
+alterparam vfsread=3.6
+reset
+tran 0.05n 16n
+let vhigh = v(vdd)
+let vlow = v(vss)
+foreach node xdut.pre xdut.rwl xdut.ldnb xdut.ldmb xdut.saen xdut.saenb xdut.vbias
+  let vhigh = (vhigh + v($node) + abs(vhigh - v($node))) / 2
+  let vlow = (vlow + v($node) - abs(vlow - v($node))) / 2
+end
+foreach bit 0 1 2 3 4 5 6 7
+  foreach node bl so
+    let vnode = v(xdut.xrow.xcol{$bit}.{$node})
+    let vhigh = (vhigh + vnode + abs(vhigh - vnode)) / 2
+    let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
+  end
+end
+let vspread = vhigh - vlow
+let v_lv_read = 10
+meas tran v_lv_read max vspread from=4n to=16n
+print v_lv_read
+
+* ===========================================================================
+* 7 VDD ramped with EN already high
+* ===========================================================================
+* VDD rises over 1 us with RST_N low; the reference must start by itself.
+* t_vdd_settle runs from VDD at its full value to the last time VBIAS is
+* outside 1 % of its final value.
+
+alterparam vfsread=0
+alterparam trst=3.5u
+reset
+alter @vvdd[pwl] = [ 0 0 1e-6 $&vdd ]
+alter @vrst[pwl] = [ 0 0 3u 0 ]
+tran 2n 3u 0 2n
+let vfinal = 0
+meas tran vfinal avg v(xdut.vbias) from=2.9u to=3u
+let band = abs(v(xdut.vbias) - vfinal) gt 0.01 * vfinal
+let tlast = vecmax(band * time)
+let t_vdd_settle = (tlast - 1e-6) * 1e9
+if vfinal lt 0.1
+  let t_vdd_settle = 1e4
+end
+print t_vdd_settle
+.endc
+
+.end
