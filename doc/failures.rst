@@ -240,7 +240,61 @@ Cause
    FSOURCE by the selected cell's current through the supply resistance,
    and the unselected fuse nodes follow through their fuses.
 
-Fix
-   Not made yet, and program_lv_stress is listed as unmet. Slower program
-   gate edges and a stronger local drive of the select inside the program
-   driver are the candidates.
+   A rerun after the read path changed gave the same 1.342 V and 1.331 V,
+   and copies of the decks at VDD 1.32 V with more nodes saved showed that
+   the largest excursion does not come from FSOURCE. It is the selected SEL
+   itself, 21.7 mV above VDD as it starts to fall and 18.9 mV below VSS as
+   it starts to rise (sf_cold), and the sf_cold figure is the same with
+   FSOURCE at 3.0 V. The sg13g2_and2_1 that drives SEL couples the edge of
+   its inner node into SEL through the gate-drain capacitance of its output
+   stage before that stage switches. The lv select inverter does the same
+   to SELB (6.0 mV). RWL is pulled 9.1 mV below VSS when the selected fuse
+   node falls by 3 V in about 0.6 ns, through the gate-drain capacitance of
+   the 27 um read NMOS. The unselected selects move by about 0.1 mV with
+   FSOURCE.
+
+Attempts
+   1. None made. The row was listed as unmet, with slower program gate
+      edges and a stronger local drive of the select as the candidates.
+   2. The lv select inverter was replaced by a pair of hv inverters at VDD
+      (2u/0.4u and 1u/0.45u, then 4u/0.4u and 2u/0.45u). SELB drives MLN2
+      and MH, and the second output drives MLN1, so SEL sees only one hv
+      gate pair and the nodes that FSOURCE edges reach touch only hv
+      devices. The figure rose, because SEL lost most of its load and the
+      hv inverter couples each SEL edge into SELB (SELB 54.7 mV below VSS
+      on release, scratch copy of the ff_hot deck). Not kept.
+   3. The lv select inverter was restored. An hv NMOS and an hv PMOS of
+      20u/2u, each about 200 fF when on, load SEL, which divides the
+      feedthrough charge and slows SEL, so SELB is kicked less as well. The
+      program gate pull-up MB2P went from 4u to 1u, so FN falls over about
+      2.5 ns at sf_cold and RWL is kicked less. PG now reaches 90% of
+      FSOURCE within 9 ns of SEL at ss_cold, -40 C, 3.0 V (scratch copy
+      of that deck). Kept.
+
+The figures below are v_lv_max with FSOURCE at 3.6 V from signoff sim,
+program, on the schematics. Attempt 1 is the rerun before any change.
+
+=========  ========  ========  ========  ========  ========
+Attempt    tt        ss_cold   ff_hot    sf_cold   fs_hot
+=========  ========  ========  ========  ========  ========
+1          not run   not run   1.3308 V  1.3417 V  not run
+2          1.2358 V  not run   1.3747 V  1.3630 V  not run
+3          1.2022 V  1.0839 V  1.3221 V  1.3229 V  1.0822 V
+=========  ========  ========  ========  ========  ========
+
+With attempt 3 every other program row stays met at all five corners, and
+the unselected-cell current fell to 8.87 uA at sf_cold.
+
+Status
+   The row is still missed at sf_cold and ff_hot. At sf_cold SEL passes
+   VDD by 2.9 mV as it starts to fall and RWL passes VSS by 2.5 mV on the
+   select edge. At ff_hot RWL sets the figure with 2.1 mV (scratch copies
+   of both decks, which give the same figures as sign-off).
+
+   No load brings the SEL excursion to zero, because every static CMOS
+   output that switches pushes its node outward at the start of the edge,
+   and a load only divides that charge down. The and2_1 alone, loaded by
+   20 fF, 200 fF and 500 fF, went 26.5 mV, 3.4 mV and 1.4 mV below VSS at
+   sf_cold (scratch). SELB behaves the same way. The selected SEL and SELB
+   switch inside the stress window and VDD is 1.32 V at sf_cold and ff_hot,
+   so no sizing of the program driver keeps the figure at or below 1.32 V.
