@@ -63,12 +63,12 @@ C {lab_pin.sym} 1460 -10 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 -40 0 0 {name=l31 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 1460 -40 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {small: light load on LS} 1480 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -160 0 0 {name=MB2P l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -160 0 0 {name=MB2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1760 -130 0 0 {name=l33 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1760 -190 0 0 {name=l34 sig_type=std_logic lab=FSOURCE}
 C {lab_pin.sym} 1720 -160 0 0 {name=l35 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 1760 -160 0 0 {name=l36 sig_type=std_logic lab=FSOURCE}
-T {4u: PG at 90% within 5 ns of SEL at every corner} 1780 -152 0 0 0.15 0.15 {}
+T {1u: PG at 90% within 10 ns of SEL, a slow FN fall kicks RWL less} 1780 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 -40 0 0 {name=MB2N l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 -70 0 0 {name=l37 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1760 -10 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -97,3 +97,18 @@ C {sg13g2_pr/cap_cpara.sym} 2400 60 0 0 {name=CPG model=cparasitic C=5f spicepre
 C {lab_pin.sym} 2400 30 0 0 {name=l51 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2400 90 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {5f, program gate wire} 2420 68 0 0 0.15 0.15 {}
+T {select load} 200 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=MCN l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 170 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 230 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 200 0 0 {name=l55 sig_type=std_logic lab=SEL}
+C {lab_pin.sym} 260 200 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {20u/2u: about 200 fF while SEL is high} 280 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 320 0 0 {name=MCP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 290 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 260 350 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 320 0 0 {name=l59 sig_type=std_logic lab=SEL}
+C {lab_pin.sym} 260 320 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {same as MCN, while SEL is low} 280 328 0 0 0.15 0.15 {}
+T {The sequencer cell's own feedthrough drives SEL past the rail at the start of each edge.} 200 400 0 0 0.2 0.2 {}
+T {The gate load divides that charge down, and slows SEL, which also shrinks the kick on SELB.} 200 425 0 0 0.2 0.2 {}
