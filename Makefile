@@ -8,9 +8,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := sorfuse_rdcol sorfuse_rdrep sorfuse_rdend sorfuse_tripref sorfuse_rddrv sorfuse_pgdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ      := build/rtl/sorfuse_seq.spice
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+RDROW    := build/rdrow/sorfuse_rdrow.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test tests signoff clean
+.PHONY: all netlists rtl layout picture test tests signoff clean
 
 # main job: function bench at tt
 all: netlists rtl
@@ -32,10 +34,30 @@ $(SEQ) build/rtl/sorfuse_seq.v &: rtl/sorfuse_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/rtl
 	SEQ_OUT=build/rtl TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c scripts/synth_seq.tcl
 
+# Read row layout, drawn by its script in Magic. Magic stays at its prompt
+# after a script error and exits 0, so the GDS that the script writes last
+# is checked.
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/rdrow_layout.tcl </dev/null
+	test -s build/layout/sorfuse_rdrow.gds
+
+# picture of the read row
+picture: layout
+	klayout -zz -r scripts/rdrow_png.py
+
+# Read row schematic with the leaves inside it, for the layout checks. Its
+# cparasitic wire loads are dropped, because LVS refuses ideal elements and
+# the extraction gives the wiring capacitance itself.
+$(RDROW): spice/sorfuse_rdrow.spice build/xschem/sorfuse_rdcol.spice \
+		build/xschem/sorfuse_rdrep.spice build/xschem/sorfuse_rdend.spice
+	@mkdir -p build/rdrow
+	cat $^ | sed '/^[Xx][^ ]* .* cparasitic /d' > $@
+
 tests: netlists rtl
 	tclsh tests/run.tcl
 
-signoff: netlists rtl
+signoff: netlists rtl layout $(RDROW)
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: tests signoff
