@@ -39,6 +39,7 @@ $(SEQ) build/rtl/sorfuse_seq.v &: rtl/sorfuse_seq.sv scripts/synth_seq.tcl
 # is checked.
 layout:
 	@mkdir -p build/layout
+	rm -f build/layout/sorfuse_rdrow.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/rdrow_layout.tcl </dev/null
 	test -s build/layout/sorfuse_rdrow.gds
 
@@ -54,8 +55,9 @@ $(RDROW): spice/sorfuse_rdrow.spice build/xschem/sorfuse_rdcol.spice \
 	@mkdir -p build/rdrow
 	cat $^ | sed '/^[Xx][^ ]* .* cparasitic /d' > $@
 
-tests: netlists rtl
+tests: netlists rtl layout
 	tclsh tests/run.tcl
+	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rdrow.gds sorfuse_rdrow
 
 signoff: netlists rtl layout $(RDROW)
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -35,9 +35,9 @@ Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0
 
 * latches start at DOUT = 1, so the read flips every bit
-.ic v(xdut.xrow.xcol0.x)=0 v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)=0
-+ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
-+ v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
+.ic v(xdut.xrow.xcol0_x)=0 v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)=0
++ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
++ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
 
 .save i(vidd) v(vddm) v(dout0) v(dout7)
 

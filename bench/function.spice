@@ -52,9 +52,9 @@ Vfs fsource_s 0 pwl(0 0 10n 0 40n {vfs} 360n {vfs} 390n 0 430n 0 460n {vfs}
 Rfs fsource_s fsource 2
 
 * latches start opposite to the pattern read back first
-.ic v(xdut.xrow.xcol0.x)=0 v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)=0
-+ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
-+ v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
+.ic v(xdut.xrow.xcol0_x)=0 v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)=0
++ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
++ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dvalid) v(fsource) v(pgm) v(rd) v(xdut.fn0) v(xdut.fn2) v(xdut.fn5) v(xdut.fn7)

@@ -38,9 +38,9 @@ Vtm  tm_s    0 pwl(0 0 {ttm} 0 {ttm+0.1n} {vdd})
 Vfs  fsource 0 dc {vfsread}
 
 * latches start opposite to the data
-.ic v(xdut.xrow.xcol0.x)={vdd} v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)={vdd}
-+ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)={vdd}
-+ v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)={vdd}
+.ic v(xdut.xrow.xcol0_x)={vdd} v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)={vdd}
++ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)={vdd}
++ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)={vdd}
 
 .save v(clk) v(rd) v(dvalid) v(vdd) v(vss) v(xdut.vbias) v(xdut.rwl) v(xdut.pre)
 + v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.sel5) v(rst_n)
@@ -49,12 +49,12 @@ Vfs  fsource 0 dc {vfsread}
 + i(v.xdut.xbit2.xfuse.vsense) i(v.xdut.xbit3.xfuse.vsense)
 + i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
 + i(v.xdut.xbit6.xfuse.vsense) i(v.xdut.xbit7.xfuse.vsense)
-.save v(xdut.xrow.xcol0.bl) v(xdut.xrow.xcol1.bl) v(xdut.xrow.xcol2.bl)
-+ v(xdut.xrow.xcol3.bl) v(xdut.xrow.xcol4.bl) v(xdut.xrow.xcol5.bl)
-+ v(xdut.xrow.xcol6.bl) v(xdut.xrow.xcol7.bl)
-+ v(xdut.xrow.xcol0.so) v(xdut.xrow.xcol1.so) v(xdut.xrow.xcol2.so)
-+ v(xdut.xrow.xcol3.so) v(xdut.xrow.xcol4.so) v(xdut.xrow.xcol5.so)
-+ v(xdut.xrow.xcol6.so) v(xdut.xrow.xcol7.so)
+.save v(xdut.xrow.xcol0_bl) v(xdut.xrow.xcol1_bl) v(xdut.xrow.xcol2_bl)
++ v(xdut.xrow.xcol3_bl) v(xdut.xrow.xcol4_bl) v(xdut.xrow.xcol5_bl)
++ v(xdut.xrow.xcol6_bl) v(xdut.xrow.xcol7_bl)
++ v(xdut.xrow.xcol0_so) v(xdut.xrow.xcol1_so) v(xdut.xrow.xcol2_so)
++ v(xdut.xrow.xcol3_so) v(xdut.xrow.xcol4_so) v(xdut.xrow.xcol5_so)
++ v(xdut.xrow.xcol6_so) v(xdut.xrow.xcol7_so)
 
 * ---------------------------------------------------------------------------
 * Cases
@@ -257,7 +257,7 @@ foreach node xdut.pre xdut.rwl xdut.ldnb xdut.ldmb xdut.saen xdut.saenb xdut.vbi
 end
 foreach bit 0 1 2 3 4 5 6 7
   foreach node bl so
-    let vnode = v(xdut.xrow.xcol{$bit}.{$node})
+    let vnode = v(xdut.xrow.xcol{$bit}_{$node})
     let vhigh = (vhigh + vnode + abs(vhigh - vnode)) / 2
     let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
   end

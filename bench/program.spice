@@ -54,9 +54,9 @@ Rfs fsource_s fsource 2
 
 * Column latches are set too, because an unset latch in all eight columns
 * stalls the operating point at ss_cold.
-.ic v(xdut.xrow.xcol0.x)=0 v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)=0
-+   v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
-+   v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
+.ic v(xdut.xrow.xcol0_x)=0 v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)=0
++   v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
++   v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
 
 * ---------------------------------------------------------------------------
 * Saved nodes
@@ -68,22 +68,22 @@ Rfs fsource_s fsource 2
 + i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
 + i(v.xdut.xbit6.xfuse.vsense) i(v.xdut.xbit7.xfuse.vsense)
 + v(xdut.pre) v(xdut.rwl) v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.vbias)
-.save v(xdut.xrow.xcol0.bl) v(xdut.xrow.xcol0.xn) v(xdut.xrow.xcol0.xm)
-+ v(xdut.xrow.xcol0.so) v(xdut.xrow.xcol0.cp) v(xdut.xrow.xcol0.cn)
-.save v(xdut.xrow.xcol1.bl) v(xdut.xrow.xcol1.xn) v(xdut.xrow.xcol1.xm)
-+ v(xdut.xrow.xcol1.so) v(xdut.xrow.xcol1.cp) v(xdut.xrow.xcol1.cn)
-.save v(xdut.xrow.xcol2.bl) v(xdut.xrow.xcol2.xn) v(xdut.xrow.xcol2.xm)
-+ v(xdut.xrow.xcol2.so) v(xdut.xrow.xcol2.cp) v(xdut.xrow.xcol2.cn)
-.save v(xdut.xrow.xcol3.bl) v(xdut.xrow.xcol3.xn) v(xdut.xrow.xcol3.xm)
-+ v(xdut.xrow.xcol3.so) v(xdut.xrow.xcol3.cp) v(xdut.xrow.xcol3.cn)
-.save v(xdut.xrow.xcol4.bl) v(xdut.xrow.xcol4.xn) v(xdut.xrow.xcol4.xm)
-+ v(xdut.xrow.xcol4.so) v(xdut.xrow.xcol4.cp) v(xdut.xrow.xcol4.cn)
-.save v(xdut.xrow.xcol5.bl) v(xdut.xrow.xcol5.xn) v(xdut.xrow.xcol5.xm)
-+ v(xdut.xrow.xcol5.so) v(xdut.xrow.xcol5.cp) v(xdut.xrow.xcol5.cn)
-.save v(xdut.xrow.xcol6.bl) v(xdut.xrow.xcol6.xn) v(xdut.xrow.xcol6.xm)
-+ v(xdut.xrow.xcol6.so) v(xdut.xrow.xcol6.cp) v(xdut.xrow.xcol6.cn)
-.save v(xdut.xrow.xcol7.bl) v(xdut.xrow.xcol7.xn) v(xdut.xrow.xcol7.xm)
-+ v(xdut.xrow.xcol7.so) v(xdut.xrow.xcol7.cp) v(xdut.xrow.xcol7.cn)
+.save v(xdut.xrow.xcol0_bl) v(xdut.xrow.xcol0_xn) v(xdut.xrow.xcol0_xm)
++ v(xdut.xrow.xcol0_so) v(xdut.xrow.xcol0_cp) v(xdut.xrow.xcol0_cn)
+.save v(xdut.xrow.xcol1_bl) v(xdut.xrow.xcol1_xn) v(xdut.xrow.xcol1_xm)
++ v(xdut.xrow.xcol1_so) v(xdut.xrow.xcol1_cp) v(xdut.xrow.xcol1_cn)
+.save v(xdut.xrow.xcol2_bl) v(xdut.xrow.xcol2_xn) v(xdut.xrow.xcol2_xm)
++ v(xdut.xrow.xcol2_so) v(xdut.xrow.xcol2_cp) v(xdut.xrow.xcol2_cn)
+.save v(xdut.xrow.xcol3_bl) v(xdut.xrow.xcol3_xn) v(xdut.xrow.xcol3_xm)
++ v(xdut.xrow.xcol3_so) v(xdut.xrow.xcol3_cp) v(xdut.xrow.xcol3_cn)
+.save v(xdut.xrow.xcol4_bl) v(xdut.xrow.xcol4_xn) v(xdut.xrow.xcol4_xm)
++ v(xdut.xrow.xcol4_so) v(xdut.xrow.xcol4_cp) v(xdut.xrow.xcol4_cn)
+.save v(xdut.xrow.xcol5_bl) v(xdut.xrow.xcol5_xn) v(xdut.xrow.xcol5_xm)
++ v(xdut.xrow.xcol5_so) v(xdut.xrow.xcol5_cp) v(xdut.xrow.xcol5_cn)
+.save v(xdut.xrow.xcol6_bl) v(xdut.xrow.xcol6_xn) v(xdut.xrow.xcol6_xm)
++ v(xdut.xrow.xcol6_so) v(xdut.xrow.xcol6_cp) v(xdut.xrow.xcol6_cn)
+.save v(xdut.xrow.xcol7_bl) v(xdut.xrow.xcol7_xn) v(xdut.xrow.xcol7_xm)
++ v(xdut.xrow.xcol7_so) v(xdut.xrow.xcol7_cp) v(xdut.xrow.xcol7_cn)
 .save v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
 .save v(xdut.xbit0.xprog.selb) v(xdut.xbit1.xprog.selb)
@@ -156,7 +156,7 @@ foreach node xdut.pre xdut.rwl xdut.ldnb xdut.ldmb xdut.saen xdut.saenb xdut.vbi
 end
 foreach bit 0 1 2 3 4 5 6 7
   foreach node bl xn xm so cp cn
-    let vnode = v(xdut.xrow.xcol{$bit}.{$node})
+    let vnode = v(xdut.xrow.xcol{$bit}_{$node})
     let vhigh = (vhigh + vnode + abs(vhigh - vnode)) / 2
     let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
   end

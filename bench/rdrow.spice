@@ -73,8 +73,8 @@ Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 * The trip reference starts near its balance, as in its own bench, and every
 * latch starts on the value it must leave.
 .nodeset v(vbias)=0.45 v(rbl)=0.5 v(xref.vm)=0.5 v(rso)=0.5
-.ic v(xrow.xcol0.x)=0 v(xrow.xcol1.x)={vdd} v(xrow.xcol2.x)=0 v(xrow.xcol3.x)={vdd}
-+ v(xrow.xcol4.x)=0 v(xrow.xcol5.x)={vdd} v(xrow.xcol6.x)=0 v(xrow.xcol7.x)={vdd}
+.ic v(xrow.xcol0_x)=0 v(xrow.xcol1_x)={vdd} v(xrow.xcol2_x)=0 v(xrow.xcol3_x)={vdd}
++ v(xrow.xcol4_x)=0 v(xrow.xcol5_x)={vdd} v(xrow.xcol6_x)=0 v(xrow.xcol7_x)={vdd}
 
 .save v(vbias) v(en) v(saenb) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7)

@@ -37,9 +37,9 @@ Vtm  tm_s    0 pwl(0 0 4.6n 0 4.7n {vdd*tmode} 6.6n {vdd*tmode} 6.7n 0)
 Vfs  fsource 0 dc 0
 
 * latches start opposite to the data
-.ic v(xdut.xrow.xcol0.x)={vdd} v(xdut.xrow.xcol1.x)={vdd} v(xdut.xrow.xcol2.x)={vdd}
-+ v(xdut.xrow.xcol3.x)={vdd} v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
-+ v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
+.ic v(xdut.xrow.xcol0_x)={vdd} v(xdut.xrow.xcol1_x)={vdd} v(xdut.xrow.xcol2_x)={vdd}
++ v(xdut.xrow.xcol3_x)={vdd} v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
++ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
 
 .save v(rd) v(clk) v(dvalid) v(xdut.saen) v(xdut.sae) v(xdut.done) v(xdut.saed) v(xdut.saenb) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.vbias)

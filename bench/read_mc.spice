@@ -34,14 +34,14 @@ Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} 2.6n {vdd} 2.7n 0)
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0
 
-.ic v(xdut.xrow.xcol0.x)={vdd} v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)={vdd}
-+ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)={vdd} v(xdut.xrow.xcol5.x)=0
-+ v(xdut.xrow.xcol6.x)={vdd} v(xdut.xrow.xcol7.x)=0
+.ic v(xdut.xrow.xcol0_x)={vdd} v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)={vdd}
++ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)={vdd} v(xdut.xrow.xcol5_x)=0
++ v(xdut.xrow.xcol6_x)={vdd} v(xdut.xrow.xcol7_x)=0
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(xdut.saenb) v(xdut.rbl)
-+ v(xdut.xrow.xcol0.bl) v(xdut.xrow.xcol1.bl) v(xdut.xrow.xcol2.bl) v(xdut.xrow.xcol3.bl)
-+ v(xdut.xrow.xcol4.bl) v(xdut.xrow.xcol5.bl) v(xdut.xrow.xcol6.bl) v(xdut.xrow.xcol7.bl)
++ v(xdut.xrow.xcol0_bl) v(xdut.xrow.xcol1_bl) v(xdut.xrow.xcol2_bl) v(xdut.xrow.xcol3_bl)
++ v(xdut.xrow.xcol4_bl) v(xdut.xrow.xcol5_bl) v(xdut.xrow.xcol6_bl) v(xdut.xrow.xcol7_bl)
 
 * ---------------------------------------------------------------------------
 * Runs
@@ -73,7 +73,7 @@ foreach bit 0 1 2 3 4 5 6 7
     let errors = errors + 1
   end
   let vbl = -10
-  meas tran vbl find v(xdut.xrow.xcol{$bit}.bl) at=$&thold
+  meas tran vbl find v(xdut.xrow.xcol{$bit}_bl) at=$&thold
   let distance = (vbl - vref) * 1e3
   if high eq 0
     let distance = -distance

@@ -39,9 +39,9 @@ Xrefcopy nref 0 0 rppd w=2e-6 l=122e-6 m=1 b=0
 Iref     0 nref 10u
 
 * every latch starts at DOUT = 1, so a bit that reads 0 must flip it
-.ic v(xdut.xrow.xcol0.x)=0 v(xdut.xrow.xcol1.x)=0 v(xdut.xrow.xcol2.x)=0
-+ v(xdut.xrow.xcol3.x)=0 v(xdut.xrow.xcol4.x)=0 v(xdut.xrow.xcol5.x)=0
-+ v(xdut.xrow.xcol6.x)=0 v(xdut.xrow.xcol7.x)=0
+.ic v(xdut.xrow.xcol0_x)=0 v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)=0
++ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
++ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
 
 .save v(nref) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 

@@ -43,8 +43,8 @@ set device_table {
     MSIP    lv_pmos    0.3   0.13   1
     MSIN    lv_nmos    4.0   0.13   1
     MSEN    lv_nmos    4.0   0.13   1
-    MEP     lv_pmos    1.0   0.13   1
-    MEN     lv_nmos    0.5   0.13   1
+    MEP     lv_pmos    2.0   0.13   1
+    MEN     lv_nmos    1.0   0.13   1
 }
 foreach {name kind w l nf} $device_table {
     set device($name) [list sg13_$kind $w $l $nf]
