@@ -12,7 +12,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RDROW    := build/rdrow/sorfuse_rdrow.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout picture test tests signoff clean
+.PHONY: all netlists rtl layout picture test tests signoff mc crossings clean
 
 # main job: function bench at tt
 all: netlists rtl
@@ -65,6 +65,20 @@ signoff: netlists rtl layout $(RDROW)
 test: tests signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Sweeps outside CI: 100 mismatch samples of every column's trip at the
+# corners of the highest and lowest normal trip, and each block's shortest
+# bench at the corner crossings.
+SWEEPS := sweeps/sorfuse_sweeps.toml
+JOBS   ?= 4
+
+mc: netlists rtl layout $(RDROW)
+	signoff sim $(SWEEPS) trip_mc -j $(JOBS) --out build/mc
+	tclsh scripts/mc_stats.tcl build/mc/spec/trip_mc
+
+crossings: netlists rtl layout $(RDROW)
+	signoff sim $(SWEEPS) tripref read trip program --samples 0 \
+		--corner ss_cold_hi,ff_hot_lo,ff_wcs,ss_bcs -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

@@ -11,9 +11,9 @@ Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Vidd vdd vddm 0
 
-* input drivers
+* input drivers, CLK and RST_N stronger because they reach every register
 Xbclk clk   clk_s   vdd vss sg13g2_buf_2
-Xbrst rst_n rst_n_s vdd vss sg13g2_buf_1
+Xbrst rst_n rst_n_s vdd vss sg13g2_buf_2
 Xben  en    en_s    vdd vss sg13g2_buf_1
 Xbrd  rd    rd_s    vdd vss sg13g2_buf_1
 Xbtm  tm_en tm_s    vdd vss sg13g2_buf_1

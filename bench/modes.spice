@@ -103,7 +103,7 @@ print burst_errors
 * 2 TM_EN raised in the middle of a normal read
 * ===========================================================================
 * The read keeps its normal load (LDMB stays high) and its normal length
-* (DVALID by E0 + 6 ns).
+* (DVALID by E0 + 7.5 ns, where a margin read gives it after E0 + 9 ns).
 
 alterparam rdend=6.6n
 alterparam ttm=8.5n
@@ -117,7 +117,7 @@ if ldmb_low lt half
 end
 let tup = 1
 meas tran tup when v(dvalid)=half rise=1 from=4.6n
-if tup gt 12.5e-9
+if tup gt 14e-9
   let tm_errors = tm_errors + 1
 end
 let index = 0
@@ -139,7 +139,8 @@ print tm_errors
 * ===========================================================================
 * The read finishes with the right data, and the select of bit 5 rises only
 * after RWL has fallen. i_pgm_wait is the largest current through fuse 5
-* between the fall of RWL and the rise of its select.
+* after RWL has fallen below 2 % of VDD, where the read's own edge currents
+* have died away, until its select rises.
 
 alterparam ttm=1
 alterparam tpgm=8.5n
@@ -152,6 +153,8 @@ let tsel = 0
 meas tran tup when v(dvalid)=half rise=1 from=4.6n
 meas tran trwl when v(xdut.rwl)=0.1*vdd fall=1 from=6n
 meas tran tsel when v(xdut.sel5)=half rise=1
+let toff = 1
+meas tran toff when v(xdut.rwl)=0.02*vdd fall=1 from=6n
 if tsel le trwl
   let pgm_errors = pgm_errors + 1
 end
@@ -168,10 +171,10 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 let ifuse5 = abs(i(v.xdut.xbit5.xfuse.vsense))
 let iwait = 1
-meas tran iwait max ifuse5 from=$&trwl to=$&tsel
+meas tran iwait max ifuse5 from=$&toff to=$&tsel
 let i_pgm_wait = iwait * 1e6
 let t_sel_wait = (tsel - trwl) * 1e9
-unlet tup trwl tsel iwait
+unlet tup trwl tsel toff iwait
 print pgm_errors
 print t_sel_wait
 print i_pgm_wait
@@ -180,7 +183,8 @@ print i_pgm_wait
 * 4 RST_N asserted in the middle of a read
 * ===========================================================================
 * RWL must be low and PRE on within 2 ns, with no fuse current spike above
-* the peak read current.
+* the peak read current. Low is below 0.3 VDD, where every read NMOS is off,
+* and on is above 0.7 VDD.
 
 alterparam tpgm=1
 alterparam trst=9n
@@ -190,8 +194,8 @@ let trstf = 1
 let trwl = 1
 let tpre = 1
 meas tran trstf when v(rst_n)=half fall=1 from=8n
-meas tran trwl when v(xdut.rwl)=0.1*vdd fall=1 from=8n
-meas tran tpre when v(xdut.pre)=0.9*vdd rise=1 from=8n
+meas tran trwl when v(xdut.rwl)=0.3*vdd fall=1 from=8n
+meas tran tpre when v(xdut.pre)=0.7*vdd rise=1 from=8n
 let t_rst_rwl = (trwl - trstf) * 1e9
 let t_rst_pre = (tpre - trstf) * 1e9
 let ireset = 0
@@ -270,7 +274,8 @@ print v_lv_read
 * ===========================================================================
 * 7 VDD ramped with EN already high
 * ===========================================================================
-* VDD rises over 1 us with RST_N low; the reference must start by itself.
+* VDD rises over 1 us with RST_N low and the clock stopped; the reference
+* must start by itself.
 * t_vdd_settle runs from VDD at its full value to the last time VBIAS is
 * outside 1 % of its final value.
 
@@ -279,6 +284,7 @@ alterparam trst=3.5u
 reset
 alter @vvdd[pwl] = [ 0 0 1e-6 $&vdd ]
 alter @vrst[pwl] = [ 0 0 3u 0 ]
+alter @vclk[pwl] = [ 0 0 3u 0 ]
 tran 2n 3u 0 2n
 let vfinal = 0
 meas tran vfinal avg v(xdut.vbias) from=2.9u to=3u

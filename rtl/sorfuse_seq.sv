@@ -61,7 +61,9 @@ module sorfuse_seq (
   end
 
   assign margin_next  = start ? TM_EN : MRG;
-  assign program_next = PGM && step_next == StepIdle;
+  // A select waits for one idle clock after a read, so that RWL has fallen
+  // before any program gate can rise.
+  assign program_next = PGM && !busy && step_next == StepIdle;
 
   // ==========================================================================
   // Rising-edge registers

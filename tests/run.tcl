@@ -268,5 +268,21 @@ if {[file exists $tripref]} {
     check "trip reference netlist exists" 0 "$tripref missing"
 }
 
+# ---------------------------------------------------------------------------
+# mc_stats.tcl
+# ---------------------------------------------------------------------------
+# Two samples of eight columns at 4 and 5 kOhm (margin 15 and 17 kOhm): mean
+# 4.5 kOhm, sample sigma 0.516 kOhm, 6.8 sigma to 8 kOhm, 8.3 sigma to
+# 200 ohm, gap 6.5 sigma.
+
+set mc [file join $root scripts mc_stats.tcl]
+set status [catch {exec tclsh $mc [file join $cases mc_good] 2>@1} output]
+check "mc_stats gives the known mean, sigma and margins" \
+    [expr {$status == 0 && [string match "*| ss_cold | 16 | 4.500 kOhm | 0.516 kOhm | 6.8 | 8.3 | 16.00 kOhm | 1.033 kOhm | 6.5 |*" $output]}] $output
+foreach {case name} {mc_missing "a missing column" mc_garbled "a garbled value" mc_none "an empty folder"} {
+    set status [catch {exec tclsh $mc [file join $cases $case] 2>@1} output]
+    check "mc_stats fails on $name" [expr {$status != 0}] $output
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -280,12 +280,12 @@ C {lab_pin.sym} 3320 -40 0 0 {name=l305 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 3360 -10 0 0 {name=l306 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3360 -40 0 0 {name=l307 sig_type=std_logic lab=VSS}
 T {weak: RWL rises in about 0.5 ns at ff_hot, rise spike under 100 uA} 3380 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 80 0 0 {name=MRNP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 80 0 0 {name=MRNP l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 50 0 0 {name=l308 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3320 80 0 0 {name=l309 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 3360 110 0 0 {name=l310 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3360 80 0 0 {name=l311 sig_type=std_logic lab=VDD}
-T {weak: RWL falls in about 1 ns at ff_hot, fall spike near 50 uA} 3380 88 0 0 0.15 0.15 {}
+T {weak: RWL falls in about 0.7 ns at ff_hot, fall spike under 100 uA} 3380 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 200 0 0 {name=MRNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3360 170 0 0 {name=l312 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3320 200 0 0 {name=l313 sig_type=std_logic lab=RWLON}
