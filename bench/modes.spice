@@ -23,14 +23,14 @@ sorfuse modes bench: mode changes and disturbances during a read, schematic
 * Stimulus
 * ---------------------------------------------------------------------------
 * The fuses hold 0xA5 (8 kOhm programmed, 200 ohm fresh). RD rises just
-* after the edge at 4.5 ns and is sampled at 6.5 ns (E0). Address 5 is
-* presented throughout, so a PGM event selects bit 5.
+* after the edge at 4.5 ns and is sampled at 6.5 ns (E0). Address 4, a fresh
+* fuse, is presented throughout, so a PGM event selects bit 4.
 
 Vclk clk_s   0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 2n 0 2.1n {vdd} {trst} {vdd} {trst+0.1n} 0)
 Ven  en_s    0 pwl(0 {vdd} {ten} {vdd} {ten+0.1n} 0)
 Vpgm pgm_s   0 pwl(0 0 {tpgm} 0 {tpgm+0.1n} {vdd})
-Va0  a0_s    0 dc {vdd}
+Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc {vdd}
 Vrd  rd_s    0 pwl(0 0 4.6n 0 4.7n {vdd} {rdend} {vdd} {rdend+0.1n} 0)
@@ -43,7 +43,7 @@ Vfs  fsource 0 dc {vfsread}
 + v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)={vdd}
 
 .save v(clk) v(rd) v(dvalid) v(vdd) v(vss) v(xdut.vbias) v(xdut.rwl) v(xdut.pre)
-+ v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.sel5) v(rst_n)
++ v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.sel4) v(rst_n)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + i(v.xdut.xbit0.xfuse.vsense) i(v.xdut.xbit1.xfuse.vsense)
 + i(v.xdut.xbit2.xfuse.vsense) i(v.xdut.xbit3.xfuse.vsense)
@@ -137,8 +137,8 @@ print tm_errors
 * ===========================================================================
 * 3 PGM raised in the middle of a read, FSOURCE at 0 V
 * ===========================================================================
-* The read finishes with the right data, and the select of bit 5 rises only
-* after RWL has fallen. i_pgm_wait is the largest current through fuse 5
+* The read finishes with the right data, and the select of bit 4 rises only
+* after RWL has fallen. i_pgm_wait is the largest current through fuse 4
 * after RWL has fallen below 2 % of VDD, where the read's own edge currents
 * have died away, until its select rises.
 
@@ -152,7 +152,7 @@ let trwl = 1
 let tsel = 0
 meas tran tup when v(dvalid)=half rise=1 from=4.6n
 meas tran trwl when v(xdut.rwl)=0.1*vdd fall=1 from=6n
-meas tran tsel when v(xdut.sel5)=half rise=1
+meas tran tsel when v(xdut.sel4)=half rise=1
 let toff = 1
 meas tran toff when v(xdut.rwl)=0.02*vdd fall=1 from=6n
 if tsel le trwl
@@ -169,9 +169,9 @@ foreach bit 0 1 2 3 4 5 6 7
   let index = index + 1
   unlet dsample
 end
-let ifuse5 = abs(i(v.xdut.xbit5.xfuse.vsense))
+let ifuse4 = abs(i(v.xdut.xbit4.xfuse.vsense))
 let iwait = 1
-meas tran iwait max ifuse5 from=$&toff to=$&tsel
+meas tran iwait max ifuse4 from=$&toff to=$&tsel
 let i_pgm_wait = iwait * 1e6
 let t_sel_wait = (tsel - trwl) * 1e9
 unlet tup trwl tsel toff iwait

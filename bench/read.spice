@@ -54,7 +54,8 @@ Vfs  fsource 0 dc 0
 * nothing cannot pass. DVALID is judged on the three reads of the burst:
 * its delay from RD, its lead over the fall of SAEN at the row's far end
 * (the return inverter there sees the same node), the data it flags, and
-* how long it stays high before the next read's latch opens.
+* how long it stays high before the next read's latch opens. A DVALID edge
+* that never comes fails all four of its rows.
 
 .control
 set ipeak = 0
@@ -118,9 +119,9 @@ foreach mode 0 1
     let lead = 1e3
     let high = 1e3
     foreach read 1 2 3
-      let tup = 1
-      let tsae = 0
-      let tdown = 0
+      let tup = -1
+      let tsae = 1
+      let tdown = -1
       meas tran tup when v(dvalid)=half rise=$read from=4.6n
       meas tran tsae when v(xdut.saen)=half fall=$read
       let gap = (tup - tsae) * 1e9
@@ -130,21 +131,28 @@ foreach mode 0 1
       if $read lt 3
         meas tran tdown when v(dvalid)=half fall=$read from=4.6n
         let width = (tdown - tup) * 1e9
+        if tup lt 0
+          let width = -1
+        end
         if width lt high
           let high = width
         end
       end
-      foreach bit 0 1 2 3 4 5 6 7
-        let dsample = -10
-        meas tran dsample find v(dout$bit) at=$&tup
-        let got = dsample gt half
-        if dsample lt -5
-          let got = 1 - ($bit lt 4)
+      if tup lt 0
+        let errors = errors + 8
+      else
+        foreach bit 0 1 2 3 4 5 6 7
+          let dsample = -10
+          meas tran dsample find v(dout$bit) at=$&tup
+          let got = dsample gt half
+          if dsample lt -5
+            let got = 1 - ($bit lt 4)
+          end
+          if got ne ($bit lt 4)
+            let errors = errors + 1
+          end
+          unlet dsample
         end
-        if got ne ($bit lt 4)
-          let errors = errors + 1
-        end
-        unlet dsample
       end
       unlet tup tsae tdown
     end
