@@ -4,6 +4,7 @@ sorfuse energy bench: supply energy of one normal read, all fuses 100 ohm, schem
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
+.param tready=1.2u
 .param rf0=100 rf1=100 rf2=100 rf3=100 rf4=100 rf5=100 rf6=100 rf7=100
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -19,18 +20,19 @@ sorfuse energy bench: supply energy of one normal read, all fuses 100 ohm, schem
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-* RD is sampled by the edge at 6.5 ns. The window runs from 1 ns before that
+* EN rises at 10 ns from power-down, and the read waits tready for the
+* reference to settle. RD is sampled by the edge at tready + 6.5 ns. The window runs from 1 ns before that
 * edge to 7 ns after it, so it holds the whole read, the clock and the
 * reference's standing current over four clock periods.
 
-Vclk clk_s   0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 2n 0 2.1n {vdd})
-Ven  en_s    0 dc {vdd}
+Vclk clk_s   0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tready+2n} 0 {tready+2.1n} {vdd})
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 4.6n 0 4.7n {vdd} 6.6n {vdd} 6.7n 0)
+Vrd  rd_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+6.6n} {vdd} {tready+6.7n} 0)
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0
 
@@ -42,14 +44,14 @@ Vfs  fsource 0 dc 0
 .save i(vidd) v(vddm) v(dout0) v(dout7)
 
 .control
-tran 0.1n 14n
+tran 0.1n 1.214u 0 1n
 let power = i(vidd) * v(vddm)
 let e_read = -1
-meas tran energy integ power from=5.5n to=13.5n
+meas tran energy integ power from=1.2055u to=1.2135u
 let e_read = energy * 1e12
 * a read that left DOUT7 high did not happen, and its energy means nothing
 let dout_last = vdd
-meas tran dout_last find v(dout7) at=13.5n
+meas tran dout_last find v(dout7) at=1.2135u
 if dout_last gt vdd / 2
   let e_read = 1e3
 end

@@ -7,6 +7,7 @@ sorfuse function bench: program 0xA5 through blow-mode fuses, read back, schemat
 .param rf0=150 rf1=150 rf2=150 rf3=150 rf4=150 rf5=150 rf6=150 rf7=150
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=50k qblow=1.5n
+.param tready=1.2u
 .csparam vdd={vdd}
 
 .lib cornerMOSlv.lib mos_tt
@@ -19,36 +20,37 @@ sorfuse function bench: program 0xA5 through blow-mode fuses, read back, schemat
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-* Bits 0 and 2 are programmed with FSOURCE removed before PGM, bits 5 and 7
-* with PGM removed first. RST_N is pulsed low between the two passes while
+* EN rises at 10 ns from power-down, and every other event is counted from
+* tready, when the reference has settled. Bits 0 and 2 are programmed with
+* FSOURCE removed before PGM, bits 5 and 7 with PGM removed first. RST_N is pulsed low between the two passes while
 * FSOURCE ramps. The 500 MHz clock runs only in the windows where the
 * sequencer has work, since each idle edge costs simulation time.
 
-Vclk1 clk_s c1 pulse(0 {vdd} 48.5n  50p 50p 0.95n 2n 5)
-Vclk2 c1    c2 pulse(0 {vdd} 198.5n 50p 50p 0.95n 2n 5)
-Vclk3 c2    c3 pulse(0 {vdd} 394.5n 50p 50p 0.95n 2n 14)
-Vclk4 c3    c4 pulse(0 {vdd} 468.5n 50p 50p 0.95n 2n 5)
-Vclk5 c4    c5 pulse(0 {vdd} 624.5n 50p 50p 0.95n 2n 4)
-Vclk6 c5    c6 pulse(0 {vdd} 778.5n 50p 50p 0.95n 2n 4)
-Vclk7 c6    0  pulse(0 {vdd} 824.5n 50p 50p 0.95n 2n 14)
+Vclk1 clk_s c1 pulse(0 {vdd} {tready+48.5n}  50p 50p 0.95n 2n 5)
+Vclk2 c1    c2 pulse(0 {vdd} {tready+198.5n} 50p 50p 0.95n 2n 5)
+Vclk3 c2    c3 pulse(0 {vdd} {tready+394.5n} 50p 50p 0.95n 2n 14)
+Vclk4 c3    c4 pulse(0 {vdd} {tready+468.5n} 50p 50p 0.95n 2n 5)
+Vclk5 c4    c5 pulse(0 {vdd} {tready+624.5n} 50p 50p 0.95n 2n 4)
+Vclk6 c5    c6 pulse(0 {vdd} {tready+778.5n} 50p 50p 0.95n 2n 4)
+Vclk7 c6    0  pulse(0 {vdd} {tready+824.5n} 50p 50p 0.95n 2n 14)
 
-Vrst rst_n_s 0 pwl(0 0 50n 0 50.1n {vdd} 424n {vdd} 424.1n 0 470n 0 470.1n {vdd})
-Ven  en_s    0 dc {vdd}
-Vpgm pgm_s   0 pwl(0 0 52.7n 0 52.8n {vdd} 394.7n {vdd} 394.8n 0
-+ 472.7n 0 472.8n {vdd} 780.7n {vdd} 780.8n 0)
-Va0  a0_s    0 pwl(0 0 472.7n 0 472.8n {vdd})
-Va1  a1_s    0 pwl(0 0 204.7n 0 204.8n {vdd} 472.7n {vdd} 472.8n 0 626.7n 0 626.8n {vdd})
-Va2  a2_s    0 pwl(0 0 472.7n 0 472.8n {vdd})
-Vrd  rd_s    0 pwl(0 0 398.7n 0 398.8n {vdd} 400.7n {vdd} 400.8n 0
-+ 406.7n 0 406.8n {vdd} 408.7n {vdd} 408.8n 0
-+ 826.7n 0 826.8n {vdd} 828.7n {vdd} 828.8n 0
-+ 834.7n 0 834.8n {vdd} 836.7n {vdd} 836.8n 0)
-Vtm  tm_s    0 pwl(0 0 406.7n 0 406.8n {vdd} 408.7n {vdd} 408.8n 0
-+ 834.7n 0 834.8n {vdd} 836.7n {vdd} 836.8n 0)
+Vrst rst_n_s 0 pwl(0 0 {tready+50n} 0 {tready+50.1n} {vdd} {tready+424n} {vdd} {tready+424.1n} 0 {tready+470n} 0 {tready+470.1n} {vdd})
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
+Vpgm pgm_s   0 pwl(0 0 {tready+52.7n} 0 {tready+52.8n} {vdd} {tready+394.7n} {vdd} {tready+394.8n} 0
++ {tready+472.7n} 0 {tready+472.8n} {vdd} {tready+780.7n} {vdd} {tready+780.8n} 0)
+Va0  a0_s    0 pwl(0 0 {tready+472.7n} 0 {tready+472.8n} {vdd})
+Va1  a1_s    0 pwl(0 0 {tready+204.7n} 0 {tready+204.8n} {vdd} {tready+472.7n} {vdd} {tready+472.8n} 0 {tready+626.7n} 0 {tready+626.8n} {vdd})
+Va2  a2_s    0 pwl(0 0 {tready+472.7n} 0 {tready+472.8n} {vdd})
+Vrd  rd_s    0 pwl(0 0 {tready+398.7n} 0 {tready+398.8n} {vdd} {tready+400.7n} {vdd} {tready+400.8n} 0
++ {tready+406.7n} 0 {tready+406.8n} {vdd} {tready+408.7n} {vdd} {tready+408.8n} 0
++ {tready+826.7n} 0 {tready+826.8n} {vdd} {tready+828.7n} {vdd} {tready+828.8n} 0
++ {tready+834.7n} 0 {tready+834.8n} {vdd} {tready+836.7n} {vdd} {tready+836.8n} 0)
+Vtm  tm_s    0 pwl(0 0 {tready+406.7n} 0 {tready+406.8n} {vdd} {tready+408.7n} {vdd} {tready+408.8n} 0
++ {tready+834.7n} 0 {tready+834.8n} {vdd} {tready+836.7n} {vdd} {tready+836.8n} 0)
 
 * programming supply with its pad and wire resistance
-Vfs fsource_s 0 pwl(0 0 10n 0 40n {vfs} 360n {vfs} 390n 0 430n 0 460n {vfs}
-+ 790n {vfs} 820n 0)
+Vfs fsource_s 0 pwl(0 0 {tready+10n} 0 {tready+40n} {vfs} {tready+360n} {vfs} {tready+390n} 0 {tready+430n} 0 {tready+460n} {vfs}
++ {tready+790n} {vfs} {tready+820n} 0)
 Rfs fsource_s fsource 2
 
 * latches start opposite to the pattern read back first
@@ -66,12 +68,12 @@ Rfs fsource_s fsource 2
 * has risen. Expected 0x05 after the first pass and 0xA5 after the second.
 
 .control
-tran 0.2n 852n
+tran 0.2n 2052n 0 1n
 
 let errors = 0
 let dv_fail = 0
-foreach tsample 407.5e-9 419.5e-9 835.5e-9 847.5e-9
-  if $tsample lt 600e-9
+foreach tsample 1607.5e-9 1619.5e-9 2035.5e-9 2047.5e-9
+  if $tsample lt 1800e-9
     let expect = vector(8) * 0
     let expect[0] = 1
     let expect[2] = 1

@@ -29,9 +29,9 @@ Xdut clk rst_n en rd tm_en pgm a0 a1 a2
 + bl0={bl0} bl1={bl1} bl2={bl2} bl3={bl3} bl4={bl4} bl5={bl5} bl6={bl6} bl7={bl7}
 + rblown={rblown} qblow={qblow}
 
-* The operating point of the whole macro converges only by source stepping,
-* and at ss_cold only with a guess near the trip reference's balance.
-.nodeset v(xdut.vbias)=0.45 v(xdut.rbl)=0.5 v(xdut.xref.vm)=0.5 v(xdut.rso)=0.5
+* Every bench starts from power-down (EN low), where the operating point has
+* no high-gain loop to solve. With EN high, Newton iteration on the trip
+* reference's loop failed or fell back on ngspice's transient solution.
 
 * output loads
 Xld0 load0 dout0  vdd vss sg13g2_inv_1

@@ -20,14 +20,15 @@ sorfuse program bench: start-up, program bit 3, release, runs the schematic
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-* qblow of 1 C keeps every fuse at 100 ohm. EN is held high and RD low.
+* qblow of 1 C keeps every fuse at 100 ohm. EN rises at 10 ns from
+* power-down and RD stays low.
 * FSOURCE ramps while RST_N is still low, then PGM selects bit 3 from
 * 256.5 ns to 394.5 ns. The clock runs only around the two PGM edges.
 
 Vclk1 clk_s c1 pulse(0 {vdd} 252.5n 50p 50p 0.95n 2n 4)
 Vclk2 c1    0  pulse(0 {vdd} 390.5n 50p 50p 0.95n 2n 4)
 Vrst rst_n_s 0 pwl(0 0 250n 0 250.1n {vdd})
-Ven  en_s    0 dc {vdd}
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vrd  rd_s    0 dc 0
 Vtm  tm_s    0 dc 0
 Vpgm pgm_s   0 pwl(0 0 254.7n 0 254.8n {vdd} 392.7n {vdd} 392.8n 0)

@@ -5,6 +5,7 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 
 .param vdd=1.2 vfs=3.3
 .param rhi=8k tmode=0 rdend=19.7n
+.param tready=1.2u
 .param rf0={rhi} rf1={rhi} rf2={rhi} rf3={rhi} rf4=100 rf5=100 rf6=100 rf7=100
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -20,20 +21,22 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-* RD is launched just after a rising edge, so it waits the longest for the
-* edge that samples it (6.5 ns). In the normal run it stays high for three
-* back-to-back reads starting at 6.5, 12.5 and 18.5 ns. Bits 0 to 3 hold
+* EN rises at 10 ns from power-down and the reference settles within 1 us
+* (row tripref_startup), so every event below is counted from tready. RD is
+* launched just after a rising edge, so it waits the longest for the edge
+* that samples it (tready + 6.5 ns). In the normal run it stays high for three
+* back-to-back reads, 6 ns apart. Bits 0 to 3 hold
 * high fuses, 4 to 7 hold 100 ohm fuses.
 
-Vclk clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 2n 0 2.1n {vdd})
-Ven  en_s    0 dc {vdd}
+Vclk clk_s 0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tready+2n} 0 {tready+2.1n} {vdd})
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 4.6n 0 4.7n {vdd} {rdend} {vdd} {rdend+0.1n} 0)
-Vtm  tm_s    0 pwl(0 0 4.6n 0 4.7n {vdd*tmode} 6.6n {vdd*tmode} 6.7n 0)
+Vrd  rd_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
+Vtm  tm_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd*tmode} {tready+6.6n} {vdd*tmode} {tready+6.7n} 0)
 Vfs  fsource 0 dc 0
 
 * latches start opposite to the data
@@ -65,9 +68,9 @@ foreach mode 0 1
     alterparam rhi=50k
     alterparam rdend=6.6n
     reset
-    tran 0.1n 20n
+    tran 0.1n 1.22u 0 1n
   else
-    tran 0.05n 28n
+    tran 0.05n 1.228u 0 1n
   end
 
   let half = vdd / 2
@@ -77,9 +80,9 @@ foreach mode 0 1
   foreach bit 0 1 2 3 4 5 6 7
     let tbit = 1
     if $bit lt 4
-      meas tran tbit when v(dout$bit)=half rise=1 from=4.6n
+      meas tran tbit when v(dout$bit)=half rise=1 from=1.2046u
     else
-      meas tran tbit when v(dout$bit)=half fall=1 from=4.6n
+      meas tran tbit when v(dout$bit)=half fall=1 from=1.2046u
     end
     if tbit gt tlast
       let tlast = tbit
@@ -91,8 +94,8 @@ foreach mode 0 1
   foreach bit 4 5 6 7
     let ihigh = 1
     let ilow = -1
-    meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n
-    meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=4.5n
+    meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u
+    meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u
     let largest = ihigh * 1e6
     if -ilow * 1e6 gt largest
       let largest = -ilow * 1e6
@@ -112,7 +115,7 @@ foreach mode 0 1
     let dvalid_high = -1
     let errors = 8
     let tdv = 1
-    meas tran tdv when v(dvalid)=half rise=1 from=4.6n
+    meas tran tdv when v(dvalid)=half rise=1 from=1.2046u
     let t_dvalid = (tdv - trd) * 1e9
 
     let errors = 0
@@ -122,14 +125,14 @@ foreach mode 0 1
       let tup = -1
       let tsae = 1
       let tdown = -1
-      meas tran tup when v(dvalid)=half rise=$read from=4.6n
+      meas tran tup when v(dvalid)=half rise=$read from=1.2046u
       meas tran tsae when v(xdut.saen)=half fall=$read
       let gap = (tup - tsae) * 1e9
       if gap lt lead
         let lead = gap
       end
       if $read lt 3
-        meas tran tdown when v(dvalid)=half fall=$read from=4.6n
+        meas tran tdown when v(dvalid)=half fall=$read from=1.2046u
         let width = (tdown - tup) * 1e9
         if tup lt 0
           let width = -1

@@ -4,6 +4,7 @@ sorfuse read_mc bench: 200 ohm and 8 kOhm fuses with mismatch, normal read, sche
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
+.param tready=1.2u
 .param rf0=200 rf1=8k rf2=200 rf3=8k rf4=200 rf5=8k rf6=200 rf7=8k
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -21,16 +22,17 @@ sorfuse read_mc bench: 200 ohm and 8 kOhm fuses with mismatch, normal read, sche
 * ---------------------------------------------------------------------------
 * Odd bits hold 8 kOhm and even bits 200 ohm, so that each mismatch sample
 * reads four columns of each value in one read. Every latch starts opposite
-* to its expected data.
+* to its expected data. EN rises at 10 ns from power-down, and the read
+* waits tready for the reference to settle.
 
-Vclk clk_s   0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 0.3n 0 0.4n {vdd})
-Ven  en_s    0 dc {vdd}
+Vclk clk_s   0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tready+0.3n} 0 {tready+0.4n} {vdd})
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} 2.6n {vdd} 2.7n 0)
+Vrd  rd_s    0 pwl(0 0 {tready+0.6n} 0 {tready+0.7n} {vdd} {tready+2.6n} {vdd} {tready+2.7n} 0)
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0
 
@@ -51,20 +53,20 @@ Vfs  fsource 0 dc 0
 * the latch holds. Positive when on the correct side.
 
 .control
-tran 0.1n 10n
+tran 0.1n 1.21u 0 1n
 
 let errors = 0
 let bl_margin = 1e3
 let half = vdd / 2
 let thold = 1
-meas tran thold when v(xdut.saenb)=half rise=1 from=3n
+meas tran thold when v(xdut.saenb)=half rise=1 from=1.203u
 let vref = 10
 meas tran vref find v(xdut.rbl) at=$&thold
 let index = 0
 foreach bit 0 1 2 3 4 5 6 7
   let high = index % 2
   let dsample = -10
-  meas tran dsample find v(dout$bit) at=9.5n
+  meas tran dsample find v(dout$bit) at=1.2095u
   let got = dsample gt half
   if dsample lt -5
     let got = 1 - high

@@ -4,7 +4,7 @@ sorfuse trip bench: normal and margin trip resistance from the read sequence, sc
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
-.param tmode=0 rdend=2.6n
+.param tmode=0 rdend=2.6n tready=1.2u
 .param rf0=2k rf1=3k rf2=4k rf3=5k rf4=6k rf5=7k rf6=8k rf7=9k
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -20,16 +20,18 @@ sorfuse trip bench: normal and margin trip resistance from the read sequence, sc
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
+* EN rises at 10 ns from power-down, and the reads start at tready, when
+* the reference has settled.
 
-Vclk clk_s   0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 0.3n 0 0.4n {vdd})
-Ven  en_s    0 dc {vdd}
+Vclk clk_s   0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tready+0.3n} 0 {tready+0.4n} {vdd})
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 0.6n 0 0.7n {vdd} {rdend} {vdd} {rdend+0.1n} 0)
-Vtm  tm_s    0 pwl(0 0 0.6n 0 0.7n {vdd*tmode} 2.6n {vdd*tmode} 2.7n 0)
+Vrd  rd_s    0 pwl(0 0 {tready+0.6n} 0 {tready+0.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
+Vtm  tm_s    0 pwl(0 0 {tready+0.6n} 0 {tready+0.7n} {vdd*tmode} {tready+2.6n} {vdd*tmode} {tready+2.7n} 0)
 Vfs  fsource 0 dc 0
 
 * A copy of the reference resistor of sorfuse_tripref, same geometry, at the
@@ -64,12 +66,12 @@ foreach mode 0 1
   if $mode eq 0
     set lo = 2000
     set hi = 11000
-    set tend = 10e-9
+    set tend = 1.21e-6
   else
     alterparam tmode=1
     set lo = 6000
     set hi = 42000
-    set tend = 14e-9
+    set tend = 1.214e-6
   end
   set first_lo = $lo
   set first_hi = $hi
@@ -83,7 +85,7 @@ foreach mode 0 1
       let index = index + 1
     end
     reset
-    tran 0.1n $tend
+    tran 0.1n $tend 0 1n
 
     let step = ($hi - $lo) / 9
     let tsample = $tend - 0.5e-9
@@ -138,14 +140,14 @@ foreach bit 0 1 2 3 4 5 6 7
   let index = index + 1
 end
 reset
-tran 0.1n 99n
+tran 0.1n 1.299u 0 1n
 
 set burst_valid = 1
 foreach sample 1 2
   if $sample eq 1
-    let tsample = 8.7e-9
+    let tsample = 1.2087e-6
   else
-    let tsample = 98.7e-9
+    let tsample = 1.2987e-6
   end
   let turn = 8
   let ones = 0

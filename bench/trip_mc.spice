@@ -5,40 +5,83 @@ sorfuse trip_mc bench: trip resistance of every column in both read modes, for m
 
 .param vdd=1.2
 .csparam vdd={vdd}
-.param tmode=0 tend=5n
-.param rf0=5k rf1=5k rf2=5k rf3=5k rf4=5k rf5=5k rf6=5k rf7=5k
+.param tready=1.2u
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.include ../spice/efuse.spice
 .include ../build/xschem/sorfuse_rddrv.spice
 .include ../build/xschem/sorfuse_tripref.spice
+.include ../build/xschem/sorfuse_pgdrv.spice
 
 * ---------------------------------------------------------------------------
-* Drivers
+* Read sequence
 * ---------------------------------------------------------------------------
-* EN is high from the start, so the reference begins settled. The read edge
-* E0 comes at 3 ns; tend is the window end, 5 ns for a normal read and 9 ns
-* for a margin read, as the sequencer makes them.
+* EN rises at 10 ns from power-down. From tready on, RD stays high, so the
+* reads run back to back as the sequencer makes them: seven normal reads
+* from E0 = tready + 2.5 ns, 6 ns apart, then seven margin reads from
+* tready + 44.5 ns, 10 ns apart.
 
 Vvdd vdd     0 {vdd}
 Vfs  fsource 0 0
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
+Xben en      en_s vdd 0 sg13g2_buf_1
 
-Vrwlen rwlen_s 0 pwl(0 0 3n 0 3.05n {vdd} {3n+tend} {vdd} {3.05n+tend} 0)
-Vpren  pren_s  0 pwl(0 {vdd} 4n {vdd} 4.05n 0 {4n+tend} 0 {4.05n+tend} {vdd})
-Vsae   sae_s   0 pwl(0 0 5n 0 5.05n {vdd} {3n+tend} {vdd} {3.05n+tend} 0)
-Vmrg   mrg_s   0 dc {vdd*tmode}
-Xben   en      vdd     vdd 0 sg13g2_buf_1
+Vrwlen rwlen_s 0 pwl(0 0
++ {tready+2.5n} 0 {tready+2.55n} {vdd} {tready+7.5n} {vdd} {tready+7.55n} 0
++ {tready+8.5n} 0 {tready+8.55n} {vdd} {tready+13.5n} {vdd} {tready+13.55n} 0
++ {tready+14.5n} 0 {tready+14.55n} {vdd} {tready+19.5n} {vdd} {tready+19.55n} 0
++ {tready+20.5n} 0 {tready+20.55n} {vdd} {tready+25.5n} {vdd} {tready+25.55n} 0
++ {tready+26.5n} 0 {tready+26.55n} {vdd} {tready+31.5n} {vdd} {tready+31.55n} 0
++ {tready+32.5n} 0 {tready+32.55n} {vdd} {tready+37.5n} {vdd} {tready+37.55n} 0
++ {tready+38.5n} 0 {tready+38.55n} {vdd} {tready+43.5n} {vdd} {tready+43.55n} 0
++ {tready+44.5n} 0 {tready+44.55n} {vdd} {tready+53.5n} {vdd} {tready+53.55n} 0
++ {tready+54.5n} 0 {tready+54.55n} {vdd} {tready+63.5n} {vdd} {tready+63.55n} 0
++ {tready+64.5n} 0 {tready+64.55n} {vdd} {tready+73.5n} {vdd} {tready+73.55n} 0
++ {tready+74.5n} 0 {tready+74.55n} {vdd} {tready+83.5n} {vdd} {tready+83.55n} 0
++ {tready+84.5n} 0 {tready+84.55n} {vdd} {tready+93.5n} {vdd} {tready+93.55n} 0
++ {tready+94.5n} 0 {tready+94.55n} {vdd} {tready+103.5n} {vdd} {tready+103.55n} 0
++ {tready+104.5n} 0 {tready+104.55n} {vdd} {tready+113.5n} {vdd} {tready+113.55n} 0)
+Vpren pren_s 0 pwl(0 {vdd}
++ {tready+3.5n} {vdd} {tready+3.55n} 0 {tready+8.5n} 0 {tready+8.55n} {vdd}
++ {tready+9.5n} {vdd} {tready+9.55n} 0 {tready+14.5n} 0 {tready+14.55n} {vdd}
++ {tready+15.5n} {vdd} {tready+15.55n} 0 {tready+20.5n} 0 {tready+20.55n} {vdd}
++ {tready+21.5n} {vdd} {tready+21.55n} 0 {tready+26.5n} 0 {tready+26.55n} {vdd}
++ {tready+27.5n} {vdd} {tready+27.55n} 0 {tready+32.5n} 0 {tready+32.55n} {vdd}
++ {tready+33.5n} {vdd} {tready+33.55n} 0 {tready+38.5n} 0 {tready+38.55n} {vdd}
++ {tready+39.5n} {vdd} {tready+39.55n} 0 {tready+44.5n} 0 {tready+44.55n} {vdd}
++ {tready+45.5n} {vdd} {tready+45.55n} 0 {tready+54.5n} 0 {tready+54.55n} {vdd}
++ {tready+55.5n} {vdd} {tready+55.55n} 0 {tready+64.5n} 0 {tready+64.55n} {vdd}
++ {tready+65.5n} {vdd} {tready+65.55n} 0 {tready+74.5n} 0 {tready+74.55n} {vdd}
++ {tready+75.5n} {vdd} {tready+75.55n} 0 {tready+84.5n} 0 {tready+84.55n} {vdd}
++ {tready+85.5n} {vdd} {tready+85.55n} 0 {tready+94.5n} 0 {tready+94.55n} {vdd}
++ {tready+95.5n} {vdd} {tready+95.55n} 0 {tready+104.5n} 0 {tready+104.55n} {vdd}
++ {tready+105.5n} {vdd} {tready+105.55n} 0 {tready+114.5n} 0 {tready+114.55n} {vdd})
+Vsae sae_s 0 pwl(0 0
++ {tready+4.5n} 0 {tready+4.55n} {vdd} {tready+7.5n} {vdd} {tready+7.55n} 0
++ {tready+10.5n} 0 {tready+10.55n} {vdd} {tready+13.5n} {vdd} {tready+13.55n} 0
++ {tready+16.5n} 0 {tready+16.55n} {vdd} {tready+19.5n} {vdd} {tready+19.55n} 0
++ {tready+22.5n} 0 {tready+22.55n} {vdd} {tready+25.5n} {vdd} {tready+25.55n} 0
++ {tready+28.5n} 0 {tready+28.55n} {vdd} {tready+31.5n} {vdd} {tready+31.55n} 0
++ {tready+34.5n} 0 {tready+34.55n} {vdd} {tready+37.5n} {vdd} {tready+37.55n} 0
++ {tready+40.5n} 0 {tready+40.55n} {vdd} {tready+43.5n} {vdd} {tready+43.55n} 0
++ {tready+46.5n} 0 {tready+46.55n} {vdd} {tready+53.5n} {vdd} {tready+53.55n} 0
++ {tready+56.5n} 0 {tready+56.55n} {vdd} {tready+63.5n} {vdd} {tready+63.55n} 0
++ {tready+66.5n} 0 {tready+66.55n} {vdd} {tready+73.5n} {vdd} {tready+73.55n} 0
++ {tready+76.5n} 0 {tready+76.55n} {vdd} {tready+83.5n} {vdd} {tready+83.55n} 0
++ {tready+86.5n} 0 {tready+86.55n} {vdd} {tready+93.5n} {vdd} {tready+93.55n} 0
++ {tready+96.5n} 0 {tready+96.55n} {vdd} {tready+103.5n} {vdd} {tready+103.55n} 0
++ {tready+106.5n} 0 {tready+106.55n} {vdd} {tready+113.5n} {vdd} {tready+113.55n} 0)
+Vmrg   mrg_s   0 pwl(0 0 {tready+44.4n} 0 {tready+44.45n} {vdd})
 Xbrwl  rwlen   rwlen_s vdd 0 sg13g2_buf_1
 Xbpre  pren    pren_s  vdd 0 sg13g2_buf_1
 Xbsae  sae     sae_s   vdd 0 sg13g2_buf_1
 Xbmrg  mrg     mrg_s   vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
-* Row, read driver and trip reference
+* Row, read driver, trip reference and program drivers
 * ---------------------------------------------------------------------------
 
 Xref en rbl rso rfn vbias enb enh vdd 0 sorfuse_tripref
@@ -46,15 +89,14 @@ Xdrv rwlen pren sae mrg 0 saed rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse
 Xrow fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rwl pre ldnb ldmb saen saenb vbias
 + vbias enb enh rfn rbl rso saed dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sorfuse_rdrow
 
-Xf0 fsource fn0 efuse r_fresh={rf0}
-Xf1 fsource fn1 efuse r_fresh={rf1}
-Xf2 fsource fn2 efuse r_fresh={rf2}
-Xf3 fsource fn3 efuse r_fresh={rf3}
-Xf4 fsource fn4 efuse r_fresh={rf4}
-Xf5 fsource fn5 efuse r_fresh={rf5}
-Xf6 fsource fn6 efuse r_fresh={rf6}
-Xf7 fsource fn7 efuse r_fresh={rf7}
-
+Xpg0 0 fn0 fsource vdd 0 sorfuse_pgdrv
+Xpg1 0 fn1 fsource vdd 0 sorfuse_pgdrv
+Xpg2 0 fn2 fsource vdd 0 sorfuse_pgdrv
+Xpg3 0 fn3 fsource vdd 0 sorfuse_pgdrv
+Xpg4 0 fn4 fsource vdd 0 sorfuse_pgdrv
+Xpg5 0 fn5 fsource vdd 0 sorfuse_pgdrv
+Xpg6 0 fn6 fsource vdd 0 sorfuse_pgdrv
+Xpg7 0 fn7 fsource vdd 0 sorfuse_pgdrv
 Xld0 load0 dout0 vdd 0 sg13g2_inv_1
 Xld1 load1 dout1 vdd 0 sg13g2_inv_1
 Xld2 load2 dout2 vdd 0 sg13g2_inv_1
@@ -64,92 +106,110 @@ Xld5 load5 dout5 vdd 0 sg13g2_inv_1
 Xld6 load6 dout6 vdd 0 sg13g2_inv_1
 Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 
-* Every latch starts at DOUT = 1, so a bit that reads 0 must flip it.
-.nodeset v(vbias)=0.45 v(rbl)=0.45 v(xref.vm)=0.45 v(rso)=0.45
+* ---------------------------------------------------------------------------
+* Search fuses
+* ---------------------------------------------------------------------------
+* Each column's fuse is a resistor whose value, in kOhm, is the voltage of
+* a search node: rn for the normal reads, rm for the margin reads. After
+* each read, while PRE holds the bitline, a 0.28 ns window moves the node
+* down by the step if DOUT reads 1 and up if it reads 0, and the step
+* halves from read to read. Each node starts at the middle of its bracket. Seven reads bisect 2.5 to 8.5 kOhm to 23 ohm
+* and 8 to 40 kOhm to 125 ohm.
+
+Vwn  winn 0 pulse(0 1 {tready+8.8n} 10p 10p 0.28n 6n 7)
+Vwm  winm 0 pulse(0 1 {tready+54.8n} 10p 10p 0.28n 10n 7)
+Vsel mode 0 pwl(0 0 {tready+44.6n} 0 {tready+44.65n} 1)
+
+Cn0 rn0 0 1p
+Bn0 0 rn0 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout0)))
+Cm0 rm0 0 1p
+Bm0 0 rm0 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout0)))
+Bf0 fn0 0 I = v(fn0) / (1e3 * (v(rn0) + (v(rm0) - v(rn0)) * v(mode)))
+Cn1 rn1 0 1p
+Bn1 0 rn1 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout1)))
+Cm1 rm1 0 1p
+Bm1 0 rm1 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout1)))
+Bf1 fn1 0 I = v(fn1) / (1e3 * (v(rn1) + (v(rm1) - v(rn1)) * v(mode)))
+Cn2 rn2 0 1p
+Bn2 0 rn2 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout2)))
+Cm2 rm2 0 1p
+Bm2 0 rm2 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout2)))
+Bf2 fn2 0 I = v(fn2) / (1e3 * (v(rn2) + (v(rm2) - v(rn2)) * v(mode)))
+Cn3 rn3 0 1p
+Bn3 0 rn3 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout3)))
+Cm3 rm3 0 1p
+Bm3 0 rm3 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout3)))
+Bf3 fn3 0 I = v(fn3) / (1e3 * (v(rn3) + (v(rm3) - v(rn3)) * v(mode)))
+Cn4 rn4 0 1p
+Bn4 0 rn4 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout4)))
+Cm4 rm4 0 1p
+Bm4 0 rm4 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout4)))
+Bf4 fn4 0 I = v(fn4) / (1e3 * (v(rn4) + (v(rm4) - v(rn4)) * v(mode)))
+Cn5 rn5 0 1p
+Bn5 0 rn5 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout5)))
+Cm5 rm5 0 1p
+Bm5 0 rm5 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout5)))
+Bf5 fn5 0 I = v(fn5) / (1e3 * (v(rn5) + (v(rm5) - v(rn5)) * v(mode)))
+Cn6 rn6 0 1p
+Bn6 0 rn6 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout6)))
+Cm6 rm6 0 1p
+Bm6 0 rm6 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout6)))
+Bf6 fn6 0 I = v(fn6) / (1e3 * (v(rn6) + (v(rm6) - v(rn6)) * v(mode)))
+Cn7 rn7 0 1p
+Bn7 0 rn7 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout7)))
+Cm7 rm7 0 1p
+Bm7 0 rm7 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout7)))
+Bf7 fn7 0 I = v(fn7) / (1e3 * (v(rn7) + (v(rm7) - v(rn7)) * v(mode)))
+
+* Every latch starts at DOUT = 1, so the first read of a column that reads
+* 0 must flip it.
+.ic v(rn0)=5.5 v(rn1)=5.5 v(rn2)=5.5 v(rn3)=5.5 v(rn4)=5.5 v(rn5)=5.5 v(rn6)=5.5 v(rn7)=5.5
+.ic v(rm0)=24 v(rm1)=24 v(rm2)=24 v(rm3)=24 v(rm4)=24 v(rm5)=24 v(rm6)=24 v(rm7)=24
 .ic v(xrow.xcol0_x)=0 v(xrow.xcol1_x)=0 v(xrow.xcol2_x)=0 v(xrow.xcol3_x)=0
 + v(xrow.xcol4_x)=0 v(xrow.xcol5_x)=0 v(xrow.xcol6_x)=0 v(xrow.xcol7_x)=0
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(rn0) v(rn1) v(rn2) v(rn3) v(rn4) v(rn5) v(rn6) v(rn7)
++ v(rm0) v(rm1) v(rm2) v(rm3) v(rm4) v(rm5) v(rm6) v(rm7)
 
 * ---------------------------------------------------------------------------
-* Search
+* Trips
 * ---------------------------------------------------------------------------
-* Each column bisects its own bracket, all eight in the same read, six times
-* (94 ohm steps for the normal read, 500 ohm for the margin read). A column
-* whose trip leaves the first bracket prints the bracket edge, which fails
-* its row. Vectors live in the plot of the run that made them, so the
-* worst normal trip is carried to the end in a variable.
+* A column whose trip lies outside its bracket ends on the bracket's edge,
+* which fails the rows.
 
 .control
-let half = vdd / 2
-foreach mode 0 1
-  if $mode eq 0
-    let lo = vector(8) * 0 + 2500
-    let hi = vector(8) * 0 + 8500
-    alterparam tmode=0
-    alterparam tend=5n
-    set tsample = 9.5e-9
-    set tstop = 10e-9
-  else
-    let lo = vector(8) * 0 + 8000
-    let hi = vector(8) * 0 + 40000
-    alterparam tmode=1
-    alterparam tend=9n
-    set tsample = 13.5e-9
-    set tstop = 14e-9
+tran 0.1n 1.322u 0 1n
+let r_normal_max = 0
+let r_normal_min = 1e3
+let r_margin_min = 1e3
+let r_normal_mean = 0
+foreach bit 0 1 2 3 4 5 6 7
+  let rn = -1
+  let rm = -1
+  meas tran rn find v(rn$bit) at=1.2435u
+  meas tran rm find v(rm$bit) at=1.3215u
+  let r_normal_col$bit = rn
+  let r_margin_col$bit = rm
+  print r_normal_col$bit
+  print r_margin_col$bit
+  let r_normal_mean = r_normal_mean + rn / 8
+  if rn gt r_normal_max
+    let r_normal_max = rn
   end
-
-  foreach pass 1 2 3 4 5 6
-    let index = 0
-    foreach bit 0 1 2 3 4 5 6 7
-      let mid = (lo[index] + hi[index]) / 2
-      alterparam rf$bit = $&mid
-      let index = index + 1
-    end
-    reset
-    tran 0.05n $tstop
-
-    let index = 0
-    foreach bit 0 1 2 3 4 5 6 7
-      let dsample = -10
-      meas tran dsample find v(dout$bit) at=$tsample
-      let mid = (lo[index] + hi[index]) / 2
-      if dsample gt half
-        let hi[index] = mid
-      else
-        let lo[index] = mid
-      end
-      let index = index + 1
-      unlet dsample
-    end
+  if rn lt r_normal_min
+    let r_normal_min = rn
   end
-
-  let trip = (lo + hi) / 2e3
-  if $mode eq 0
-    let r_normal_min = vecmin(trip)
-    let r_normal_max = vecmax(trip)
-    let r_normal_mean = mean(trip)
-    set normal_max = "$&r_normal_max"
-    print r_normal_min r_normal_max r_normal_mean
-    let index = 0
-    foreach bit 0 1 2 3 4 5 6 7
-      let r_normal_col$bit = trip[index]
-      print r_normal_col$bit
-      let index = index + 1
-    end
-  else
-    let r_margin_min = vecmin(trip)
-    let r_margin_max = vecmax(trip)
-    print r_margin_min r_margin_max
-    let index = 0
-    foreach bit 0 1 2 3 4 5 6 7
-      let r_margin_col$bit = trip[index]
-      print r_margin_col$bit
-      let index = index + 1
-    end
+  if rm lt r_margin_min
+    let r_margin_min = rm
   end
+  unlet rn rm
 end
-let r_gap_worst = r_margin_min - $normal_max
+let r_gap_worst = r_margin_min - r_normal_max
+print r_normal_min
+print r_normal_max
+print r_normal_mean
+print r_margin_min
 print r_gap_worst
 .endc
 

@@ -88,6 +88,104 @@ Fix
    1 MOhm so that the shunt cannot move it. The shunt sets a floor of about
    3.5 nA on the unselected-cell current at 3.6 V.
 
+1.5 Normal trip close to the 8 kOhm that must read 1
+---------------------------------------------------
+
+Symptom
+   The normal trip reached 6.9 kOhm at ss_cold, 16 % from 8 kOhm, and the
+   steady read current of a 100 ohm fuse was 94.8 uA at ff_hot, which left
+   little of the peak budget for the edge spikes (CI run of the first
+   circuit, schematic).
+
+Cause
+   The reference resistor accounts for a spread of about 1.2 over the
+   corners (rppd at wcs and bcs, 170 ppm/K). The rest is the loop's own
+   error, 3 % at ff_hot and 27 % at ss_cold. At ss_cold the read NMOS
+   sits near its threshold, so a bitline a little above the trip rises on
+   a few microamperes and does not reach the threshold inside the 4 ns
+   window. The static trip of a column equals the reference, the trip in
+   the window does not.
+
+Fix
+   The sense inverter is skewed (0.3u PMOS, 4u NMOS, copied in the replica
+   and in the threshold copy), which lowers V_M from 0.53 to 0.43 V at tt
+   and from 0.55 to 0.40 V at ff_hot, so one trip costs less current. The
+   reference resistor went from 20 to 15.8 kOhm. The normal trip now lies
+   between 3.61 kOhm (ff_hot) and 5.28 kOhm (ss_cold), and the trip bench
+   prints the resistor's share (r_ref) and the loop's error (loop_error)
+   apart (signoff sim, trip, five corners, schematic row).
+
+1.6 Fuse current spikes on the RWL edges
+----------------------------------------
+
+Symptom
+   RWL's fall pushed 141.9 uA through a 100 ohm fuse at ff_hot. Slowing
+   both RWL edges in a scratch copy raised the peak instead, to 103 uA at
+   tt, at the release of PRE.
+
+Cause
+   Half of the read NMOS channel charge leaves through the fuse node on
+   either edge. A slow rise overlapped the release of PRE, so the rise
+   charge that PRE had carried went through the fuse. Eight programmed
+   bitlines rising together also lifted RWL 30 mV above VDD through the
+   5u pull-up, and the 100 ohm fuse nodes followed.
+
+Fix
+   The final RWL stage has separate gate drives. The rise is shaped by a
+   weak pull-down of the PMOS gate and ends well before PRE is released,
+   the fall by a weak pull-up of the NMOS gate, and each device turns off
+   through a fast path. The pull-up is 8u, the static 2.5u pull-down is
+   unchanged. The precharge NMOS doubled to 4u, so less of the rise charge
+   reaches the fuse. The peak fuse current is now 124 uA at ff_hot and
+   97 uA at tt in a burst of three reads (signoff sim, read, extracted
+   row).
+
+1.7 DVALID after 8 ns
+---------------------
+
+Symptom
+   RD to DVALID was 8.17 ns at tt and 8.35 ns at ss_cold, and with RD held
+   high DVALID never rose. After DVALID was moved to the end of the sense
+   window it still came at 8.25 ns at ss_cold.
+
+Cause
+   DVALID was set one edge after the latch held, and a read starting on
+   the last step cleared it on the same edge. Moved to the falling edge
+   that ends the window, DVALID had to wait for SAEN, whose fall went
+   through a clock-to-output delay, an OR gate and two driver stages
+   (0.87 ns at ss_cold).
+
+Fix
+   A falling-edge register sets DONE at the end of every window and the
+   next window's opening clears it. The read driver raises DVALID only
+   once DONE is high and the return inverter at the far end of the row has
+   seen SAEN fall. SAE now falls with the clock edge itself (SAE is
+   sense_rise or sense_fall and CLK), and the SAEN drivers are twice as
+   wide. RD to DVALID is 7.45 ns at tt and 7.77 ns at ss_cold, DVALID stays
+   high for at least 2.8 ns between back-to-back reads (signoff sim, read).
+
+1.8 Operating point only through the transient fallback
+-------------------------------------------------------
+
+Symptom
+   The read_mc and trip benches converged now and then only through
+   ngspice's transient fallback, and the tripref bench's loop analysis
+   failed at sf_cold, once the up-slew assist of 2.6 was in.
+
+Cause
+   For the macro benches, the fallback ramps the supplies, which took the
+   reference into the stuck state of 2.6, so a read could start with VBIAS
+   far from balance. For the loop analysis, Newton iteration from fixed
+   guesses failed at sf_cold with the bench's own 10 GOhm shunt and
+   converged without it, so the outcome depended on small changes.
+
+Fix
+   The assist of 2.6 removes the stuck state. The loop analysis now takes
+   its node guesses from the settled transient, runs with more iterations
+   and gmin steps, and uses the configuration's 1 GOhm shunt only. No
+   bench log of the last runs holds the fallback.
+
+
 2 Trip reference
 ================
 
@@ -178,6 +276,64 @@ Fix
    The tripref bench sets node guesses near balance and a 1e10 ohm shunt
    option. That shunt discharges the 1e12 ohm state node of the fuse model,
    so the bench uses kit resistors in place of the fuse model.
+
+2.6 Reference stuck with VBIAS low
+----------------------------------
+
+Symptom
+   An operating point at ss_cold settled at VBIAS 0.23 V with the replica
+   bitline at 0.90 V, and stayed there for 3 us of transient. With VDD
+   ramped over 1 us and EN already high, VBIAS was still at 24 mV after
+   6 us at ss_cold (scratch runs of the row and the reference).
+
+Cause
+   With VBIAS low the replica bitline rises, the replica inverter output
+   RSO falls, and RAV pulls the threshold copy VM down with it. The
+   amplifier's pull-up branch, biased by VM, then carries a few nanoamperes,
+   which the gate leakage of the column loads on VBIAS (9 nA) balances. The
+   reference had a second stable state.
+
+Fix
+   An up-slew assist: an inverter on the replica bitline with a strong PMOS
+   and a weak long NMOS trips about 0.2 V above the bitline's balance at
+   every corner, and its output turns on a 0.3u/2u PMOS from VDD to VBIAS.
+   It is off at balance. VBIAS now settles 0.3 to 0.8 us after VDD is up
+   (scratch), and the modes bench holds this case.
+
+2.7 Assist detector near its threshold at ss_cold
+-------------------------------------------------
+
+Symptom
+   With the first assist, the loop's phase margin was -40 degrees at
+   ss_cold (signoff sim, tripref).
+
+Cause
+   That detector watched RSO with a low-threshold inverter. At ss_cold the
+   balance of RSO (0.46 V) lies at the lv NMOS threshold, so the detector
+   sat mid-rail and added its gain to the loop.
+
+Fix
+   The detector watches the replica bitline with a high threshold instead
+   (2.6), which leaves at least 0.15 V at every corner.
+
+2.8 Start-up beyond 1 us at fs_hot
+----------------------------------
+
+Symptom
+   EN rise to VBIAS within 1 % took 1704 ns at fs_hot after the sense
+   threshold was lowered (signoff sim, tripref).
+
+Cause
+   The weaker replica inverter swings RSO less, so the hv slew NMOS on it
+   pulls VBIAS down more slowly, and at fs_hot the loop crossover fell to
+   0.5 MHz.
+
+Fix
+   The slew NMOS went to 8u, the amplifier inputs to 1.5u/4u and the bias
+   capacitor to 6 pF. Start-up is 858 ns at fs_hot and the phase margin is
+   67.5 degrees at sf_cold, where the crossover is highest (signoff sim,
+   tripref, five corners).
+
 
 3 Simulation time
 =================
@@ -298,3 +454,54 @@ Status
    sf_cold (scratch). SELB behaves the same way. The selected SEL and SELB
    switch inside the stress window and VDD is 1.32 V at sf_cold and ff_hot,
    so no sizing of the program driver keeps the figure at or below 1.32 V.
+
+5 Mode changes
+==============
+
+5.1 Select rising while RWL still fell
+--------------------------------------
+
+Symptom
+   With PGM raised in the middle of a read, the select rose 0.06 to 0.94 ns
+   before RWL was below 10 % of VDD (signoff sim, modes, tt, ss_cold and
+   ff_hot).
+
+Cause
+   The select register loaded on the edge that ended the read, while the
+   shaped RWL fall follows the return of PRE.
+
+Fix
+   A select now waits for one idle clock after a read. It rises 1.5 to
+   2.2 ns after RWL has fallen.
+
+5.2 Read with FSOURCE left at 3.6 V
+-----------------------------------
+
+Symptom
+   A read with FSOURCE at 3.6 V put 1.54 to 1.73 V across thin-oxide
+   devices of the read path (signoff sim, modes, tt, ss_cold and ff_hot).
+
+Cause
+   Every fuse node sits at FSOURCE, so the read NMOS pulls each bitline to
+   VDD when RWL rises. The bitlines, sense outputs and RWL are pushed past
+   the rails by these edges (RWL 1.33 V and a sense output at -0.44 V at
+   tt, VDD 1.2 V).
+
+Status
+   Not fixed. Reads need FSOURCE at 0 V, as the read sequence assumes. The
+   row is listed as unmet.
+
+5.3 RWL after RST_N at ss_cold
+------------------------------
+
+Symptom
+   With RST_N asserted in the middle of a read, RWL fell below 0.3 VDD
+   2.58 ns after RST_N at ss_cold, against 2 ns (signoff sim, modes).
+
+Cause
+   RST_N reaches seventeen registers. PRE must come back before RWL falls,
+   which takes 1.14 ns at ss_cold, and the fall shaped for the fuse spike
+   takes the rest. A stronger RST_N driver in the bench saved 0.17 ns.
+
+Status
+   Not fixed. The row is listed as unmet at ss_cold.
