@@ -48,13 +48,20 @@ Xben     en     en_s vdd 0 sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * Trip reference, loop break at VFB
 * ---------------------------------------------------------------------------
-* Lbreak and Cinject are altered to a short and an open for the transient,
-* and to 1 GH and 1 GF for the loop analysis.
+* In the transient VFB is tied to VBIAS through Rbreak. For the loop
+* analysis the loop is opened at DC too: VFB is driven from Vinject at the
+* settled VBIAS, and VBIAS is held at that value at DC only, through Lpin
+* at 1 GH.
+* The operating point then has no loop to solve, which failed with the loop
+* closed at ss_cold and sf_cold.
 
 Xref    en rbl rso rfn vbias enb enh vddref 0 sorfuse_tripref
-Lbreak  vbias vfb 1G
-Cinject vfb inject 1G
-Vinject inject 0 dc 0 ac 1
+Rbreak  vbias  vfb     1m
+Rinject vfb    inject  1e15
+Vinject inject 0       dc 0 ac 1
+Lpin    vbias  pinmid  1p
+Rpin    pinmid pinsrc  1e15
+Vpin    pinsrc 0       dc 0
 
 * ---------------------------------------------------------------------------
 * Read drivers and row
@@ -92,15 +99,11 @@ Xld5 load5 dout5 vdd 0 sg13g2_inv_1
 Xld6 load6 dout6 vdd 0 sg13g2_inv_1
 Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 
-* The loop analysis starts its operating point from the balance that the
-* transient reached, so these guesses are replaced before it runs.
-.param nvbias=0.45 nrbl=0.45 nvm=0.45 nrso=0.45 nmir=0.5 nupb={vdd}
-.nodeset v(vbias)={nvbias} v(vfb)={nvbias} v(rbl)={nrbl} v(xref.vm)={nvm}
-+ v(rso)={nrso} v(xref.mir)={nmir} v(xref.upb)={nupb}
 
-.options method=gear reltol=1e-4 itl1=1000 gminsteps=100
+.options method=gear reltol=1e-4
 
-.save v(vbias) v(vfb) v(en) v(rbl) v(rso) v(xref.vm) v(xref.mir) v(xref.upb) i(vvddref) i(vvdd) v(dout0) v(dout1)
+.save v(vbias) v(vfb) v(en) v(rbl) v(rso) v(rfn) v(xref.vm) v(xref.mir) v(xref.upb)
++ v(xref.tcp) v(xref.tcn) v(xrow.xrep_rxn) v(xrow.xrep_scp) v(xrow.xrep_scn) i(vvddref) i(vvdd) v(dout0) v(dout1)
 
 .control
 let vsupply = @vvdd[dc]
@@ -110,8 +113,6 @@ let tread   = 2e-6
 * Start-up and read burst
 * ===========================================================================
 
-alter lbreak  = 1e-12
-alter cinject = 1e-18
 tran 10p 2.049u 0 1n
 
 meas tran vsettled avg v(vbias)    from=1.9u  to=2u
@@ -152,23 +153,15 @@ echo "vbias_drift = $&vbias_drift"
 * ===========================================================================
 * Loop gain
 * ===========================================================================
-* VFB is broken from VBIAS at AC only. The phase is taken as the lag from
-* 10 Hz, where the loop gain is still flat.
+* The phase is taken as the lag from 10 Hz, where the loop gain is still
+* flat and Lpin already leaves VBIAS free.
 
-meas tran settledrbl avg v(rbl)      from=1.9u to=2u
-meas tran settledrso avg v(rso)      from=1.9u to=2u
-meas tran settledvm  avg v(xref.vm)  from=1.9u to=2u
-meas tran settledmir avg v(xref.mir) from=1.9u to=2u
-meas tran settledupb avg v(xref.upb) from=1.9u to=2u
-alterparam nvbias = $&vsettled
-alterparam nrbl   = $&settledrbl
-alterparam nrso   = $&settledrso
-alterparam nvm    = $&settledvm
-alterparam nmir   = $&settledmir
-alterparam nupb   = $&settledupb
-reset
-alter lbreak  = 1e9
-alter cinject = 1e9
+alter rbreak  = 1e15
+alter rinject = 1e-3
+alter rpin    = 1e-3
+alter lpin    = 1e9
+alter vinject dc = $&vsettled
+alter vpin dc = $&vsettled
 alter venhold dc = $&vsupply
 op
 let vmbalance = 1e3 * abs(v(rbl) - v(xref.vm))
