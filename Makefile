@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile    netlists, sequencer synthesis, benches and sign-off
+# Makefile    netlists, sequencer synthesis and flow, benches and sign-off
 # ---------------------------------------------------------------------------
 
 PDK      ?= ihp-sg13g2
@@ -12,7 +12,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RDROW    := build/rdrow/sorfuse_rdrow.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout picture test tests signoff mc crossings clean
+.PHONY: all netlists rtl flow layout picture test tests signoff mc crossings clean
 
 # main job: function bench at tt
 all: netlists rtl
@@ -33,6 +33,11 @@ build/xschem/%.spice: xschem/%.sch
 $(SEQ) build/rtl/sorfuse_seq.v &: rtl/sorfuse_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/rtl
 	SEQ_OUT=build/rtl TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c scripts/synth_seq.tcl
+
+# sequencer through the kit's stock OpenROAD flow, routed and timed at the
+# slow and fast corners
+flow:
+	tclsh scripts/seq_flow.tcl build/flow
 
 # Read row layout, drawn by its script in Magic. Magic stays at its prompt
 # after a script error and exits 0, so the GDS that the script writes last
