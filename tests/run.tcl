@@ -284,5 +284,38 @@ foreach {case name} {mc_missing "a missing column" mc_garbled "a garbled value" 
     check "mc_stats fails on $name" [expr {$status != 0}] $output
 }
 
+# ---------------------------------------------------------------------------
+# seq_bench.tcl and seq_reset.tcl
+# ---------------------------------------------------------------------------
+# Both runners take their sources from the project's root.
+
+set here [pwd]
+cd $root
+
+set runner [file join $root scripts seq_bench.tcl]
+foreach {case name message} {
+    seq_model_none.sv    "a model without a sequencer instance" "*found 0*"
+    seq_model_two.sv     "a model with two sequencer instances" "*found 2*"
+    seq_model_absent.sv  "a missing model"                      "*missing*"
+} {
+    set status [catch {exec env SEQ_BENCH_MODEL=[file join $cases $case] \
+        SIGNOFF_DIR=[file join $work seq_bench] tclsh $runner 2>@1} output]
+    check "seq_bench fails on $name" [expr {$status != 0 && [string match $message $output]}] $output
+}
+
+# a gate netlist older than the RTL
+set stale [file join $work seq_reset_stale]
+foreach path {bench/seq_reset.sv rtl/sorfuse_seq.sv scripts/synth_seq.tcl build/rtl/sorfuse_seq.v} {
+    file mkdir [file join $stale [file dirname $path]]
+    file copy -force [file join $root $path] [file join $stale $path]
+}
+file mtime [file join $stale build/rtl/sorfuse_seq.v] [expr {[clock seconds] - 3600}]
+cd $stale
+set status [catch {exec env SIGNOFF_DIR=[file join $stale run] \
+    tclsh [file join $root scripts seq_reset.tcl] 2>@1} output]
+check "seq_reset fails on a stale gate netlist" \
+    [expr {$status != 0 && [string match "*older than*" $output]}] $output
+cd $here
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
