@@ -5,7 +5,7 @@
 PDK      ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := sorfuse_rdcol sorfuse_rdrep sorfuse_rdend sorfuse_tripref sorfuse_rddrv sorfuse_pgdrv
+LEAVES   := sorfuse_rdcol sorfuse_rdrep sorfuse_rdend sorfuse_tripref sorfuse_rddrv sorfuse_pgdrv sorfuse_fsdet
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ      := build/rtl/sorfuse_seq.spice
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

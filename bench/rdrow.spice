@@ -46,7 +46,7 @@ Xbmrg  mrg     0       vdd 0 sg13g2_buf_1
 * VFB is tied to VBIAS, as in the macro.
 
 Xref en rbl rso rfn vbias enb enh vdd 0 sorfuse_tripref
-Xdrv rwlen pren sae mrg 0 saed rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
+Xdrv rwlen pren sae mrg 0 saed 0 rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
 Xrow fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rwl pre ldnb ldmb saen saenb vbias
 + vbias enb enh rfn rbl rso saed dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sorfuse_rdrow
 

@@ -85,7 +85,7 @@ Xbmrg  mrg     mrg_s   vdd 0 sg13g2_buf_1
 * ---------------------------------------------------------------------------
 
 Xref en rbl rso rfn vbias enb enh vdd 0 sorfuse_tripref
-Xdrv rwlen pren sae mrg 0 saed rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
+Xdrv rwlen pren sae mrg 0 saed 0 rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
 Xrow fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rwl pre ldnb ldmb saen saenb vbias
 + vbias enb enh rfn rbl rso saed dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sorfuse_rdrow
 
@@ -113,8 +113,10 @@ Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 * a search node: rn for the normal reads, rm for the margin reads. After
 * each read, while PRE holds the bitline, a 0.28 ns window moves the node
 * down by the step if DOUT reads 1 and up if it reads 0, and the step
-* halves from read to read. Each node starts at the middle of its bracket. Seven reads bisect 2.5 to 8.5 kOhm to 23 ohm
-* and 8 to 40 kOhm to 125 ohm.
+* halves from read to read. Each node starts at the middle of its bracket.
+* Seven reads bisect 2.5 to 8.5 kOhm to 23 ohm and 8 to 40 kOhm to 125 ohm.
+* The normal trip is taken after the seventh window, at tready + 45.5 ns,
+* before the first margin read opens the latches at tready + 46.5 ns.
 
 Vwn  winn 0 pulse(0 1 {tready+8.8n} 10p 10p 0.28n 6n 7)
 Vwm  winm 0 pulse(0 1 {tready+54.8n} 10p 10p 0.28n 10n 7)
@@ -187,7 +189,7 @@ let r_normal_mean = 0
 foreach bit 0 1 2 3 4 5 6 7
   let rn = -1
   let rm = -1
-  meas tran rn find v(rn$bit) at=1.2435u
+  meas tran rn find v(rn$bit) at=1.2455u
   meas tran rm find v(rm$bit) at=1.3215u
   let r_normal_col$bit = rn
   let r_margin_col$bit = rm

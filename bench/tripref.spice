@@ -75,7 +75,7 @@ Xbpre  pren    pren_s  vdd 0 sg13g2_buf_1
 Xbsae  sae     sae_s   vdd 0 sg13g2_buf_1
 Xbmrg  mrg     0       vdd 0 sg13g2_buf_1
 
-Xdrv rwlen pren sae mrg 0 saed rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
+Xdrv rwlen pren sae mrg 0 saed 0 rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
 Xrow fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rwl pre ldnb ldmb saen saenb vbias
 + vfb enb enh rfn rbl rso saed dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sorfuse_rdrow
 

@@ -12,10 +12,10 @@ sorfuse design review
 The plan was reviewed before any circuit was drawn, by working concrete
 cases through it by hand. Twelve findings came out of that round, and the
 plan was changed for each. The table below gives each finding with the run
-that now covers it and what that run showed. "tt" figures come from
-``signoff sim signoff/sorfuse.toml BENCH --corner tt`` on the schematics;
-figures at other corners come from ``signoff run signoff/sorfuse.toml``,
-also on the schematics, from one run of the CI script in a fresh clone.
+that now covers it and what that run showed. Figures come from
+``signoff run signoff/sorfuse.toml`` in one run of the CI script in a
+fresh clone on 2026-12-24, with the read row extracted from its layout
+and every other block as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -43,17 +43,16 @@ also on the schematics, from one run of the CI script in a fresh clone.
        switch in its drain.
      - read bench, vbias_step; tripref bench, vbias_kick
      - The gate step is gone. The drain switches still kick VBIAS at their
-       edges by 6.1 mV (normal) and 17.9 mV (margin) at tt, over the 5 mV
-       aimed at, and this stays listed. Through the develop window the
-       charge cancellation of case 3 holds VBIAS within 3 mV.
+       edges by 7.0 to 14.2 mV over the corners (tripref bench, a burst of
+       reads), over the 5 mV aimed at, and this stays listed.
    * - DR-3
      - A loop restarted at every read could not settle in 2 ns and keep
        60 degrees of phase margin at every corner.
      - high
      - The reference runs continuously while EN is high, with its dominant
-       pole on a 10 pF MIM capacitor.
+       pole on a 6 pF MIM capacitor.
      - tripref bench, rows tripref_stability and tripref_startup
-     - 87.2 degrees and 100 ns at tt, 77.8 degrees (sf_cold) and 316 ns
+     - 85.6 degrees and 170 ns at tt, 67.6 degrees (sf_cold) and 862 ns
        (fs_hot) at worst.
    * - DR-4
      - At ss_cold an 8 kOhm bitline crossed the threshold after the latch
@@ -62,7 +61,7 @@ also on the schematics, from one run of the CI script in a fresh clone.
      - Develop window of 4 ns (normal) and 8 ns (margin); program NMOS
        folded at 100 um; fuse node under 80 fF.
      - read_mc bench, bl_margin; trip bench
-     - The normal trip lands at 4.7 to 6.9 kOhm (highest at ss_cold) and
+     - The normal trip lands at 3.50 to 4.72 kOhm (highest at ss_cold) and
        8 kOhm reads 1 in every mismatch sample at every corner.
    * - DR-5
      - A 0.45 um read NMOS took the full FSOURCE in unselected cells.
@@ -89,7 +88,7 @@ also on the schematics, from one run of the CI script in a fresh clone.
        by RST_N.
      - program bench, i_startup; function bench ramps FSOURCE with RST_N
        low
-     - At most 1.43 uA (ss_cold) against the 10 uA limit.
+     - At most 1.31 uA (ss_cold) against the 10 uA limit.
    * - DR-8
      - Releasing PRE before RWL is up lets the bitline float up and then
        discharge through the fuse.
@@ -97,21 +96,21 @@ also on the schematics, from one run of the CI script in a fresh clone.
      - PRE is released only once RWL is up, and now also returns before
        RWL falls (failure log 1.1).
      - read bench, i_peak
-     - 93.9 uA at tt, 141.9 uA at ff_hot.
+     - 102.4 uA at tt, 125.2 uA at ff_hot (RV-3).
    * - DR-9
      - A 2% column mismatch budget was tighter than the read NMOS allows.
      - low
      - Budget of 3% sigma, window for 4.5 sigma.
      - read_mc bench, 10 samples per corner, bl_margin
      - 0 wrong bits in 10 samples at every corner. The smallest bitline
-       margin at the hold instant was 262 mV (ss_cold, sample 10).
+       margin at the hold instant was 289 mV.
    * - DR-10
      - An OTA with inputs near 0.43 V at VDD 1.08 V has no common-mode room.
      - medium
      - The replica sense inverter is the first stage, followed by a
        pseudo-differential pair with no tail device.
      - tripref bench at ss_cold
-     - 89.0 degrees and 208 ns at ss_cold.
+     - 85.8 degrees and 284 ns at ss_cold.
    * - DR-11
      - CI holds 30 minutes only if the program pulses stay short.
      - medium
@@ -119,7 +118,7 @@ also on the schematics, from one run of the CI script in a fresh clone.
        The function bench programs four bits with 150 ns pulses and runs
        the clock only where the sequencer works.
      - CI duration, printed by the CI script
-     - 837 s for the whole run on 8 cores.
+     - 1716 s for the whole CI script on 8 cores.
    * - DR-12
      - Programming current is lowest in a slow, hot device.
      - medium
@@ -169,19 +168,96 @@ The table gives the run that now covers each and its outcome.
    * - 3
      - Switching eight loads kicks VBIAS, and the loop restores the average
        over a burst, so the trip depends on the read history.
-     - 10 pF MIM capacitor on VBIAS, and in each column a PMOS MOS
+     - A MIM capacitor on VBIAS, and in each column a PMOS MOS
        capacitor on VBIAS for each load, driven from the inverted load
        switch signal, which returns the charge the closing switch takes.
      - Fixed. The trip bench now reads sixteen normal reads back to back
        with the fuses in 2% steps around the trip. Before the fix the trip
        after the burst was 4% above the first read's at tt; with it the two
-       agree within the 2% step at tt and ss_cold (signoff sim, trip,
-       schematic). The edge kick itself stays listed under DR-2.
+       agreed within the 2% step at tt and ss_cold with 10 pF. The
+       capacitor was later cut to 6 pF for start-up at fs_hot (failure log
+       2.8), and the shift after the burst is now 0 at tt and ff_hot, one
+       2% step at sf_cold and fs_hot and two at ss_cold (CI run). The edge
+       kick stays listed under DR-2.
    * - 4
      - Only one read column was checked and extracted, not the row of
        eight with its shared lines.
      - The eight columns and their shared RWL, PRE, load switch, sense
        enable and VBIAS lines are one block, sorfuse_rdrow, instanced once
        in the macro. sorfuse_bit holds only the fuse and program driver.
-     - Done for the schematic. The drawn row, its checks and extraction
-       are not built yet and are listed.
+     - Done. The row is drawn (README, section 5), passes DRC and LVS in its own
+       configuration, and every macro bench simulates its extraction.
+
+3 Review of the revision after the first circuit
+================================================
+
+The first circuit's read waveforms were reviewed at tt, ss_cold and
+ff_hot, and five faults came out of that review. The table below gives
+each with its fix and the run that now covers it. Figures come from the
+sign-off run of the CI script in a fresh clone (``signoff run
+signoff/sorfuse.toml``), on the extracted read row with every other block
+as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 14 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - RV-1
+     - With RD held high a new read started on every last step and cleared
+       DVALID on the same edge, so DVALID never rose in a burst.
+     - high
+     - DONE is set on the falling edge that closes every sense window and
+       cleared only when the next window opens.
+     - read bench, three reads with RD held high (row dvalid_burst);
+       modes bench, four reads (row modes_burst)
+     - DVALID high for at least 2.79 ns between reads, and every DOUT right
+       at every DVALID rise, at all five corners.
+   * - RV-2
+     - DVALID came one clock-to-output after the edge that raised SAENb,
+       0.3 to 0.4 ns before the latch at the far end of the row held.
+     - medium
+     - DVALID is gated in the read driver by a return inverter at the far
+       end of the row, so it rises only after SAEN has fallen there. SAE
+       closes on the clock edge itself and the SAEN drivers are wider, so
+       RD to DVALID stays under 8 ns.
+     - read bench, rows dvalid_access, dvalid_after_hold and dvalid_data
+     - RD to DVALID at most 7.81 ns (ss_cold); DVALID after SAEN by at
+       least 0.077 ns (ff_hot).
+   * - RV-3
+     - A 10 % edge-spike budget needed a 6 ns fall, and the fall had only
+       0.6 ns before the next rise in a burst.
+     - medium
+     - The budget is the peak fuse current, steady current and spikes
+       together, at most 135 uA at every corner and in a burst. Each RWL
+       edge is shaped in its own predriver, and the precharge NMOS is wider
+       so that less of the rise charge reaches the fuse.
+     - read bench, three reads with RD held high and a margin read (row
+       read_peak_budget); modes bench, reset in a read
+       (row modes_reset_current)
+     - 125.2 uA at ff_hot, set by PRE's return at the end of each read,
+       which adds about 30 uA to the steady 95 uA (section 2 of the
+       README).
+   * - RV-4
+     - A read starting on either clock edge put the start arbitration on
+       half-cycle paths that fail at the slow corner.
+     - medium
+     - Dropped. RD stays sampled on the rising edge, and the stretch row is
+       met through the faster bitline of the lower sense threshold.
+     - read bench, rows access_time and access_time_stretch
+     - Access at most 5.87 ns (ss_cold), under the 6 ns stretch target at
+       every corner. The sequencer's timing rows wait for its flow.
+   * - RV-5
+     - A weaker RWL pull-down would raise the FSOURCE-edge kick on RWL.
+     - medium
+     - The static 2.5u pull-down is kept. Only the gate of the final
+       NMOS rises slowly.
+     - program bench, row program_lv_stress
+     - 1.3222 V at sf_cold, still over 1.32 V. After three recorded attempts
+       (failure log 4.1) the largest excursion is the select's own edge
+       from its kit AND cell, and the row stays listed as out of reach.

@@ -111,9 +111,12 @@ Fix
    and in the threshold copy), which lowers V_M from 0.53 to 0.43 V at tt
    and from 0.55 to 0.40 V at ff_hot, so one trip costs less current. The
    reference resistor went from 20 to 15.8 kOhm. The normal trip now lies
-   between 3.61 kOhm (ff_hot) and 5.28 kOhm (ss_cold), and the trip bench
-   prints the resistor's share (r_ref) and the loop's error (loop_error)
-   apart (signoff sim, trip, five corners, schematic row).
+   between 3.50 kOhm (ff_hot) and 4.72 kOhm (ss_cold), with the loop's
+   error between -2.6 and +9.7 %, and the trip bench prints the resistor's
+   share (r_ref) and the loop's error (loop_error) apart (CI run,
+   extracted row). Part of the 27 % seen before was the reference still
+   settling in benches whose operating point had fallen back on the
+   transient solution (1.8).
 
 1.6 Fuse current spikes on the RWL edges
 ----------------------------------------
@@ -136,9 +139,10 @@ Fix
    the fall by a weak pull-up of the NMOS gate, and each device turns off
    through a fast path. The pull-up is 8u, the static 2.5u pull-down is
    unchanged. The precharge NMOS doubled to 4u, so less of the rise charge
-   reaches the fuse. The peak fuse current is now 124 uA at ff_hot and
-   97 uA at tt in a burst of three reads (signoff sim, read, extracted
-   row).
+   reaches the fuse. The peak fuse current is now 125.2 uA at ff_hot and
+   102.4 uA at tt in a burst of three reads (CI run, extracted row). The
+   worst spike is now PRE's return at the end of each read, which adds
+   about 30 uA to the steady current.
 
 1.7 DVALID after 8 ns
 ---------------------
@@ -161,29 +165,34 @@ Fix
    once DONE is high and the return inverter at the far end of the row has
    seen SAEN fall. SAE now falls with the clock edge itself (SAE is
    sense_rise or sense_fall and CLK), and the SAEN drivers are twice as
-   wide. RD to DVALID is 7.45 ns at tt and 7.77 ns at ss_cold, DVALID stays
-   high for at least 2.8 ns between back-to-back reads (signoff sim, read).
+   wide. RD to DVALID is 7.45 ns at tt and 7.81 ns at ss_cold, DVALID stays
+   high for at least 2.79 ns between back-to-back reads (CI run, extracted
+   row).
 
 1.8 Operating point only through the transient fallback
 -------------------------------------------------------
 
 Symptom
    The read_mc and trip benches converged now and then only through
-   ngspice's transient fallback, and the tripref bench's loop analysis
-   failed at sf_cold, once the up-slew assist of 2.6 was in.
+   ngspice's transient fallback. Once the row was extracted, every macro
+   bench did at some corner, and the tripref bench's loop analysis failed
+   at ss_cold and sf_cold (signoff run, five corners).
 
 Cause
-   For the macro benches, the fallback ramps the supplies, which took the
-   reference into the stuck state of 2.6, so a read could start with VBIAS
-   far from balance. For the loop analysis, Newton iteration from fixed
-   guesses failed at sf_cold with the bench's own 10 GOhm shunt and
-   converged without it, so the outcome depended on small changes.
+   The fallback ramps the supplies, which took the reference into the
+   stuck state of 2.6, so a read could start with VBIAS far from balance.
+   Newton iteration fails on the reference loop with EN high: with EN low
+   the same decks converged by dynamic gmin stepping, and node guesses,
+   even taken from a settled transient, did not make the EN-high point
+   converge at every corner.
 
 Fix
-   The assist of 2.6 removes the stuck state. The loop analysis now takes
-   its node guesses from the settled transient, runs with more iterations
-   and gmin steps, and uses the configuration's 1 GOhm shunt only. No
-   bench log of the last runs holds the fallback.
+   The assist of 2.6 removes the stuck state. Every bench now starts from
+   power-down, raises EN at 10 ns and reads after 1.2 us, when the
+   reference has settled (1 us at most, row tripref_startup). The loop
+   analysis opens the loop at DC too: VFB is driven at the settled VBIAS,
+   and VBIAS is held there through a 1 GH inductor that leaves it free in
+   the sweep. No bench log of the CI run holds the fallback.
 
 
 2 Trip reference
@@ -240,6 +249,21 @@ Fix
    at tt (signoff sim, trip, tt), because the loop restores the average
    bias over the burst. See 2.5.
 
+2.4 Operating point of the AC bench at ss_cold
+----------------------------------------------
+
+Symptom
+   gmin and source stepping both failed for the broken loop, and the
+   transient fallback ran into NaN.
+
+Cause
+   The open loop has a very high gain node at the replica bitline.
+
+Fix
+   The tripref bench sets node guesses near balance and a 1e10 ohm shunt
+   option. That shunt discharges the 1e12 ohm state node of the fuse model,
+   so the bench uses kit resistors in place of the fuse model.
+
 2.5 Trip moving with the read history
 -------------------------------------
 
@@ -261,21 +285,6 @@ Fix
    it held VBIAS within +0.7 to +2.3 mV (normal) and -2.8 to +3.0 mV
    (margin) through the develop window at tt, against -8.8 to -5.7 mV and
    -24.7 to -16.0 mV without it.
-
-2.4 Operating point of the AC bench at ss_cold
-----------------------------------------------
-
-Symptom
-   gmin and source stepping both failed for the broken loop, and the
-   transient fallback ran into NaN.
-
-Cause
-   The open loop has a very high gain node at the replica bitline.
-
-Fix
-   The tripref bench sets node guesses near balance and a 1e10 ohm shunt
-   option. That shunt discharges the 1e12 ohm state node of the fuse model,
-   so the bench uses kit resistors in place of the fuse model.
 
 2.6 Reference stuck with VBIAS low
 ----------------------------------
@@ -330,9 +339,8 @@ Cause
 
 Fix
    The slew NMOS went to 8u, the amplifier inputs to 1.5u/4u and the bias
-   capacitor to 6 pF. Start-up is 858 ns at fs_hot and the phase margin is
-   67.5 degrees at sf_cold, where the crossover is highest (signoff sim,
-   tripref, five corners).
+   capacitor to 6 pF. Start-up is 862 ns at fs_hot and the phase margin is
+   67.6 degrees at sf_cold, where the crossover is highest (CI run).
 
 
 3 Simulation time
@@ -472,36 +480,107 @@ Cause
 
 Fix
    A select now waits for one idle clock after a read. It rises 1.5 to
-   2.2 ns after RWL has fallen.
+   2.2 ns after RWL has fallen (signoff sim, modes, three corners).
 
 5.2 Read with FSOURCE left at 3.6 V
 -----------------------------------
 
 Symptom
-   A read with FSOURCE at 3.6 V put 1.54 to 1.73 V across thin-oxide
-   devices of the read path (signoff sim, modes, tt, ss_cold and ff_hot).
+   A read with FSOURCE at 3.6 V put 1.45 to 1.83 V between the nodes of
+   thin-oxide devices of the read path, against 1.32 V (CI run, five
+   corners).
 
 Cause
    Every fuse node sits at FSOURCE, so the read NMOS pulls each bitline to
-   VDD when RWL rises. The bitlines, sense outputs and RWL are pushed past
-   the rails by these edges (RWL 1.33 V and a sense output at -0.44 V at
-   tt, VDD 1.2 V).
+   VDD when RWL rises, and these edges push the bitlines, sense outputs and
+   RWL past the rails. Below that lies a second cause that every read has.
+   The sense output of a column that reads 1 is a dynamic node, and the
+   fall of SAEN kicks it to -0.34 V through the clock NMOS of the sense
+   stage at tt. SAEN itself overshoots VDD by 87 mV and LDNB swings 76 mV
+   below VSS.
+
+Attempts
+   1. A detector, sorfuse_fsdet, senses FSOURCE on the gate of a
+      thick-oxide NMOS and trips near 1 V. While it is high, the read
+      driver holds RWL and the load switches off, so the fuse nodes stay on
+      the read NMOS drains and the bitlines stay at VSS. Such a read
+      returns zeros. The spread fell to 1.42 V at tt and 1.64 V at sf_cold
+      (signoff sim modes, three corners, extracted row), and what remains
+      is the second cause.
+   2. Charge-cancelling dummies on the clock device nodes of every sense
+      stage (an NMOS of half width with its gate on SAENB, a PMOS on
+      SAEN) cut the kick from -0.34 to -0.24 V, but the spread stayed
+      above 1.5 V at tt (scratch copy of the tt modes deck, dummies added to
+      the extracted row). They were not kept, since the row would have to
+      be drawn again for a small gain.
 
 Status
-   Not fixed. Reads need FSOURCE at 0 V, as the read sequence assumes. The
-   row is listed as unmet.
+   The detector is kept and the row is listed as unmet. At VDD 1.32 V the
+   row cannot be met while any node of the read path switches, for the
+   reason given for program_lv_stress (failure log 4.1). At the other
+   corners it would need a static sense stage.
 
 5.3 RWL after RST_N at ss_cold
 ------------------------------
 
 Symptom
    With RST_N asserted in the middle of a read, RWL fell below 0.3 VDD
-   2.58 ns after RST_N at ss_cold, against 2 ns (signoff sim, modes).
+   2.60 ns after RST_N at ss_cold and 2.34 ns at fs_hot, against 2 ns
+   (CI run).
 
 Cause
    RST_N reaches seventeen registers. PRE must come back before RWL falls,
-   which takes 1.14 ns at ss_cold, and the fall shaped for the fuse spike
-   takes the rest. A stronger RST_N driver in the bench saved 0.17 ns.
+   which takes 1.16 ns at ss_cold, and the fall shaped for the fuse spike
+   took 1.34 ns more, because its 0.15u/0.3u pull-up of the NMOS gate is
+   slowest at ss_cold.
 
-Status
-   Not fixed. The row is listed as unmet at ss_cold.
+Fix
+   A buf_2 in place of the bench's buf_1 on RST_N, like the clock's, saved
+   0.17 ns. The gate pull-up is now 0.6u/0.13u and the static pull-down
+   3.5u in place of 2.5u. RWL is low 1.86 ns after RST_N at ss_cold
+   (scratch copy of the ss_cold modes deck). The fall spike at ff_hot rose
+   from 59 to 122 uA, still under the PRE-return peak of 125 uA (scratch
+   copy of the ff_hot read deck). A 1u pull-up gave 1.79 ns but a fall
+   spike of 136 uA.
+
+5.4 VBIAS settling after a VDD ramp at ss_cold
+----------------------------------------------
+
+Symptom
+   With VDD ramped over 1 us and EN already high, VBIAS settled within
+   1 % 1073 ns after VDD was up at ss_cold, against the 1000 ns of the EN
+   start-up row (CI run). The other corners took 53 to 217 ns.
+
+Cause
+   At the end of the ramp VBIAS sat 30 mV low with the replica bitline
+   high and RSO near 0 V. The threshold copy then also sits low, so the
+   amplifier's only pull-up, the mirror of MAIB, carried almost nothing at
+   -40 C, and VBIAS crept up on its 6 pF for another microsecond. The
+   up-slew assist does not help there, because the bitline was not high
+   enough to trip it.
+
+Fix
+   MAUR, a 0.3u/1u thick-oxide PMOS from VDD to VBIAS with its gate on
+   RSO, lifts VBIAS while RSO sits low and conducts little at balance. VBIAS
+   now settles 379 ns after VDD is up at ss_cold (scratch copy of the
+   ss_cold modes deck). A thin-oxide 0.3u/1u device settled in 33 ns but
+   cut the phase margin at sf_cold from 67.6 to 57.2 deg. With MAUR the
+   margin is 66.1 deg at sf_cold and the start-up 831 ns at fs_hot
+   (signoff sim tripref, five corners, extracted row).
+
+5.5 Normal trip of the mismatch sweep taken one step early
+----------------------------------------------------------
+
+Symptom
+   The normal trips of the 200 samples of `make mc` fell on a lattice of
+   94 ohm, where the bisection of seven reads should reach 23 ohm.
+
+Cause
+   The trip was read at tready + 43.5 ns, before the window that applies
+   the seventh read's result at tready + 44.8 ns, so only six steps
+   counted.
+
+Fix
+   The normal trip is now read at tready + 45.5 ns. The recorded sweep of
+   section 3 of the README was made before the fix, so its normal trips are
+   within 47 ohm of the true trip.

@@ -13,6 +13,7 @@
 .include ../build/xschem/sorfuse_rddrv.spice
 .include ../build/xschem/sorfuse_tripref.spice
 .include ../build/xschem/sorfuse_pgdrv.spice
+.include ../build/xschem/sorfuse_fsdet.spice
 .include ../build/rtl/sorfuse_seq.spice
 
 .subckt sorfuse CLK RST_N EN RD TM_EN PGM A0 A1 A2
@@ -24,8 +25,9 @@
 Xseq CLK RST_N RD TM_EN PGM A0 A1 A2 RWLEN PREN SAE MRG
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DONE VDD VSS sorfuse_seq
 
-* read drivers and trip reference
-Xdrv RWLEN PREN SAE MRG DONE SAED RWL PRE SAEN SAENB LDNB LDMB DVALID VDD VSS sorfuse_rddrv
+* read drivers and trip reference; no read starts while FSOURCE is up
+Xfsd FSOURCE FSHI VDD VSS sorfuse_fsdet
+Xdrv RWLEN PREN SAE MRG DONE SAED FSHI RWL PRE SAEN SAENB LDNB LDMB DVALID VDD VSS sorfuse_rddrv
 Xref EN RBL RSO RFN VBIAS ENB ENH VDD VSS sorfuse_tripref
 
 * read row

@@ -19,6 +19,7 @@ C {opin.sym} 0 40 0 0 {name=pLDNB lab=LDNB}
 C {opin.sym} 0 70 0 0 {name=pLDMB lab=LDMB}
 C {ipin.sym} 0 160 0 0 {name=pDONE lab=DONE}
 C {ipin.sym} 0 190 0 0 {name=pSAED lab=SAED}
+C {ipin.sym} 0 250 0 0 {name=pFSHI lab=FSHI}
 C {opin.sym} 0 220 0 0 {name=pDVALID lab=DVALID}
 C {iopin.sym} 0 100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 130 0 0 {name=pVSS lab=VSS}
@@ -220,23 +221,35 @@ C {lab_pin.sym} 2820 200 0 0 {name=l143 sig_type=std_logic lab=PRE2}
 C {lab_pin.sym} 2860 200 0 0 {name=l144 sig_type=std_logic lab=VSS}
 T {RWL and loads held on until PRE is back up} 700 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 500 0 0 {name=MRCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 470 0 0 {name=l1001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 470 0 0 {name=l1001 sig_type=std_logic lab=RVP}
 C {lab_pin.sym} 760 530 0 0 {name=l1002 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 720 500 0 0 {name=l1003 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 500 0 0 {name=l1004 sig_type=std_logic lab=VDD}
 T {NAND of RWLENB, SAENB and PRE} 780 508 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 500 0 0 {name=MRDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as MRCP} 980 508 0 0 0.15 0.15 {}
-C {lab_pin.sym} 960 470 0 0 {name=l1005 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 470 0 0 {name=l1005 sig_type=std_logic lab=RVP}
 C {lab_pin.sym} 960 530 0 0 {name=l1006 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 920 500 0 0 {name=l1007 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 960 500 0 0 {name=l1008 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 500 0 0 {name=MREP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as MRCP} 1180 508 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1160 470 0 0 {name=l1009 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 470 0 0 {name=l1009 sig_type=std_logic lab=RVP}
 C {lab_pin.sym} 1160 530 0 0 {name=l1010 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1120 500 0 0 {name=l1011 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1160 500 0 0 {name=l1012 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 400 0 0 {name=MRFP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 370 0 0 {name=l1101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 430 0 0 {name=l1102 sig_type=std_logic lab=RVP}
+C {lab_pin.sym} 1320 400 0 0 {name=l1103 sig_type=std_logic lab=FSHI}
+C {lab_pin.sym} 1360 400 0 0 {name=l1104 sig_type=std_logic lab=VDD}
+T {read inhibit while FSOURCE is up: wide, so RWL rises as fast as before} 1380 408 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 620 0 0 {name=MRFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 590 0 0 {name=l1105 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 1360 650 0 0 {name=l1106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 620 0 0 {name=l1107 sig_type=std_logic lab=FSHI}
+C {lab_pin.sym} 1360 620 0 0 {name=l1108 sig_type=std_logic lab=VSS}
+T {holds RWL and the load switches off} 1380 628 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 620 0 0 {name=MRCN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 590 0 0 {name=l1013 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 760 650 0 0 {name=l1014 sig_type=std_logic lab=RC1}
@@ -280,12 +293,12 @@ C {lab_pin.sym} 3320 -40 0 0 {name=l305 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 3360 -10 0 0 {name=l306 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3360 -40 0 0 {name=l307 sig_type=std_logic lab=VSS}
 T {weak: RWL rises in about 0.5 ns at ff_hot, rise spike under 100 uA} 3380 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 80 0 0 {name=MRNP l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 80 0 0 {name=MRNP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 50 0 0 {name=l308 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3320 80 0 0 {name=l309 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 3360 110 0 0 {name=l310 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3360 80 0 0 {name=l311 sig_type=std_logic lab=VDD}
-T {weak: RWL falls in about 0.7 ns at ff_hot, fall spike under 100 uA} 3380 88 0 0 0.15 0.15 {}
+T {weak against the 3.5u gate: fall spike 122 uA at ff_hot, RWL low 0.6 ns after RWLON at ss_cold} 3380 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 200 0 0 {name=MRNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3360 170 0 0 {name=l312 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3320 200 0 0 {name=l313 sig_type=std_logic lab=RWLON}
@@ -298,12 +311,12 @@ C {lab_pin.sym} 3320 320 0 0 {name=l317 sig_type=std_logic lab=RWLP}
 C {lab_pin.sym} 3360 350 0 0 {name=l318 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 3360 320 0 0 {name=l319 sig_type=std_logic lab=VDD}
 T {8u: holds RWL within 30 mV of VDD while programmed bitlines rise} 3380 328 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3340 440 0 0 {name=MR2N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3340 440 0 0 {name=MR2N l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3360 410 0 0 {name=l320 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 3320 440 0 0 {name=l321 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3360 470 0 0 {name=l322 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3360 440 0 0 {name=l323 sig_type=std_logic lab=VSS}
-T {2.5u: static hold low, as stiff as before against FSOURCE edges} 3380 448 0 0 0.15 0.15 {}
+T {3.5u: stiff static hold low, and RWL low within 2 ns of RST_N at ss_cold} 3380 448 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 3360 560 0 0 {name=CRLP model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 3360 530 0 0 {name=l324 sig_type=std_logic lab=RWLP}
 C {lab_pin.sym} 3360 590 0 0 {name=l325 sig_type=std_logic lab=VSS}

@@ -26,6 +26,9 @@ T {DONE} -95 94 0 0 0.2 0.2 {}
 B 5 -142.5 117.5 -137.5 122.5 {name=SAED dir=in}
 L 4 -140 120 -100 120 {}
 T {SAED} -95 114 0 0 0.2 0.2 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=FSHI dir=in}
+L 4 -140 140 -100 140 {}
+T {FSHI} -95 134 0 0 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=RWL dir=out}
 L 4 100 20 140 20 {}
 T {RWL} 95 14 0 1 0.2 0.2 {}
