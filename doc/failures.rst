@@ -501,7 +501,8 @@ Cause
 
 Attempts
    1. A detector, sorfuse_fsdet, senses FSOURCE on the gate of a
-      thick-oxide NMOS and trips near 1 V. While it is high, the read
+      thick-oxide NMOS and trips at 0.67 to 0.85 V of FSOURCE (DC sweep
+      of the leaf, five corners). While it is high, the read
       driver holds RWL and the load switches off, so the fuse nodes stay on
       the read NMOS drains and the bitlines stay at VSS. Such a read
       returns zeros. The spread fell to 1.42 V at tt and 1.64 V at sf_cold

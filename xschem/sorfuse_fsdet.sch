@@ -23,7 +23,7 @@ C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=FSD}
 C {lab_pin.sym} 220 -40 0 0 {name=l6 sig_type=std_logic lab=FSOURCE}
 C {lab_pin.sym} 260 -10 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {trips near 1 V of FSOURCE, far below the 3.0 V of programming} 280 -32 0 0 0.15 0.15 {}
+T {trips at 0.67 to 0.85 V of FSOURCE over the corners, far below the 3.0 V of programming} 280 -32 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -160 0 0 {name=MFIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -190 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -160 0 0 {name=l10 sig_type=std_logic lab=FSD}
