@@ -27,17 +27,18 @@ module sorfuse_model #(
   parameter real QBLOW  = 1.5e-9,
 
   // Defaults are the tt figures that the model bench fitted on the
-  // extracted row (signoff sim signoff/sorfuse.toml model, corner tt),
+  // extracted row (signoff sim signoff/sorfuse.toml model, corner tt, on
+  // the read drivers with the FSOURCE inhibit),
   // except where a line names another source.
 
   // supply
   parameter real VDD             = 1.2,        // corner supply
 
   // column loads: I0 * tanh((VDD - V) / knee)
-  parameter real I_NORMAL        = 75.74e-6,   // normal load, static points below the threshold
-  parameter real V_KNEE_NORMAL   = 0.2342,     // normal load, static points near VDD
-  parameter real I_MARGIN        = 25.79e-6,   // margin load, static points below the threshold
-  parameter real V_KNEE_MARGIN   = 0.1884,     // margin load, static points near VDD
+  parameter real I_NORMAL        = 75.60e-6,   // normal load, static points below the threshold
+  parameter real V_KNEE_NORMAL   = 0.234,      // normal load, static points near VDD
+  parameter real I_MARGIN        = 25.71e-6,   // margin load, static points below the threshold
+  parameter real V_KNEE_MARGIN   = 0.1886,     // margin load, static points near VDD
 
   // read NMOS, fitted to the static points of both loads
   parameter real R_READ          = 255.3,      // on-resistance with FN at VSS
@@ -46,28 +47,28 @@ module sorfuse_model #(
   parameter real K_LENGTH        = 0.72,       // channel-length modulation, 1/V
 
   // bitline
-  parameter real C_BITLINE       = 54.72e-15,  // bitline, from the bitline rise of a 100 kOhm column
-  parameter real C_FUSE_NODE     = 95.86e-15,  // FN, same rise above the read NMOS pinch-off
-  parameter real V_SENSE         = 0.4336,     // replica bitline, held at the sense threshold
+  parameter real C_BITLINE       = 54.71e-15,  // bitline, from the bitline rise of a 100 kOhm column
+  parameter real C_FUSE_NODE     = 96.11e-15,  // FN, same rise above the read NMOS pinch-off
+  parameter real V_SENSE         = 0.4319,     // replica bitline, held at the sense threshold
 
   // sequencer cells, clock edge to output, bench/model_logic.spice
   parameter real T_RWLEN_RISE    = 0.3232,     // rising clock edge
   parameter real T_RWLEN_FALL    = 0.3478,     // falling clock edge
   parameter real T_PREN_FALL     = 0.2847,     // falling clock edge
-  parameter real T_PREN_RISE     = 0.2977,     // rising clock edge
+  parameter real T_PREN_RISE     = 0.2974,     // rising clock edge
   parameter real T_SAE_RISE      = 0.3714,     // rising clock edge
   parameter real T_SAE_FALL      = 0.2023,     // falling clock edge
   parameter real T_DONE_RISE     = 0.3319,     // falling clock edge
-  parameter real T_DONE_FALL     = 0.2796,     // rising clock edge
+  parameter real T_DONE_FALL     = 0.2795,     // rising clock edge
   parameter real T_MRG           = 0.2958,     // rising clock edge
 
   // read drivers, 50 % to 50 %, bench/model_row.spice
-  parameter real T_RWL_RISE      = 0.669,      // RWLEN to RWL
-  parameter real T_RWL_FALL      = 0.918,      // PRE to RWL
-  parameter real T_LOAD_ON       = 0.305,      // RWLEN to LDNB
-  parameter real T_MARGIN_ON     = 0.296,      // RWLEN to LDMB
-  parameter real T_LOAD_OFF      = 0.274,      // PRE to LDNB and LDMB
-  parameter real T_PRE_FALL      = 0.2042,     // PREN to the bitline release
+  parameter real T_RWL_RISE      = 0.706,      // RWLEN to RWL
+  parameter real T_RWL_FALL      = 0.409,      // PRE to RWL
+  parameter real T_LOAD_ON       = 0.337,      // RWLEN to LDNB
+  parameter real T_MARGIN_ON     = 0.328,      // RWLEN to LDMB
+  parameter real T_LOAD_OFF      = 0.277,      // PRE to LDNB and LDMB
+  parameter real T_PRE_FALL      = 0.2036,     // PREN to the bitline release
   parameter real T_PRE_RISE      = 0.413,      // SAE to PRE
   parameter real T_SAEN_RISE     = 0.186,      // SAE to SAEN
   parameter real T_SAEN_FALL     = 0.182,      // SAE to SAEN
@@ -79,7 +80,7 @@ module sorfuse_model #(
   // sense, latch and DOUT buffer
   parameter real T_SENSE_ONE     = 0.176,      // SAEN to DOUT, bitline already high
   parameter real T_SENSE_ZERO    = 0.49,       // SAEN to DOUT, bitline low
-  parameter real T_CROSS         = 0.284,      // threshold crossing to DOUT, sense open
+  parameter real T_CROSS         = 0.287,      // threshold crossing to DOUT, sense open
 
   // trip reference
   parameter real T_BIAS          = 1000.0,     // EN to a valid read, the limit of row tripref_startup
