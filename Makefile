@@ -12,7 +12,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RDROW    := build/rdrow/sorfuse_rdrow.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl flow layout picture test tests signoff mc crossings clean
+.PHONY: all netlists rtl flow layout picture test tests signoff mc crossings plots clean
 
 # main job: function bench at tt
 all: netlists rtl
@@ -84,6 +84,14 @@ mc: netlists rtl layout $(RDROW)
 crossings: netlists rtl layout $(RDROW)
 	signoff sim $(SWEEPS) tripref read trip program --samples 0 \
 		--corner ss_cold_hi,ff_hot_lo,ff_wcs,ss_bcs -j $(JOBS) --out build/crossings
+
+# Datasheet plots. The trip plot reads the trip runs of the last `make test`
+# and the histogram those of the last `make mc`; gnuplot must be installed.
+plots: netlists rtl layout $(RDROW)
+	signoff sim $(SWEEPS) waves --corner tt --samples 0 --out build/plots
+	cp build/plots/spec/waves/tt/read_waves.png doc/read_waves.png
+	tclsh scripts/plot_trips.tcl build/signoff/sorfuse/spec/trip doc/trip_corners.png
+	tclsh scripts/plot_mc.tcl build/mc/spec/trip_mc doc/mc_trips.png
 
 clean:
 	rm -rf build

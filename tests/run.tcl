@@ -309,7 +309,8 @@ foreach path {bench/seq_reset.sv rtl/sorfuse_seq.sv scripts/synth_seq.tcl build/
     file mkdir [file join $stale [file dirname $path]]
     file copy -force [file join $root $path] [file join $stale $path]
 }
-file mtime [file join $stale build/rtl/sorfuse_seq.v] [expr {[clock seconds] - 3600}]
+file mtime [file join $stale build/rtl/sorfuse_seq.v] \
+    [expr {[file mtime [file join $stale rtl/sorfuse_seq.sv]] - 60}]
 cd $stale
 set status [catch {exec env SIGNOFF_DIR=[file join $stale run] \
     tclsh [file join $root scripts seq_reset.tcl] 2>@1} output]

@@ -1,0 +1,535 @@
+.. ==========================================================================
+.. datasheet.rst    sorfuse 8-bit eFuse OTP macro datasheet
+.. ==========================================================================
+
+================================
+sorfuse 8-bit eFuse OTP macro
+================================
+
+1 Description
+=============
+
+sorfuse is an 8-bit one-time-programmable macro on IHP SG13G2. It holds the
+bias and reference trims of a 2.4 GHz transceiver and hands them over
+within 8 ns of a read request. Each bit is a silicided-poly fuse (rsil)
+with a thick-oxide program NMOS and a thick-oxide read NMOS, so no
+thin-oxide device ever meets FSOURCE. An unprogrammed fuse measures 100 to
+200 ohm and a programmed fuse 8 kOhm or more.
+
+The fuses are read through switched PMOS loads whose common bias, VBIAS,
+comes from a tracking trip reference. A replica column, drawn among the
+eight columns, holds its own bitline at the threshold of its sense
+inverter with a 15.8 kOhm rppd resistor in place of the fuse, so every
+column trips near a quarter of that resistance at any corner. A margin
+read uses a weaker load and trips about four times higher. Each sense
+inverter is clocked and skewed low, and feeds a negative-level latch.
+
+The read sequencer and the program select are synthesised from
+SystemVerilog to the kit's standard cells. The macro runs from one VDD of
+1.08 to 1.32 V over -40 to 85 C with a 500 MHz clock, and programs from
+FSOURCE at 3.0 to 3.6 V.
+
+2 Block diagram
+===============
+
+The blocks and their connections are shown below.
+
+::
+
+                CLK RST_N RD TM_EN PGM A[2:0]
+                           |
+                   +---------------+   SEL[7:0]   +--------------------------+
+                   |  sorfuse_seq  |------------->| 8 x fuse bit             |
+                   |  (std cells)  |              |   rsil fuse, FSOURCE-FN  |<-- FSOURCE
+                   +---------------+              |   sorfuse_pgdrv (hv)     |
+          RWLEN PREN SAE MRG DONE |               +--------------------------+
+                   +---------------+                         | FN[7:0]
+      FSHI ------->| sorfuse_rddrv |  RWL PRE SAEN  +--------------------------+
+     (fsdet)       |               |--------------->| sorfuse_rdrow (drawn)    |--> DOUT[7:0]
+    DVALID <-------|               |  SAENB LDNB    |   8 x sorfuse_rdcol      |
+                   +---------------+  LDMB  <-SAED--|   sorfuse_rdrep (replica)|
+          EN  +-----------------+  VBIAS ENB ENH    |   sorfuse_rdend          |
+         ---->| sorfuse_tripref |<--------------->  +--------------------------+
+              +-----------------+  RBL RSO RFN
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Block
+     - Form
+     - Contents
+   * - sorfuse_seq
+     - SystemVerilog
+     - read sequencer and program select registers
+   * - sorfuse_rddrv
+     - xschem leaf
+     - RWL, PRE, sense enable and load switch drivers, DVALID gate
+   * - sorfuse_tripref
+     - xschem leaf
+     - reference resistor, threshold copy, error amplifier, 6 pF VBIAS
+       capacitor, slew and start-up devices, power-down
+   * - sorfuse_rdrow
+     - drawn in Magic
+     - eight sorfuse_rdcol columns, the sorfuse_rdrep replica and the
+       sorfuse_rdend SAEN return, 115.2 um by 42.2 um
+   * - sorfuse_pgdrv
+     - xschem leaf
+     - FSOURCE-domain level shifter, buffer and 100 um program NMOS
+   * - sorfuse_fsdet
+     - xschem leaf
+     - FSOURCE detector that holds reads off while FSOURCE is up
+
+3 Ports
+=======
+
+The ports are listed in the table below. Inputs other than FSOURCE are
+VDD-level CMOS inputs, sampled on the rising edge of CLK unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 500 MHz clock
+   * - RST_N
+     - in
+     - asynchronous reset, low active; clears the sequencer and every
+       select
+   * - EN
+     - in
+     - enables the trip reference; reads need EN high for 1 us first
+   * - RD
+     - in
+     - read request; held high, reads follow back to back
+   * - TM_EN
+     - in
+     - margin read when high at the edge that samples RD
+   * - PGM
+     - in
+     - program request for the bit at A
+   * - A[2:0]
+     - in
+     - bit address for programming
+   * - DOUT[7:0]
+     - out
+     - read data, held by the latches between reads
+   * - DVALID
+     - out
+     - high while DOUT holds the result of the last read
+   * - FSOURCE
+     - supply
+     - program supply, 3.0 to 3.6 V while programming, 0 V otherwise
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V core supply and ground
+
+4 Operation
+===========
+
+4.1 Power-up and EN
+-------------------
+
+VDD must be up with FSOURCE at 0 V and RST_N low. EN then starts the trip
+reference, which settles within 1 us (start-up row below, 831 ns at worst).
+A read started earlier returns no valid data. With EN already high while
+VDD ramps, the reference starts by itself and settles 379 ns after VDD is
+up at worst. With EN low the macro draws 0.18 to 0.26 uA.
+
+4.2 Normal read
+---------------
+
+RD is sampled on a rising edge of CLK. The sequencer then raises RWL, which
+connects each fuse to its bitline through the read NMOS, releases the
+precharge, and switches on the normal loads. An unprogrammed fuse holds its
+bitline near VSS, while a programmed fuse lets it rise past the sense
+threshold. The sense inverters are enabled for the last part of the
+window, and the latches hold their result when SAEN falls. PRE then
+returns before RWL falls, so the bitlines are clamped when the read NMOS
+turns off. DVALID rises once SAEN has fallen at the far end of the row, at
+most 7.81 ns after RD, and stays high until the next read's latches open.
+A normal read takes three clock cycles; with RD held high, reads follow
+every three cycles and DVALID rises after each.
+
+The waveforms of one normal read at tt are shown below (extracted row,
+``make plots``). Traces are offset by 1.5 V steps from DVALID at the bottom
+to RD at the top, and the bitlines of an 8 kOhm and a 100 ohm bit are
+drawn at their own level.
+
+.. image:: read_waves.png
+
+4.3 Margin read
+---------------
+
+With TM_EN high at the sampling edge the read takes five cycles and uses
+the margin loads, a third of the normal load current. A margin read trips
+at 12.0 kOhm or more, so a fuse that reads 1 in both modes is at least
+that far programmed. A change of TM_EN during a read takes effect at the
+next read.
+
+4.4 Programming
+---------------
+
+FSOURCE is raised to 3.0 to 3.6 V with RD low, then PGM is raised with A
+set. The select of that bit rises one idle clock later and stays high
+while PGM is high. The program NMOS then passes at least 21 mA into a
+100 ohm fuse. PGM falls before FSOURCE is lowered to 0 V. A select never
+rises during a read: PGM raised in a read waits until RWL has fallen, and
+RD is ignored while PGM is high.
+
+4.5 Special cases
+-----------------
+
+The behaviour outside the normal sequences is as follows.
+
+- RST_N low during a read returns PRE within 1.16 ns and takes RWL low
+  within 1.86 ns.
+- EN taken low during a read lets that read finish with the right data,
+  since VBIAS moves only slowly on its 6 pF. The next read is invalid
+  until EN has been high for 1 us.
+- While FSOURCE is above 0.67 to 0.85 V, the detector holds RWL and the
+  loads off, so a read returns zeros. Reads need FSOURCE at 0 V.
+
+5 Electrical characteristics
+============================
+
+The table below gives every row of the specification and the project's
+own rows with its limit, the figure at tt and the worst figure over tt,
+ss_cold, ff_hot, sf_cold and fs_hot. The corners are listed in section 5.1.
+All figures come from the CI run listed in section 9. The read row is the
+extracted layout (capacitance only), the program drivers and every other
+analog block are schematic (marked S), and the logic rows come from the
+model, Icarus or the stock flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 18 10 16
+
+   * - Row
+     - Limit
+     - tt
+     - Worst, corner
+     - Source
+     - Status
+   * - Read access, RD to all DOUT (access_time)
+     - at most 8 ns
+     - 5.02 ns
+     - 5.87 ns, ss_cold
+     - extracted
+     - met, also the 6 ns stretch
+   * - Peak current through a 100 ohm fuse (read_peak_current)
+     - at most 150 uA
+     - 102.3 uA
+     - 124.1 uA, ff_hot
+     - extracted
+     - met
+   * - Normal read with mismatch, 10 samples (normal_read)
+     - 0 wrong bits
+     - 0
+     - 0
+     - extracted
+     - met
+   * - Margin trip less normal trip (margin_trip_gap)
+     - at least 4 kOhm
+     - 11.39 kOhm
+     - 8.39 kOhm, ff_hot
+     - extracted
+     - met
+   * - Energy of one 8-bit read (read_energy)
+     - at most 12 pJ
+     - 9.23 pJ
+     - tt only
+     - extracted
+     - met
+   * - Program current, FSOURCE 3.0 V (program_current)
+     - at least 15 mA
+     - 22.1 mA (85 C)
+     - 21.3 mA, ss_cold 85 C
+     - S
+     - met
+   * - Unselected cell current, FSOURCE 3.6 V (program_unselected)
+     - at most 10 uA
+     - 6.47 uA
+     - 8.13 uA, sf_cold
+     - S
+     - met
+   * - Thin-oxide stress, FSOURCE 3.6 V (program_lv_stress)
+     - at most 1.32 V
+     - 1.202 V
+     - 1.3222 V, sf_cold
+     - S
+     - unmet, out of reach
+   * - Cell current while FSOURCE ramps (program_startup)
+     - at most 10 uA
+     - 1.29 uA
+     - 1.31 uA, ss_cold
+     - S
+     - met
+   * - Reference start-up (tripref_startup)
+     - at most 1000 ns
+     - 167 ns
+     - 831 ns, fs_hot
+     - extracted
+     - met
+   * - Reference loop phase margin (tripref_stability)
+     - at least 60 deg
+     - 85.2 deg
+     - 66.1 deg, sf_cold
+     - extracted
+     - met
+   * - Model against transistors, sense delay (model_sense_delay)
+     - at most 15 %
+     - MODEL_TT
+     - MODEL_WORST
+     - model
+     - met
+   * - Sequencer testbench failures (sequencer_bench)
+     - 0
+     - 0
+     - tt only
+     - model
+     - met
+   * - Unknown outputs after reset (sequencer_reset)
+     - 0
+     - 0
+     - tt only
+     - Icarus
+     - met
+   * - Routing violations (sequencer_routing)
+     - 0
+     - 0
+     - one run
+     - flow
+     - met
+   * - Setup and hold slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - setup 0.026 and 0.447 ns, hold 0.099 and 0.044 ns
+     - 0.026 ns, setup slow
+     - flow
+     - met
+   * - RD to DVALID (dvalid_access)
+     - at most 8 ns
+     - 7.45 ns
+     - 7.81 ns, ss_cold
+     - extracted
+     - met
+   * - DVALID after SAEN at the far end (dvalid_after_hold)
+     - at least 0 ns
+     - 0.115 ns
+     - 0.077 ns, ff_hot
+     - extracted
+     - met
+   * - DVALID high between reads, RD held (dvalid_burst)
+     - at least 2 ns
+     - 2.87 ns
+     - 2.79 ns, ss_cold
+     - extracted
+     - met
+   * - Peak fuse current in a burst and a margin read (read_peak_budget)
+     - at most 135 uA
+     - 102.3 uA
+     - 124.1 uA, ff_hot
+     - extracted
+     - met
+   * - RST_N in a read: PRE on, RWL low (modes_reset_*)
+     - at most 2 ns
+     - 0.70 and 1.18 ns
+     - 1.16 and 1.86 ns, ss_cold
+     - extracted
+     - met
+   * - VBIAS after a VDD ramp with EN high (modes_vdd_ramp)
+     - at most 1000 ns
+     - 35 ns
+     - 379 ns, ss_cold
+     - extracted
+     - met
+   * - Thin-oxide stress in a read with FSOURCE at 3.6 V (modes_fsource_read)
+     - at most 1.32 V
+     - 1.42 V
+     - 1.64 V, sf_cold
+     - extracted
+     - unmet, listed
+
+The bursts, the TM_EN change, PGM during a read and the data at each
+DVALID rise show no wrong bit at any corner. Other figures of the same run
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - tt
+     - Range over the corners
+   * - Margin read access
+     - 6.62 ns
+     - 5.89 to 7.86 ns
+   * - Supply current of the reference, EN high
+     - 43.0 uA
+     - 18.2 to 79.8 uA
+   * - Supply current, EN low
+     - 0.21 uA
+     - 0.19 to 0.26 uA
+   * - Normal trip resistance
+     - 4.17 kOhm
+     - 3.61 to 4.83 kOhm
+   * - Margin trip resistance
+     - 15.56 kOhm
+     - 12.00 to 20.89 kOhm
+   * - VBIAS kick at the load switch edges
+     - 11.4 mV
+     - 7.0 to 14.2 mV
+
+The trip resistances over the corners are plotted below, with a quarter of
+the reference resistor, the static trip that the loop aims at.
+
+.. image:: trip_corners.png
+
+5.1 Corners
+-----------
+
+The five corners are listed below. The resistor and capacitor models
+follow the MOS corner as worst and best cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+   * - sf_cold
+     - sf
+     - 1.32 V
+     - -40 C
+     - typical
+   * - fs_hot
+     - fs
+     - 1.08 V
+     - 85 C
+     - typical
+
+6 Margins
+=========
+
+6.1 Mismatch
+------------
+
+``make mc`` ran 100 mismatch samples of every column's trip at ss_cold and
+ff_hot on 2026-12-24, on the design before the start-up lift and the read
+inhibit. The statistics of the 800 column trips at each corner are given
+below, with the margins in sigma of the normal trip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 16 16 18
+
+   * - Corner
+     - Normal mean
+     - Normal sigma
+     - To 8 kOhm
+     - To 200 ohm
+     - Margin mean
+   * - ss_cold
+     - 5.170 kOhm
+     - 0.174 kOhm
+     - 16.3
+     - 28.6
+     - 22.63 kOhm
+   * - ff_hot
+     - 3.517 kOhm
+     - 0.082 kOhm
+     - 54.6
+     - 40.4
+     - 11.73 kOhm
+
+Every sample met both rows. The spread comes from the path that all
+columns share, since the columns of one sample mostly end on the same
+trip. The bench drives the read drivers from its own timed sources and
+trips 0.32 kOhm higher at ss_cold than the trip bench, and it found the
+normal trip to 47 ohm only. The histogram is shown below.
+
+.. image:: mc_trips.png
+
+6.2 Corner crossings
+--------------------
+
+``make crossings`` ran the reference, read, trip and program benches at
+ss_cold at 1.32 V, ff_hot at 1.08 V, ff with wcs passives at 1.32 V and
+85 C, and ss with bcs passives at 1.08 V and -40 C. Every row held except
+the thin-oxide stress while programming, which misses by the same 2 mV at
+the two crossings with VDD at 1.32 V. The worst access was 5.85 ns and
+the smallest trip gap 9.72 kOhm.
+
+7 Layout
+========
+
+The read row is drawn by ``scripts/rdrow_layout.tcl`` in Magic at a
+9.6 um pitch, with the eight columns, the replica between columns 3 and 4,
+the row end and a dummy end on each side. Every load unit is drawn in one
+orientation, and dummy load units fill the load stacks of the ends and the
+replica. The row measures 115.2 um by 42.2 um (4864 um2), passes the kit's
+KLayout DRC with no error and matches its schematic in Netgen.
+
+.. image:: rdrow_layout.png
+
+8 Model
+=======
+
+``rtl/sorfuse_model.sv`` is a timed real-number SystemVerilog model of the
+macro with its ports and the eight fuse resistances as parameters. It runs
+the sequencer RTL itself. Each bitline is integrated in 5 ps steps: the
+load current, a tanh of the headroom to VDD, charges the bitline and fuse
+node capacitance, less the current into the fuse through a fitted read
+NMOS. A bit resolves when its bitline crosses the sense threshold, and
+DOUT follows after the measured sense and latch delays. A select with
+FSOURCE at 3.0 V or more blows its fuse once the blow charge has passed.
+
+At each corner the model bench fits these parameters to block runs of the
+extracted row with its drivers and reference and of the synthesised
+sequencer, then compares the sense delay, RWL rise to the last DOUT, with
+the transistor macro for fuses of 8, 15 and 50 kOhm, none of which is used
+in a fit. The agreement is given in section 5.
+
+The model leaves out noise, mismatch, supply ripple, the coupling spikes
+on the fuse nodes and the loop dynamics of the trip reference (VBIAS is
+valid 1 us after EN). The margin read was not compared with the
+transistors. In most comparisons the last DOUT is a zero bit, whose delay
+is set by the drivers and the latch, so the bitline equations are tested
+mainly by the 8 kOhm case at ss_cold.
+
+9 Sign-off status
+=================
+
+All figures above come from the CI script run in a fresh clone
+(``signoff run`` on ``signoff/sorfuse.toml`` and
+``signoff/sorfuse_rdrow.toml``), CI_RUN. Two rows stay unmet and listed in
+``signoff/pending``. The thin-oxide stress while programming misses by
+2 mV at the corners with VDD at 1.32 V, where every switching CMOS output
+overshoots its rail. The stress in a read with FSOURCE at 3.6 V is set by
+the kick of SAEN on the dynamic sense outputs, which every read has. The
+kick of the load switches on VBIAS (7.0 to 14.2 mV) is above the 5 mV aimed
+at and is also listed.

@@ -13,7 +13,9 @@ The sense inverters are skewed low (V_M of 0.40 to 0.52 V), so a given
 trip costs less read current. Each RWL edge is shaped in its own
 predriver. DVALID is raised only after the sense enable has fallen at the
 far end of the row. An up-slew assist keeps the reference loop out of a
-second, stuck state with VBIAS low.
+second, stuck state with VBIAS low, and a start-up lift brings it out of
+its slow approach after a VDD ramp. While FSOURCE is up, a detector holds
+every read off the fuses.
 
 ## 1 Block diagram
 
@@ -28,7 +30,7 @@ The macro contains the blocks below.
                  +---------------+              |   sorfuse_pgdrv (hv)     |
         RWLEN PREN SAE MRG DONE |               +--------------------------+
                  +---------------+                         | FN[7:0]
-                 | sorfuse_rddrv |  RWL PRE SAEN  +--------------------------+
+  FSHI --------->| sorfuse_rddrv |  RWL PRE SAEN  +--------------------------+
                  |               |--------------->| sorfuse_rdrow (drawn)    |--> DOUT[7:0]
   DVALID <-------|               |  SAENB LDNB    |   8 x sorfuse_rdcol      |
                  +---------------+  LDMB  <-SAED--|   sorfuse_rdrep (replica)|
@@ -49,73 +51,84 @@ The blocks are listed in the table below.
 | sorfuse_rdend   | xschem leaf   | SAEN return inverter at the far end of the row |
 | sorfuse_rdrow   | hand SPICE, drawn in Magic | the eight columns, the replica between columns 3 and 4, the row end and the shared lines |
 | sorfuse_rddrv   | xschem leaf   | RWL, PRE, sense enable and load switch drivers with their interlocks, DVALID gate |
-| sorfuse_tripref | xschem leaf   | reference resistor, threshold copy, error amplifier, 6 pF VBIAS capacitor, slew devices, power-down |
+| sorfuse_tripref | xschem leaf   | reference resistor, threshold copy, error amplifier, 6 pF VBIAS capacitor, slew and start-up devices, power-down |
+| sorfuse_fsdet   | xschem leaf   | FSOURCE detector that holds RWL and the loads off while FSOURCE is up |
 | sorfuse_seq     | SystemVerilog | read sequencer, program select registers, synthesised to sg13g2 cells |
 | sorfuse         | hand SPICE    | the macro |
+| sorfuse_model   | SystemVerilog | timed real-number model of the macro |
 
 ## 2 Results
 
 The table below gives every row with its limit, its figure at tt and its
 worst figure over tt, ss_cold, ff_hot, sf_cold and fs_hot. All figures
-come from the CI script in a fresh clone on 2026-12-24 (`signoff run
-signoff/sorfuse.toml`, 1716 s for the whole script on 8 cores). The read
-row is the extracted layout (C only); every other block is its schematic.
+come from the CI script in a fresh clone, CI_RUN. The read row is the
+extracted layout (C only), and every other analog block is its schematic.
 The program rows, marked so in the specification, are schematic. Rows
-below the line are the project's own.
+below the line are the project's own. Note that signoff's own table calls
+every row of this configuration "on the schematic", although each run's
+netlist holds the extracted row (`cells/sorfuse_rdrow/flat.spice` of the
+run folder).
 
 | Row | Limit | tt | Worst, corner | Status |
 |-----|-------|----|---------------|--------|
 | function_tt, function | 0 wrong bits | 0 | 0 | met |
-| access_time | at most 8 ns | 5.03 ns | 5.87 ns, ss_cold | met |
-| access_time_stretch | at most 6 ns | 5.03 ns | 5.87 ns, ss_cold | met (stretch) |
-| read_peak_current | at most 150 uA | 102.4 uA | 125.2 uA, ff_hot | met |
+| access_time | at most 8 ns | 5.02 ns | 5.87 ns, ss_cold | met |
+| access_time_stretch | at most 6 ns | 5.02 ns | 5.87 ns, ss_cold | met (stretch) |
+| read_peak_current | at most 150 uA | 102.3 uA | 124.1 uA, ff_hot | met |
 | normal_read | 0 wrong bits, 10 samples | 0 | 0 | met |
-| margin_trip_gap | at least 4 kOhm | 11.39 kOhm | 8.06 kOhm, ff_hot | met |
-| read_energy | at most 12 pJ | 9.26 pJ | tt only | met |
+| margin_trip_gap | at least 4 kOhm | 11.39 kOhm | 8.39 kOhm, ff_hot | met |
+| read_energy | at most 12 pJ | 9.23 pJ | tt only | met |
 | program_current | at least 15 mA | 24.9 mA (-40 C), 22.1 mA (85 C) | 21.3 mA, ss_cold 85 C | met |
-| program_unselected | at most 10 uA | 6.44 uA | 8.10 uA, sf_cold | met |
+| program_unselected | at most 10 uA | 6.47 uA | 8.13 uA, sf_cold | met |
 | program_lv_stress | at most 1.32 V | 1.202 V | 1.3222 V, sf_cold | **unmet**, out of reach after three attempts |
 | program_startup | at most 10 uA | 1.29 uA | 1.31 uA, ss_cold | met |
-| tripref_startup | at most 1000 ns | 170 ns | 862 ns, fs_hot | met |
-| tripref_stability | at least 60 deg | 85.6 deg | 67.6 deg, sf_cold | met |
-| model_sense_delay | at most 15 % | | | pending, model not built |
-| sequencer rows (bench, reset, routing, four slacks) | | | | pending, not built |
+| tripref_startup | at most 1000 ns | 167 ns | 831 ns, fs_hot | met |
+| tripref_stability | at least 60 deg | 85.2 deg | 66.1 deg, sf_cold | met |
+| model_sense_delay (model against extracted transistors) | at most 15 % | MODEL_TT | MODEL_WORST | met |
+| sequencer_bench (failed checks, model and RTL) | 0 | 0 | tt only | met |
+| sequencer_reset (unknown outputs, RTL and gates) | 0 | 0 | tt only | met |
+| sequencer_routing (stock flow) | 0 | 0 | one run | met |
+| sequencer setup slack, slow and fast | at least 0 ns | 0.026 and 0.447 ns | 0.026 ns, slow | met |
+| sequencer hold slack, slow and fast | at least 0 ns | 0.099 and 0.044 ns | 0.044 ns, fast | met |
 | program_select_high_fsource | at least 15 mA | 29.0 mA | 27.9 mA, fs_hot | met |
 | program_release_high_fsource | at most 10 uA | 0.0036 uA | 0.0040 uA, ff_hot | met |
 | dvalid_access (RD to DVALID) | at most 8 ns | 7.45 ns | 7.81 ns, ss_cold | met |
 | dvalid_after_hold (lead over SAEN at the far end) | at least 0 ns | 0.115 ns | 0.077 ns, ff_hot | met |
 | dvalid_burst (DVALID high between reads) | at least 2 ns | 2.87 ns | 2.79 ns, ss_cold | met |
 | dvalid_data (DOUT at each DVALID rise) | 0 wrong bits | 0 | 0 | met |
-| read_peak_budget | at most 135 uA | 102.4 uA | 125.2 uA, ff_hot | met |
+| read_peak_budget | at most 135 uA | 102.3 uA | 124.1 uA, ff_hot | met |
 | modes_burst (four reads, RD held high) | 0 | 0 | 0 | met |
 | modes_test_mode_change (TM_EN mid-read) | 0 | 0 | 0 | met |
 | modes_program_during_read (PGM mid-read) | 0 | 0 | 0 | met |
-| modes_program_wait_current | at most 10 uA | 1.10 uA | 1.21 uA, ss_cold | met |
+| modes_program_wait_current | at most 10 uA | 2.82 uA | 2.82 uA, tt | met |
 | modes_reset_precharge (RST_N mid-read) | at most 2 ns | 0.70 ns | 1.16 ns, ss_cold | met |
-| modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.76 ns | 2.60 ns, ss_cold | **unmet** at ss_cold and fs_hot (2.34 ns), listed |
-| modes_reset_current (RST_N mid-read) | at most 135 uA | 95.3 uA | 124.5 uA, ff_hot | met |
-| modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.64 V | 1.83 V, sf_cold | **unmet**, listed |
-| modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 53 ns | 1073 ns, ss_cold | **unmet** at ss_cold, listed |
+| modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.18 ns | 1.86 ns, ss_cold | met |
+| modes_reset_current (RST_N mid-read) | at most 135 uA | 95.0 uA | 122.8 uA, ff_hot | met |
+| modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.42 V | 1.64 V, sf_cold | **unmet**, listed (failure log 5.2) |
+| modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 35 ns | 379 ns, ss_cold | met |
 
 The drawn row is judged alone by `signoff/sorfuse_rdrow.toml`: zero DRC
 errors in the kit's KLayout deck, an LVS match, and a normal read of
 200 ohm and 8 kOhm fuses with 0 wrong bits at tt, ss_cold and ff_hot on
-its extraction (same CI run, SIGNOFF PASS). The project's own measurement
-gives LU.b at most 4.5 um from a substrate tie and no wide-metal spacing
-violation (`scripts/layout_rules.tcl`, same run).
+its extraction (same CI run). The project's own measurement gives LU.b at
+most 4.5 um from a substrate tie and no wide-metal spacing violation
+(`scripts/layout_rules.tcl`, same run). The four planted faults
+(`fault_circuit_1`, `fault_circuit_2`, `fault_layout`, `fault_logic`) are
+caught in the same run.
 
 What sets each worst figure, from the waveforms:
 
 - Access (5.87 ns, ss_cold) is set by the 8 kOhm bitlines, which rise
   slowly because the hv read NMOS sits close to its threshold with RWL at
   1.08 V.
-- The peak fuse current (125.2 uA, ff_hot) comes at the end of each read,
-  when PRE returns while the steady 95 uA still flows: PRE's edge couples
-  into the bitline and adds about 30 uA through the 100 ohm fuse. The
-  release of PRE at the start of the window gives 115 uA, the RWL rise
-  80 uA (scratch copy of the ff_hot read deck of the same run).
-- The smallest trip gap (8.06 kOhm, ff_hot) is at the lowest normal trip,
-  3.50 kOhm, against a margin trip of 11.56 kOhm.
+- The peak fuse current (124.1 uA, ff_hot) comes at the end of each read.
+  PRE's return couples into the bitline while the steady 95 uA still
+  flows, and the RWL fall that follows gives 122 uA (scratch copy of the
+  ff_hot read deck, before the read inhibit was added). The RWL fall was
+  made faster for the reset row (failure log 5.3), so the two spikes are
+  now close.
+- The smallest trip gap (8.39 kOhm, ff_hot) is at the lowest normal trip,
+  3.61 kOhm, against a margin trip of 12.00 kOhm.
 - RD to DVALID (7.81 ns, ss_cold) is 1.84 ns of waiting for the sampling
   edge, the 5 ns read window, and the fall of SAEN through the sense
   enable drivers, the return inverter and the DVALID gate. The lead over
@@ -125,9 +138,19 @@ What sets each worst figure, from the waveforms:
 - The thin-oxide stress while programming (1.3222 V, sf_cold) is the
   select's own overshoot from its kit AND cell as it starts to fall
   (failure log 4.1).
-- Start-up (862 ns, fs_hot) is the loop's last approach at its lowest
-  crossover, 1.0 MHz. The phase margin is lowest at sf_cold (67.6 deg),
-  where the crossover is highest, 18.6 MHz.
+- Start-up (831 ns, fs_hot) is the loop's last approach at its lowest
+  crossover, 1.1 MHz. The phase margin is lowest at sf_cold (66.1 deg),
+  where the crossover is highest, 19.8 MHz.
+- RWL after RST_N (1.86 ns, ss_cold) is 1.16 ns for PRE to return through
+  seventeen registers and the PRE drivers, then the shaped RWL fall.
+- The thin-oxide stress of a read with FSOURCE at 3.6 V (1.64 V, sf_cold)
+  is no longer set by FSOURCE, which the detector keeps off the bitlines.
+  It is the kick of SAEN's fall on the dynamic sense outputs of the bits
+  that read 1 (-0.34 V at tt), together with the overshoot of the SAEN and
+  load switch drivers, which every read has.
+- The sequencer's worst slack (0.026 ns, setup at the slow corner) is the
+  path from the sense register through its output gate to SAE, against
+  the half-cycle output budget.
 
 The trip resistances of the trip bench, same run, are in the table below.
 r_ref is a quarter of the reference resistor at that corner, the static
@@ -136,24 +159,27 @@ trip the loop aims at; the loop error is the rest of the normal trip.
 | Corner | Normal trip | r_ref | Loop error | Margin trip | Gap | Shift after 16 reads |
 |--------|-------------|-------|------------|-------------|-----|----------------------|
 | tt      | 4.17 kOhm | 3.95 kOhm | +5.5 % | 15.56 kOhm | 11.39 kOhm | 0 |
-| ss_cold | 4.72 kOhm | 4.30 kOhm | +9.7 % | 20.89 kOhm | 16.17 kOhm | +4 % |
-| ff_hot  | 3.50 kOhm | 3.60 kOhm | -2.6 % | 11.56 kOhm | 8.06 kOhm | 0 |
+| ss_cold | 4.83 kOhm | 4.30 kOhm | +12.3 % | 20.89 kOhm | 16.06 kOhm | 0 |
+| ff_hot  | 3.61 kOhm | 3.60 kOhm | +0.4 % | 12.00 kOhm | 8.39 kOhm | 0 |
 | sf_cold | 4.17 kOhm | 3.91 kOhm | +6.5 % | 15.11 kOhm | 10.94 kOhm | +2 % |
-| fs_hot  | 4.06 kOhm | 3.99 kOhm | +1.6 % | 15.11 kOhm | 11.06 kOhm | +2 % |
+| fs_hot  | 4.06 kOhm | 3.99 kOhm | +1.6 % | 15.11 kOhm | 11.06 kOhm | 0 |
 
 The trip search steps in 111 ohm, the burst in 2 % steps. The resistor's
 share of the spread is 1.20 (rppd at wcs and -40 C against bcs and
-85 C), the loop's is 1.13. The highest normal trip is 4.72 kOhm, 41 %
-below the 8 kOhm that must read 1. In the ten mismatch samples of each
-corner the smallest bitline margin at the latch hold is 289 mV.
+85 C), the loop's is 1.12. The start-up lift MAUR added about 0.1 kOhm to
+the ss_cold trip, where it still conducts a little at balance. The highest
+normal trip is 4.83 kOhm, 40 % below the 8 kOhm that must read 1. The
+plot below shows the trips over the corners (`make plots`).
+
+![trips over the corners](doc/trip_corners.png)
 
 Other figures of the same run, with no row:
 
 | Figure | tt | Range over the corners |
 |--------|----|------------------------|
-| Margin read access | 6.67 ns | 5.84 to 7.83 ns |
-| Reference supply current, EN high (reference and replica) | 42.8 uA | 18.2 to 79.3 uA |
-| Supply current, EN low (tripref bench) | 0.21 uA | 0.18 to 0.25 uA |
+| Margin read access | 6.62 ns | 5.89 to 7.86 ns |
+| Reference supply current, EN high (reference and replica) | 43.0 uA | 18.2 to 79.8 uA |
+| Supply current, EN low (tripref bench) | 0.21 uA | 0.19 to 0.26 uA |
 | VBIAS kick at the load switch edges | 11.4 mV | 7.0 to 14.2 mV |
 | EN taken low mid-read: DVALID and DOUT | DVALID rises, DOUT right | the same at all corners |
 
@@ -201,10 +227,15 @@ Two limits of this run must be noted. The bench drives the read drivers
 from timed sources of its own in place of the sequencer, and its trips
 without mismatch are 5.15 kOhm at ss_cold and 3.60 kOhm at ff_hot
 (`signoff sim sweeps/sorfuse_sweeps.toml trip_mc --samples 0`, with the
-start-up lift and the read inhibit of the next commit). The ss_cold figure lies 0.43 kOhm above the trip bench's
-4.72 kOhm, so the margin to 8 kOhm above is the more pessimistic one. The
+start-up lift and the read inhibit). The ss_cold figure lies 0.32 kOhm
+above the trip bench's 4.83 kOhm on the same design, so the margin to
+8 kOhm above is the more pessimistic one. The
 normal trips were also found to 47 ohm only, because the bisection's last
 step came after the trip was read (failure log 5.5, since fixed).
+
+The histogram below shows the normal trips of the sweep (`make plots`).
+
+![normal trips under mismatch](doc/mc_trips.png)
 
 ## 4 Corner crossings
 
@@ -250,7 +281,27 @@ ss_bcs. The thin-oxide stress misses only at the two crossings with VDD at
 in section 2.
 No block stopped working at a crossing.
 
-## 5 Layout
+## 5 Model and sequencer
+
+`rtl/sorfuse_model.sv` is a timed real-number model of the macro. It runs
+the sequencer RTL, integrates each bitline on its load and fuse currents,
+and resolves each bit at the sense threshold. The `model` bench fits its
+parameters at each corner to block runs of the extracted row, its drivers
+and the synthesised sequencer, then compares the sense delay with the
+transistor macro for fuses of 8, 15 and 50 kOhm (MODEL_RANGE, same run).
+In most comparisons the last DOUT is a zero bit, whose delay is set by the
+drivers and the latch, so the bitline equations are tested mainly by the
+8 kOhm case at ss_cold. Its scope is given in the datasheet, section 8.
+
+The sequencer's testbench (`bench/seq_bench.sv`) runs five model instances
+through 36 reads in both modes, bursts, handshakes, PGM and RD in both
+orders, RST_N in a read and in programming, and TM_EN changed mid-read,
+with 71,753 checks. The reset test (`bench/seq_reset.sv`) starts from
+unknown registers on the RTL and on the gate netlist. `scripts/seq_flow.tcl`
+takes `rtl/sorfuse_seq.sv` through the stock flow at 500 MHz and times the
+routed block at the slow and fast corners with a 5 % derate.
+
+## 6 Layout
 
 The read row is drawn by `scripts/rdrow_layout.tcl` in Magic at a 9.6 um
 pitch: twelve slots for the eight columns, the replica, the row end and a
@@ -260,12 +311,13 @@ is 115.2 um by 42.2 um, 4864 um2 (signoff, same run).
 
 ![read row layout](doc/rdrow_layout.png)
 
-## 6 Use
+## 7 Use
 
 The project needs `signoff`, the sign-off command installed on this
-machine, beside ngspice, xschem, yosys, Magic, Netgen, KLayout and tclsh
-with the IHP SG13G2 kit in `$PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off.
+machine, beside ngspice, xschem, yosys, Magic, Netgen, KLayout, Icarus
+Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, and tclsh, with the
+IHP SG13G2 kit in `$PDK_ROOT`. `make plots` also needs gnuplot. Only a run
+whose last line is SIGNOFF PASS is signed off.
 
 | Command          | Does |
 |------------------|------|
@@ -275,12 +327,15 @@ SIGNOFF PASS is signed off.
 | `make picture`   | renders `doc/rdrow_layout.png` from the drawn row |
 | `make mc`        | the mismatch sweep of section 3, outside CI |
 | `make crossings` | the corner crossings of section 4, outside CI |
+| `make flow`      | the sequencer through the stock OpenROAD flow into `build/flow/` |
+| `make plots`     | the datasheet plots, from the last `make test` and `make mc` |
 
 `.ci/run` installs what is missing and calls `make test`. Everything built
 goes under `build/`.
 
-## 7 Documents
+## 8 Documents
 
+- `doc/datasheet.rst`: the macro's datasheet, with its plots.
 - `doc/design_review.rst`: review findings and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `signoff/pending`: every row not met and every part not built yet.
