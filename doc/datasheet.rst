@@ -529,7 +529,8 @@ All figures above come from the CI script run in a fresh clone
 ``signoff/sorfuse_rdrow.toml``), CI_RUN. Two rows stay unmet and listed in
 ``signoff/pending``. The thin-oxide stress while programming misses by
 2 mV at the corners with VDD at 1.32 V, where every switching CMOS output
-overshoots its rail. The stress in a read with FSOURCE at 3.6 V is set by
-the kick of SAEN on the dynamic sense outputs, which every read has. The
+overshoots its rail. The stress in a read with FSOURCE at 3.6 V no longer
+comes from FSOURCE but from the switching of the read path itself, and it
+holds only at fs_hot. The
 kick of the load switches on VBIAS (7.0 to 14.2 mV) is above the 5 mV aimed
 at and is also listed.

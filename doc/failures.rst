@@ -510,16 +510,24 @@ Attempts
       is the second cause.
    2. Charge-cancelling dummies on the clock device nodes of every sense
       stage (an NMOS of half width with its gate on SAENB, a PMOS on
-      SAEN) cut the kick from -0.34 to -0.24 V, but the spread stayed
-      above 1.5 V at tt (scratch copy of the tt modes deck, dummies added to
-      the extracted row). They were not kept, since the row would have to
-      be drawn again for a small gain.
+      SAEN) cut the kick in the read of the reset case from -0.34 to
+      -0.24 V, while SAEN still reached 1.27 V (scratch copy of the tt
+      modes deck over 1290 to 1305 ns, dummies added to the extracted
+      row).
+   3. The clock NMOS of every sense stage halved to 2u, alone and with the
+      dummies of attempt 2, gave 1.431 and 1.436 V at tt against 1.421 V
+      before (whole tt modes deck, scratch copies of the extracted row).
+      So the kick does not come from that device alone, and neither change
+      was kept, since the row would have to be drawn again.
 
 Status
-   The detector is kept and the row is listed as unmet. At VDD 1.32 V the
-   row cannot be met while any node of the read path switches, for the
-   reason given for program_lv_stress (failure log 4.1). At the other
-   corners it would need a static sense stage.
+   The detector is kept and the row is listed as unmet. It holds at fs_hot
+   (1.22 V) and misses at the other four corners, worst 1.64 V at
+   sf_cold. At VDD 1.32 V the row cannot be met while
+   any node of the read path switches, for the reason given for
+   program_lv_stress (failure log 4.1). At the other corners the node that
+   sets the figure is not fully located; a sense stage with no dynamic
+   node is the next step.
 
 5.3 RWL after RST_N at ss_cold
 ------------------------------

@@ -145,9 +145,11 @@ What sets each worst figure, from the waveforms:
   seventeen registers and the PRE drivers, then the shaped RWL fall.
 - The thin-oxide stress of a read with FSOURCE at 3.6 V (1.64 V, sf_cold)
   is no longer set by FSOURCE, which the detector keeps off the bitlines.
-  It is the kick of SAEN's fall on the dynamic sense outputs of the bits
-  that read 1 (-0.34 V at tt), together with the overshoot of the SAEN and
-  load switch drivers, which every read has.
+  What remains comes from the read sequence itself: the sense outputs of
+  the bits that read 1 are dynamic and are kicked below VSS (-0.34 V at
+  tt when SAEN falls), and the SAEN and load switch drivers overshoot
+  their rails. Halving the sense stage's clock NMOS did not lower the
+  figure, so its source is not fully located (failure log 5.2).
 - The sequencer's worst slack (0.026 ns, setup at the slow corner) is the
   path from the sense register through its output gate to SAE, against
   the half-cycle output budget.
