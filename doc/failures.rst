@@ -89,7 +89,7 @@ Fix
    3.5 nA on the unselected-cell current at 3.6 V.
 
 1.5 Normal trip close to the 8 kOhm that must read 1
----------------------------------------------------
+----------------------------------------------------
 
 Symptom
    The normal trip reached 6.9 kOhm at ss_cold, 16 % from 8 kOhm, and the

@@ -61,7 +61,7 @@ The blocks are listed in the table below.
 
 The table below gives every row with its limit, its figure at tt and its
 worst figure over tt, ss_cold, ff_hot, sf_cold and fs_hot. All figures
-come from the CI script in a fresh clone, CI_RUN. The read row is the
+come from the CI script in a fresh clone, on 2026-12-24 at commit 5f90e57 (2215 s for the whole script on 8 cores). The read row is the
 extracted layout (C only), and every other analog block is its schematic.
 The program rows, marked so in the specification, are schematic. Rows
 below the line are the project's own. Note that signoff's own table calls
@@ -84,7 +84,7 @@ run folder).
 | program_startup | at most 10 uA | 1.29 uA | 1.31 uA, ss_cold | met |
 | tripref_startup | at most 1000 ns | 167 ns | 831 ns, fs_hot | met |
 | tripref_stability | at least 60 deg | 85.2 deg | 66.1 deg, sf_cold | met |
-| model_sense_delay (model against extracted transistors) | at most 15 % | MODEL_TT | MODEL_WORST | met |
+| model_sense_delay (model against extracted transistors) | at most 15 % | 1.13 % | 9.47 %, ss_cold | met |
 | sequencer_bench (failed checks, model and RTL) | 0 | 0 | tt only | met |
 | sequencer_reset (unknown outputs, RTL and gates) | 0 | 0 | tt only | met |
 | sequencer_routing (stock flow) | 0 | 0 | one run | met |
@@ -150,6 +150,9 @@ What sets each worst figure, from the waveforms:
   tt when SAEN falls), and the SAEN and load switch drivers overshoot
   their rails. Halving the sense stage's clock NMOS did not lower the
   figure, so its source is not fully located (failure log 5.2).
+- The model's largest error (9.47 %, ss_cold) is the 8 kOhm bit near
+  its trip, which the model resolves 0.21 ns after the transistors
+  (2.47 against 2.26 ns). Every other comparison is within 1.2 %.
 - The sequencer's worst slack (0.026 ns, setup at the slow corner) is the
   path from the sense register through its output gate to SAE, against
   the half-cycle output budget.
@@ -290,7 +293,7 @@ the sequencer RTL, integrates each bitline on its load and fuse currents,
 and resolves each bit at the sense threshold. The `model` bench fits its
 parameters at each corner to block runs of the extracted row, its drivers
 and the synthesised sequencer, then compares the sense delay with the
-transistor macro for fuses of 8, 15 and 50 kOhm (MODEL_RANGE, same run).
+transistor macro for fuses of 8, 15 and 50 kOhm (0.10 to 9.47 % over the five corners, same run).
 In most comparisons the last DOUT is a zero bit, whose delay is set by the
 drivers and the latch, so the bitline equations are tested mainly by the
 8 kOhm case at ss_cold. Its scope is given in the datasheet, section 8.
