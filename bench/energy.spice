@@ -43,8 +43,12 @@ Vfs  fsource 0 dc 0
 
 .save i(vidd) v(vddm) v(dout0) v(dout7)
 
+* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* before the first read, and every edge after it is placed by the sources'
+* breakpoints and the truncation-error control (failure log 5.6).
+
 .control
-tran 0.1n 1.214u 0 1n
+tran 0.1n 1.214u 0 3n
 let power = i(vidd) * v(vddm)
 let e_read = -1
 meas tran energy integ power from=1.2055u to=1.2135u

@@ -67,8 +67,12 @@ Rfs fsource_s fsource 2
 * Samples: after the normal and the margin read of each pass, when DVALID
 * has risen. Expected 0x05 after the first pass and 0xA5 after the second.
 
+* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* before the first read, and every edge after it is placed by the sources'
+* breakpoints and the truncation-error control (failure log 5.6).
+
 .control
-tran 0.2n 2052n 0 1n
+tran 0.2n 2052n 0 3n
 
 let errors = 0
 let dv_fail = 0

@@ -79,6 +79,10 @@ Vfs  fsource 0 pwl(0 0 {tready+110n} 0 {tready+120n} 3.6 {tready+140n} 3.6 {trea
 * Every figure starts from a value that fails its row. DOUT is checked
 * against 0xA5 with a procedure repeated in each case that reads it.
 
+* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* before the first read, and every edge after it is placed by the sources'
+* breakpoints and the truncation-error control (failure log 5.6).
+
 .control
 let half = vdd / 2
 let t0 = 1.2e-6
@@ -88,7 +92,7 @@ let expect[2] = 1
 let expect[5] = 1
 let expect[7] = 1
 
-tran 0.05n 1.38u 0 1n
+tran 0.05n 1.38u 0 3n
 
 * ===========================================================================
 * 1 RD held high for four reads

@@ -60,6 +60,10 @@ Vfs  fsource 0 dc 0
 * how long it stays high before the next read's latch opens. A DVALID edge
 * that never comes fails all four of its rows.
 
+* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* before the first read, and every edge after it is placed by the sources'
+* breakpoints and the truncation-error control (failure log 5.6).
+
 .control
 set ipeak = 0
 foreach mode 0 1
@@ -68,9 +72,9 @@ foreach mode 0 1
     alterparam rhi=50k
     alterparam rdend=6.6n
     reset
-    tran 0.1n 1.22u 0 1n
+    tran 0.1n 1.22u 0 3n
   else
-    tran 0.05n 1.228u 0 1n
+    tran 0.05n 1.228u 0 3n
   end
 
   let half = vdd / 2

@@ -52,8 +52,12 @@ Vfs  fsource 0 dc 0
 * the loop holds at the replica inverter's threshold, when SAENB rises and
 * the latch holds. Positive when on the correct side.
 
+* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* before the first read, and every edge after it is placed by the sources'
+* breakpoints and the truncation-error control (failure log 5.6).
+
 .control
-tran 0.1n 1.21u 0 1n
+tran 0.1n 1.21u 0 3n
 
 let errors = 0
 let bl_margin = 1e3

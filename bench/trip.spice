@@ -60,6 +60,10 @@ Iref     0 nref 10u
 * before and after the loop has answered the load switching of the burst.
 * A trip outside that spread prints trip_shift as 1000.
 
+* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* before the first read, and every edge after it is placed by the sources'
+* breakpoints and the truncation-error control (failure log 5.6).
+
 .control
 set valid = 1
 foreach mode 0 1
@@ -85,7 +89,7 @@ foreach mode 0 1
       let index = index + 1
     end
     reset
-    tran 0.1n $tend 0 1n
+    tran 0.1n $tend 0 3n
 
     let step = ($hi - $lo) / 9
     let tsample = $tend - 0.5e-9
@@ -140,7 +144,7 @@ foreach bit 0 1 2 3 4 5 6 7
   let index = index + 1
 end
 reset
-tran 0.1n 1.299u 0 1n
+tran 0.1n 1.299u 0 3n
 
 set burst_valid = 1
 foreach sample 1 2

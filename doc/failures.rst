@@ -593,3 +593,30 @@ Fix
    The normal trip is now read at tready + 45.5 ns. The recorded sweep of
    section 3 of the README was made before the fix, so its normal trips are
    within 47 ohm of the true trip.
+
+5.6 CI over its 30 minutes, and a mismatch sample lost to a long step
+---------------------------------------------------------------------
+
+Symptom
+   The CI script took 2215 s (at 5f90e57) and 2038 s (at 5ccd704) on 8
+   cores against the 30 minutes of the corners issue. Raising the benches'
+   largest time step from 1 ns to 10 ns to shorten them stopped the first
+   tt mismatch sample of the read_mc bench: time step too small at 58 ns,
+   during the reference's start-up (signoff sim read_mc, tt, two samples).
+
+Cause
+   Every read bench settles the reference for 1.2 us before its first read,
+   and a largest step of 1 ns spent some 1200 of the run's 1700 to 1900
+   time points there, where nothing switches. The spec check ran its
+   benches in the order of the configuration, so the five trip runs (480 s
+   each) and the five modes runs (310 s each) started last and set its end.
+   With 10 ns the integrator stepped into the start-up's fast part too
+   coarsely for one mismatch sample to recover.
+
+Fix
+   The largest step is 3 ns in the read, read_mc, trip, energy, function
+   and modes benches. At tt the read bench gave the same figures to four
+   digits with 1, 3 and 10 ns (116 s with 3 ns against 161 s), as did
+   function, trip, energy and modes with 10 ns; four tt mismatch samples
+   of read_mc passed with 2, 3 and 5 ns (signoff sim, scratch configuration
+   in build/). The configuration lists the longest benches first.
