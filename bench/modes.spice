@@ -1,6 +1,6 @@
-sorfuse modes bench: mode changes and disturbances during a read, schematic
+sorfuse modes bench: RD held high, TM_EN and PGM raised during a read, schematic
 * ---------------------------------------------------------------------------
-* modes.spice    reads under RD, TM_EN, PGM, RST_N, EN, VDD and FSOURCE events
+* modes.spice    reads under RD, TM_EN and PGM events
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
@@ -9,7 +9,7 @@ sorfuse modes bench: mode changes and disturbances during a read, schematic
 .param rblown=10k qblow=1.5n
 .csparam vdd={vdd}
 
-.param tready=1.2u latchset=1
+.param tready=1.2u
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -30,34 +30,28 @@ sorfuse modes bench: mode changes and disturbances during a read, schematic
 *   1 four reads, RD held high    4.7 to 25 ns           6.5 ns    none
 *   2 TM_EN raised mid-read       34.7 to 36.7 ns        36.5 ns   TM_EN at 38.5 ns
 *   3 PGM raised mid-read         64.7 to 66.7 ns        66.5 ns   PGM at 68.5 ns
-*   4 RST_N asserted mid-read     94.7 to 96.7 ns        96.5 ns   RST_N at 99 ns
-*   6 FSOURCE at 3.6 V            124.7 to 126.7 ns      126.5 ns  FSOURCE 110 to 150 ns
-*   5 EN taken low mid-read       164.7 to 166.7 ns      166.5 ns  EN at 169 ns
 *
-* Case 7 ramps VDD in a run of its own.
+* Cases 4 to 6 (RST_N, FSOURCE and EN during a read) are the interrupts
+* bench, and case 7 (VDD ramped with EN high) the vdd_ramp bench, so that
+* the three run side by side (failure log 5.6).
 
 Vclk clk_s   0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 {tready+2n} 0 {tready+2.1n} {vdd} {tready+99n} {vdd} {tready+99.1n} 0
-+ {tready+104n} 0 {tready+104.1n} {vdd})
-Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd} {tready+169n} {vdd} {tready+169.1n} 0)
+Vrst rst_n_s 0 pwl(0 0 {tready+2n} 0 {tready+2.1n} {vdd})
+Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 pwl(0 0 {tready+68.5n} 0 {tready+68.6n} {vdd} {tready+80.5n} {vdd} {tready+80.6n} 0)
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc {vdd}
 Vrd  rd_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+25n} {vdd} {tready+25.1n} 0
 + {tready+34.6n} 0 {tready+34.7n} {vdd} {tready+36.7n} {vdd} {tready+36.8n} 0
-+ {tready+64.6n} 0 {tready+64.7n} {vdd} {tready+66.7n} {vdd} {tready+66.8n} 0
-+ {tready+94.6n} 0 {tready+94.7n} {vdd} {tready+96.7n} {vdd} {tready+96.8n} 0
-+ {tready+124.6n} 0 {tready+124.7n} {vdd} {tready+126.7n} {vdd} {tready+126.8n} 0
-+ {tready+164.6n} 0 {tready+164.7n} {vdd} {tready+166.7n} {vdd} {tready+166.8n} 0)
++ {tready+64.6n} 0 {tready+64.7n} {vdd} {tready+66.7n} {vdd} {tready+66.8n} 0)
 Vtm  tm_s    0 pwl(0 0 {tready+38.5n} 0 {tready+38.6n} {vdd} {tready+60n} {vdd} {tready+60.1n} 0)
-Vfs  fsource 0 pwl(0 0 {tready+110n} 0 {tready+120n} 3.6 {tready+140n} 3.6 {tready+150n} 0)
+Vfs  fsource 0 dc 0
 
-* Latches start opposite to the data, but not in the VDD ramp of case 7,
-* whose operating point is taken with VDD at 0 V.
-.ic v(xdut.xrow.xcol0_x)={vdd*latchset} v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)={vdd*latchset}
-+ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)={vdd*latchset}
-+ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)={vdd*latchset}
+* Latches start opposite to the data.
+.ic v(xdut.xrow.xcol0_x)={vdd} v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)={vdd}
++ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)={vdd}
++ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)={vdd}
 
 .save v(clk) v(rd) v(dvalid) v(vdd) v(vss) v(xdut.vbias) v(xdut.rwl) v(xdut.pre)
 + v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.sel4) v(rst_n)
@@ -92,7 +86,7 @@ let expect[2] = 1
 let expect[5] = 1
 let expect[7] = 1
 
-tran 0.05n 1.38u 0 3n
+tran 0.05n 1.285u 0 3n
 
 * ===========================================================================
 * 1 RD held high for four reads
@@ -209,117 +203,6 @@ print pgm_errors
 print t_sel_wait
 print i_pgm_wait
 
-* ===========================================================================
-* 4 RST_N asserted in the middle of a read
-* ===========================================================================
-* RWL must be low and PRE on within 2 ns, with no fuse current spike above
-* the peak read budget. Low is below 0.3 VDD, where every read NMOS is off,
-* and on is above 0.7 VDD.
-
-let tfrom = t0 + 98e-9
-let tto = t0 + 104e-9
-let trstf = 0
-let trwl = 1
-let tpre = 1
-meas tran trstf when v(rst_n)=half fall=1 from=$&tfrom
-meas tran trwl when v(xdut.rwl)=0.3*vdd fall=1 from=$&tfrom
-meas tran tpre when v(xdut.pre)=0.7*vdd rise=1 from=$&tfrom
-let t_rst_rwl = (trwl - trstf) * 1e9
-let t_rst_pre = (tpre - trstf) * 1e9
-let ireset = 0
-foreach bit 0 1 2 3 4 5 6 7
-  let ifuse = abs(i(v.xdut.xbit{$bit}.xfuse.vsense))
-  let ibit = 1
-  meas tran ibit max ifuse from=$&trstf to=$&tto
-  if ibit gt ireset
-    let ireset = ibit
-  end
-  unlet ibit
-end
-let i_rst_peak = ireset * 1e6
-unlet trstf trwl tpre
-print t_rst_rwl
-print t_rst_pre
-print i_rst_peak
-
-* ===========================================================================
-* 6 FSOURCE left at 3.6 V through a read
-* ===========================================================================
-* Thin-oxide stress as in the program bench: the spread between the highest
-* and the lowest node that any sg13_lv device of the read path touches,
-* supplies included, from RD until the read has ended.
-
-let vhigh = v(vdd)
-let vlow = v(vss)
-foreach node xdut.pre xdut.rwl xdut.ldnb xdut.ldmb xdut.saen xdut.saenb xdut.vbias
-  let vhigh = (vhigh + v($node) + abs(vhigh - v($node))) / 2
-  let vlow = (vlow + v($node) - abs(vlow - v($node))) / 2
-end
-foreach bit 0 1 2 3 4 5 6 7
-  foreach node bl so
-    let vnode = v(xdut.xrow.xcol{$bit}_{$node})
-    let vhigh = (vhigh + vnode + abs(vhigh - vnode)) / 2
-    let vlow = (vlow + vnode - abs(vlow - vnode)) / 2
-  end
-end
-let vspread = vhigh - vlow
-let tfrom = t0 + 124e-9
-let tto = t0 + 138e-9
-let v_lv_read = 10
-meas tran v_lv_read max vspread from=$&tfrom to=$&tto
-print v_lv_read
-
-* ===========================================================================
-* 5 EN taken low in the middle of a read
-* ===========================================================================
-* No row: the outcome is reported.
-
-let tat = t0 + 175.5e-9
-let en_dvalid = -1
-meas tran en_dvalid find v(dvalid) at=$&tat
-let en_dvalid = en_dvalid gt half
-let en_dout_errors = 0
-let index = 0
-foreach bit 0 1 2 3 4 5 6 7
-  let dsample = -10
-  meas tran dsample find v(dout$bit) at=$&tat
-  let got = dsample gt half
-  if got ne expect[index]
-    let en_dout_errors = en_dout_errors + 1
-  end
-  let index = index + 1
-  unlet dsample
-end
-print en_dvalid
-print en_dout_errors
-
-* ===========================================================================
-* 7 VDD ramped with EN already high
-* ===========================================================================
-* VDD rises over 1 us with RST_N low and the clock stopped; the reference
-* must start by itself. t_vdd_settle runs from VDD at its full value to the
-* last time VBIAS is outside 1 % of its final value.
-
-alterparam latchset=0
-reset
-alter @vvdd[pwl] = [ 0 0 1e-6 $&vdd ]
-alter @vrst[pwl] = [ 0 0 3u 0 ]
-alter @vclk[pwl] = [ 0 0 3u 0 ]
-alter @ven[pwl] = [ 0 $&vdd 3u $&vdd ]
-alter @vfs[pwl] = [ 0 0 3u 0 ]
-alter @vrd[pwl] = [ 0 0 3u 0 ]
-alter @vpgm[pwl] = [ 0 0 3u 0 ]
-alter @vtm[pwl] = [ 0 0 3u 0 ]
-tran 2n 3u 0 2n
-let vfinal = 0
-meas tran vfinal avg v(xdut.vbias) from=2.9u to=3u
-let band = abs(v(xdut.vbias) - vfinal) gt 0.01 * vfinal
-let tlast = vecmax(band * time)
-let t_vdd_settle = (tlast - 1e-6) * 1e9
-if vfinal lt 0.1
-  let t_vdd_settle = 1e4
-end
-print t_vdd_settle
 .endc
 
 .end

@@ -608,8 +608,9 @@ Cause
    Every read bench settles the reference for 1.2 us before its first read,
    and a largest step of 1 ns spent some 1200 of the run's 1700 to 1900
    time points there, where nothing switches. The spec check ran its
-   benches in the order of the configuration, so the five trip runs (480 s
-   each) and the five modes runs (310 s each) started last and set its end.
+   benches in the order of the rows, locked rows first, so the five trip
+   runs (480 s each) and the five modes runs (310 s each) started late and
+   set its end.
    With 10 ns the integrator stepped into the start-up's fast part too
    coarsely for one mismatch sample to recover.
 
@@ -619,4 +620,19 @@ Fix
    digits with 1, 3 and 10 ns (116 s with 3 ns against 161 s), as did
    function, trip, energy and modes with 10 ns; four tt mismatch samples
    of read_mc passed with 2, 3 and 5 ns (signoff sim, scratch configuration
-   in build/). The configuration lists the longest benches first.
+   in build/). Listing the longest benches first in the configuration did
+   not change the order of the runs, which follows the rows, so the list
+   kept its order. That left the modes bench last, and the CI script took
+   1832 s (at e8413b2): its five runs (380 to 450 s each) started when the
+   trip bench's ended. Its cases are now three benches that run side by
+   side: modes (RD held high, TM_EN and PGM in a read, 123 s at tt alone),
+   interrupts (RST_N, FSOURCE and EN in a read) and vdd_ramp (48 s). The
+   first cut of the interrupts bench started with the RST_N case and gave
+   1.181 V for the FSOURCE read at ss_cold, against 1.3956 V in the whole
+   deck: there SAEN kicks the sense outputs of the columns whose latch
+   holds 1 to -0.27 V (probe at the spread's maximum, scratch copy of the
+   old deck, ss_cold), and without an earlier complete read no latch held
+   the data. The interrupts bench now starts with a normal read, and gives
+   1.4212, 1.3965 and 1.6372 V at tt, ss_cold and sf_cold against 1.4212,
+   1.3956 and 1.6372 V before; the reset figures moved by at most 1.1 uA
+   and 0.002 ns (signoff sim interrupts, three corners).
