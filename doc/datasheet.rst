@@ -526,7 +526,7 @@ mainly by the 8 kOhm case at ss_cold.
 
 All figures above come from the CI script run in a fresh clone
 (``signoff run`` on ``signoff/sorfuse.toml`` and
-``signoff/sorfuse_rdrow.toml``), on 2026-12-24 at commit 5f90e57 (2215 s for the whole script on 8 cores). Two rows stay unmet and listed in
+``signoff/sorfuse_rdrow.toml``), on 2026-12-24 at commit 7d3d5b8 (1555 s for the whole script on 8 cores). Two rows stay unmet and listed in
 ``signoff/pending``. The thin-oxide stress while programming misses by
 2 mV at the corners with VDD at 1.32 V, where every switching CMOS output
 overshoots its rail. The stress in a read with FSOURCE at 3.6 V no longer

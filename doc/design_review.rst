@@ -14,7 +14,7 @@ cases through it by hand. Twelve findings came out of that round, and the
 plan was changed for each. The table below gives each finding with the run
 that now covers it and what that run showed. Figures come from
 ``signoff run signoff/sorfuse.toml`` in one run of the CI script in a
-fresh clone on 2026-12-24, with the read row extracted from its layout
+fresh clone on 2026-12-24 at commit 7d3d5b8, with the read row extracted from its layout
 and every other block as schematic.
 
 .. list-table::
@@ -52,7 +52,7 @@ and every other block as schematic.
      - The reference runs continuously while EN is high, with its dominant
        pole on a 6 pF MIM capacitor.
      - tripref bench, rows tripref_stability and tripref_startup
-     - 85.6 degrees and 170 ns at tt, 67.6 degrees (sf_cold) and 862 ns
+     - 85.2 degrees and 167 ns at tt, 66.1 degrees (sf_cold) and 831 ns
        (fs_hot) at worst.
    * - DR-4
      - At ss_cold an 8 kOhm bitline crossed the threshold after the latch
@@ -61,7 +61,7 @@ and every other block as schematic.
      - Develop window of 4 ns (normal) and 8 ns (margin); program NMOS
        folded at 100 um; fuse node under 80 fF.
      - read_mc bench, bl_margin; trip bench
-     - The normal trip lands at 3.50 to 4.72 kOhm (highest at ss_cold) and
+     - The normal trip lands at 3.61 to 4.83 kOhm (highest at ss_cold) and
        8 kOhm reads 1 in every mismatch sample at every corner.
    * - DR-5
      - A 0.45 um read NMOS took the full FSOURCE in unselected cells.
@@ -96,21 +96,21 @@ and every other block as schematic.
      - PRE is released only once RWL is up, and now also returns before
        RWL falls (failure log 1.1).
      - read bench, i_peak
-     - 102.4 uA at tt, 125.2 uA at ff_hot (RV-3).
+     - 102.3 uA at tt, 124.1 uA at ff_hot (RV-3).
    * - DR-9
      - A 2% column mismatch budget was tighter than the read NMOS allows.
      - low
      - Budget of 3% sigma, window for 4.5 sigma.
      - read_mc bench, 10 samples per corner, bl_margin
      - 0 wrong bits in 10 samples at every corner. The smallest bitline
-       margin at the hold instant was 289 mV.
+       margin at the hold instant was 296 mV (fs_hot).
    * - DR-10
      - An OTA with inputs near 0.43 V at VDD 1.08 V has no common-mode room.
      - medium
      - The replica sense inverter is the first stage, followed by a
        pseudo-differential pair with no tail device.
      - tripref bench at ss_cold
-     - 85.8 degrees and 284 ns at ss_cold.
+     - 85.8 degrees and 283 ns at ss_cold.
    * - DR-11
      - CI holds 30 minutes only if the program pulses stay short.
      - medium
@@ -176,8 +176,8 @@ The table gives the run that now covers each and its outcome.
        after the burst was 4% above the first read's at tt; with it the two
        agreed within the 2% step at tt and ss_cold with 10 pF. The
        capacitor was later cut to 6 pF for start-up at fs_hot (failure log
-       2.8), and the shift after the burst is now 0 at tt and ff_hot, one
-       2% step at sf_cold and fs_hot and two at ss_cold (CI run). The edge
+       2.8), and the shift after the burst is now one 2% step at sf_cold
+       and 0 at the other four corners (CI run). The edge
        kick stays listed under DR-2.
    * - 4
      - Only one read column was checked and extracted, not the row of
@@ -238,9 +238,9 @@ as schematic.
        edge is shaped in its own predriver, and the precharge NMOS is wider
        so that less of the rise charge reaches the fuse.
      - read bench, three reads with RD held high and a margin read (row
-       read_peak_budget); modes bench, reset in a read
+       read_peak_budget); interrupts bench, reset in a read
        (row modes_reset_current)
-     - 125.2 uA at ff_hot, set by PRE's return at the end of each read,
+     - 124.1 uA at ff_hot (122.9 uA at sf_cold for a reset in a read), set by PRE's return at the end of each read,
        which adds about 30 uA to the steady 95 uA (section 2 of the
        README).
    * - RV-4
@@ -251,12 +251,13 @@ as schematic.
        met through the faster bitline of the lower sense threshold.
      - read bench, rows access_time and access_time_stretch
      - Access at most 5.87 ns (ss_cold), under the 6 ns stretch target at
-       every corner. The sequencer's timing rows wait for its flow.
+       every corner. The sequencer meets its timing rows through the stock
+       flow (setup slack 0.026 ns at the slow corner).
    * - RV-5
      - A weaker RWL pull-down would raise the FSOURCE-edge kick on RWL.
      - medium
-     - The static 2.5u pull-down is kept. Only the gate of the final
-       NMOS rises slowly.
+     - The static pull-down is kept, now 3.5u for the reset row (failure
+       log 5.3). Only the gate of the final NMOS rises slowly.
      - program bench, row program_lv_stress
      - 1.3222 V at sf_cold, still over 1.32 V. After three recorded attempts
        (failure log 4.1) the largest excursion is the select's own edge

@@ -635,4 +635,8 @@ Fix
    the data. The interrupts bench now starts with a normal read, and gives
    1.4212, 1.3965 and 1.6372 V at tt, ss_cold and sf_cold against 1.4212,
    1.3956 and 1.6372 V before; the reset figures moved by at most 1.1 uA
-   and 0.002 ns (signoff sim interrupts, three corners).
+   and 0.002 ns (signoff sim interrupts, three corners). The CI script
+   then took 1555 s on 8 cores (at 7d3d5b8), the spec check 1189 s and the
+   planted faults 345 s, with every figure of the README's results table
+   as before but the reset current of the interrupts bench (96.1 uA at tt,
+   122.9 uA at sf_cold, against 95.0 and 122.8 uA at ff_hot).

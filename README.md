@@ -61,7 +61,7 @@ The blocks are listed in the table below.
 
 The table below gives every row with its limit, its figure at tt and its
 worst figure over tt, ss_cold, ff_hot, sf_cold and fs_hot. All figures
-come from the CI script in a fresh clone, on 2026-12-24 at commit 5f90e57 (2215 s for the whole script on 8 cores). The read row is the
+come from the CI script in a fresh clone, on 2026-12-24 at commit 7d3d5b8 (1555 s for the whole script on 8 cores). The read row is the
 extracted layout (C only), and every other analog block is its schematic.
 The program rows, marked so in the specification, are schematic. Rows
 below the line are the project's own. Note that signoff's own table calls
@@ -103,7 +103,7 @@ run folder).
 | modes_program_wait_current | at most 10 uA | 2.82 uA | 2.82 uA, tt | met |
 | modes_reset_precharge (RST_N mid-read) | at most 2 ns | 0.70 ns | 1.16 ns, ss_cold | met |
 | modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.18 ns | 1.86 ns, ss_cold | met |
-| modes_reset_current (RST_N mid-read) | at most 135 uA | 95.0 uA | 122.8 uA, ff_hot | met |
+| modes_reset_current (RST_N mid-read) | at most 135 uA | 96.1 uA | 122.9 uA, sf_cold | met |
 | modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.42 V | 1.64 V, sf_cold | **unmet**, listed (failure log 5.2) |
 | modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 35 ns | 379 ns, ss_cold | met |
 
@@ -149,7 +149,10 @@ What sets each worst figure, from the waveforms:
   the bits that read 1 are dynamic and are kicked below VSS (-0.34 V at
   tt when SAEN falls), and the SAEN and load switch drivers overshoot
   their rails. Halving the sense stage's clock NMOS did not lower the
-  figure, so its source is not fully located (failure log 5.2).
+  figure, so its source is not fully located (failure log 5.2). The kick
+  needs a latch that holds 1 from an earlier read: without one the figure
+  at ss_cold fell from 1.40 to 1.18 V, so the interrupts bench reads once
+  before its cases (failure log 5.6).
 - The model's largest error (9.47 %, ss_cold) is the 8 kOhm bit near
   its trip, which the model resolves 0.21 ns after the transistors
   (2.47 against 2.26 ns). Every other comparison is within 1.2 %.
