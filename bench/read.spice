@@ -55,7 +55,7 @@ Vfs  fsource 0 dc 0
 * The margin read uses 50 kOhm for the high fuses, above its trip. Every
 * measure starts from a value that fails its row, so a measure that finds
 * nothing cannot pass. DVALID is judged on the three reads of the burst:
-* its delay from RD, its lead over the fall of SAEN at the row's far end
+* its delay from RD, how long after the fall of SAEN at the row's far end
 * (the return inverter there sees the same node), the data it flags, and
 * how long it stays high before the next read's latch opens. A DVALID edge
 * that never comes fails all four of its rows.
@@ -123,7 +123,7 @@ foreach mode 0 1
     let t_dvalid = (tdv - trd) * 1e9
 
     let errors = 0
-    let lead = 1e3
+    let ahead = 1e3
     let high = 1e3
     foreach read 1 2 3
       let tup = -1
@@ -132,8 +132,8 @@ foreach mode 0 1
       meas tran tup when v(dvalid)=half rise=$read from=1.2046u
       meas tran tsae when v(xdut.saen)=half fall=$read
       let gap = (tup - tsae) * 1e9
-      if gap lt lead
-        let lead = gap
+      if gap lt ahead
+        let ahead = gap
       end
       if $read lt 3
         meas tran tdown when v(dvalid)=half fall=$read from=1.2046u
@@ -163,7 +163,7 @@ foreach mode 0 1
       end
       unlet tup tsae tdown
     end
-    let dvalid_lead = lead
+    let dvalid_lead = ahead
     let dvalid_high = high
     print t_dvalid
     print dvalid_lead

@@ -599,7 +599,7 @@ Fix
 
 Symptom
    The CI script took 2215 s (at 5f90e57) and 2038 s (at 5ccd704) on 8
-   cores against the 30 minutes of the corners issue. Raising the benches'
+   cores against the 30 minutes aimed at. Raising the benches'
    largest time step from 1 ns to 10 ns to shorten them stopped the first
    tt mismatch sample of the read_mc bench: time step too small at 58 ns,
    during the reference's start-up (signoff sim read_mc, tt, two samples).

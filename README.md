@@ -93,7 +93,7 @@ run folder).
 | program_select_high_fsource | at least 15 mA | 29.0 mA | 27.9 mA, fs_hot | met |
 | program_release_high_fsource | at most 10 uA | 0.0036 uA | 0.0040 uA, ff_hot | met |
 | dvalid_access (RD to DVALID) | at most 8 ns | 7.45 ns | 7.81 ns, ss_cold | met |
-| dvalid_after_hold (lead over SAEN at the far end) | at least 0 ns | 0.115 ns | 0.077 ns, ff_hot | met |
+| dvalid_after_hold (DVALID after SAEN falls at the far end) | at least 0 ns | 0.115 ns | 0.077 ns, ff_hot | met |
 | dvalid_burst (DVALID high between reads) | at least 2 ns | 2.87 ns | 2.79 ns, ss_cold | met |
 | dvalid_data (DOUT at each DVALID rise) | 0 wrong bits | 0 | 0 | met |
 | read_peak_budget | at most 135 uA | 102.3 uA | 124.1 uA, ff_hot | met |
@@ -131,8 +131,8 @@ What sets each worst figure, from the waveforms:
   3.61 kOhm, against a margin trip of 12.00 kOhm.
 - RD to DVALID (7.81 ns, ss_cold) is 1.84 ns of waiting for the sampling
   edge, the 5 ns read window, and the fall of SAEN through the sense
-  enable drivers, the return inverter and the DVALID gate. The lead over
-  SAEN (0.077 ns, ff_hot) is the delay of that gate.
+  enable drivers, the return inverter and the DVALID gate. The time from
+  SAEN's fall to DVALID (0.077 ns, ff_hot) is the delay of that gate.
 - The unselected-cell current (8.1 uA, sf_cold) is set by the select
   edges, which move FSOURCE through the bench's 2 ohm supply resistance.
 - The thin-oxide stress while programming (1.3222 V, sf_cold) is the
