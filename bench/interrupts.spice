@@ -94,6 +94,39 @@ let expect[7] = 1
 tran 0.05n 1.317u 0 3n
 
 * ===========================================================================
+* 0 A normal read, which the FSOURCE case needs
+* ===========================================================================
+* warm_errors counts wrong DOUT bits at read 0's DVALID rise, 8 where
+* DVALID does not rise by E0 + 8 ns. Without 0xA5 in the latches the
+* FSOURCE case reads a smaller stress, so any error there voids v_lv_read.
+
+let warm_errors = 0
+let tfrom = t0 + 4.6e-9
+let tup = -1
+meas tran tup when v(dvalid)=half rise=1 from=$&tfrom
+if tup lt 0
+  let warm_errors = 8
+end
+if tup gt t0 + 14.5e-9
+  let warm_errors = 8
+end
+if warm_errors eq 0
+  let index = 0
+  foreach bit 0 1 2 3 4 5 6 7
+    let dsample = -10
+    meas tran dsample find v(dout$bit) at=$&tup
+    let got = dsample gt half
+    if got ne expect[index]
+      let warm_errors = warm_errors + 1
+    end
+    let index = index + 1
+    unlet dsample
+  end
+end
+unlet tup
+print warm_errors
+
+* ===========================================================================
 * 4 RST_N asserted in the middle of a read
 * ===========================================================================
 * RWL must be low and PRE on within 2 ns, with no fuse current spike above
@@ -151,6 +184,9 @@ let tfrom = t0 + 64e-9
 let tto = t0 + 78e-9
 let v_lv_read = 10
 meas tran v_lv_read max vspread from=$&tfrom to=$&tto
+if warm_errors gt 0
+  let v_lv_read = 10
+end
 print v_lv_read
 
 * ===========================================================================

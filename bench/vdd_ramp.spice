@@ -50,7 +50,9 @@ Vfs  fsource 0 dc 0
 * ---------------------------------------------------------------------------
 
 .control
-alter @vvdd[pwl] = [ 0 0 1e-6 $&vdd ]
+* vset keeps the supply parameter: after the run, vdd names the saved node.
+let vset = vdd
+alter @vvdd[pwl] = [ 0 0 1e-6 $&vset ]
 tran 2n 3u 0 2n
 let vfinal = 0
 meas tran vfinal avg v(xdut.vbias) from=2.9u to=3u
@@ -58,6 +60,13 @@ let band = abs(v(xdut.vbias) - vfinal) gt 0.01 * vfinal
 let tlast = vecmax(band * time)
 let t_vdd_settle = (tlast - 1e-6) * 1e9
 if vfinal lt 0.1
+  let t_vdd_settle = 1e4
+end
+* The harness's VDD source is DC; a ramp that did not take would start the
+* reference from a full VDD, so VDD halfway up the ramp must be half of it.
+let vmid = 0
+meas tran vmid find v(vdd) at=0.5u
+if abs(vmid - vset / 2) gt 0.02 * vset
   let t_vdd_settle = 1e4
 end
 print t_vdd_settle
