@@ -640,3 +640,29 @@ Fix
    planted faults 345 s, with every figure of the README's results table
    as before but the reset current of the interrupts bench (96.1 uA at tt,
    122.9 uA at sf_cold, against 95.0 and 122.8 uA at ff_hot).
+
+5.7 Two preconditions of the split benches that nothing checked
+---------------------------------------------------------------
+
+Symptom
+   Reading the split benches again showed that the interrupts bench would
+   print a smaller FSOURCE-read stress, with no sign, if its first read
+   left wrong data in the latches (section 5.6), and that the vdd_ramp
+   bench would start the reference from a full VDD if the ramp given to
+   the harness's DC source did not take.
+
+Cause
+   Both figures depend on a state that the bench sets up but did not
+   measure.
+
+Fix
+   The interrupts bench prints warm_errors, the wrong bits at the first
+   read's DVALID, and sets v_lv_read to 10 V when it is not 0. The
+   vdd_ramp bench measures VDD at 0.5 us and prints 1e4 ns when it is not
+   half the supply. The first cut of that check compared with vdd after
+   the run, where vdd names the saved node, whose first value is 0 V, and
+   failed a good ramp; the supply is now kept in vset before the run. At
+   tt, scratch copies without the first read and without the ramp printed
+   warm_errors 8 with v_lv_read 10 V, and t_vdd_settle 1e4 ns; the
+   committed benches print 0, 1.4212 V and 35 ns, and 379 ns at ss_cold
+   (signoff sim).
