@@ -51,27 +51,27 @@ C {lab_pin.sym} 1000 290 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {resistor wire} 1020 268 0 0 0.15 0.15 {}
 T {threshold copy, input on output} 1800 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 -190 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 -190 0 0 {name=l51 sig_type=std_logic lab=TCP}
 C {lab_pin.sym} 1820 -160 0 0 {name=l52 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1860 -130 0 0 {name=l53 sig_type=std_logic lab=TCP}
+C {lab_pin.sym} 1860 -130 0 0 {name=l53 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 1860 -160 0 0 {name=l54 sig_type=std_logic lab=VDD}
 T {sense sizes: a narrower copy misses the replica threshold by 30 mV} 1880 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -40 0 0 {name=MTIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 -70 0 0 {name=l55 sig_type=std_logic lab=TCP}
+C {lab_pin.sym} 1860 -70 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 -40 0 0 {name=l56 sig_type=std_logic lab=VM}
-C {lab_pin.sym} 1860 -10 0 0 {name=l57 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1860 -10 0 0 {name=l57 sig_type=std_logic lab=TCP}
 C {lab_pin.sym} 1860 -40 0 0 {name=l58 sig_type=std_logic lab=VDD}
 T {same ratio as the column inverter} 1880 -32 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 120 0 0 {name=MTIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 90 0 0 {name=l59 sig_type=std_logic lab=VM}
+C {lab_pin.sym} 1860 90 0 0 {name=l59 sig_type=std_logic lab=TCN}
 C {lab_pin.sym} 1820 120 0 0 {name=l60 sig_type=std_logic lab=VM}
-C {lab_pin.sym} 1860 150 0 0 {name=l61 sig_type=std_logic lab=TCN}
+C {lab_pin.sym} 1860 150 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 120 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {same} 1880 128 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 240 0 0 {name=MTEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 210 0 0 {name=l63 sig_type=std_logic lab=TCN}
+C {lab_pin.sym} 1860 210 0 0 {name=l63 sig_type=std_logic lab=VM}
 C {lab_pin.sym} 1820 240 0 0 {name=l64 sig_type=std_logic lab=ENH}
-C {lab_pin.sym} 1860 270 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 270 0 0 {name=l65 sig_type=std_logic lab=TCN}
 C {lab_pin.sym} 1860 240 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {same} 1880 248 0 0 0.15 0.15 {}
 T {gain setting} 2300 -240 0 0 0.3 0.3 {}
