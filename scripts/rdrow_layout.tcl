@@ -16,8 +16,8 @@ set device_table {
     MLM     lv_pmos   10.0   1.0    4
     MSN     lv_pmos    4.0   0.13   4
     MSM     lv_pmos    4.0   0.13   4
-    MPE     lv_pmos    0.3   0.13   1
     MPI     lv_pmos    0.3   0.13   1
+    MPE     lv_pmos    4.0   0.13   1
     MNI     lv_nmos    4.0   0.13   1
     MNE     lv_nmos    4.0   0.13   1
     MTN     lv_nmos    0.5   0.13   1
@@ -39,8 +39,8 @@ set device_table {
     MRL     lv_pmos    2.5   1.0    1
     MRS     lv_pmos    1.0   0.13   1
     MRR     hv_nmos    6.75  0.6    1
-    MSEP    lv_pmos    0.3   0.13   1
     MSIP    lv_pmos    0.3   0.13   1
+    MSEP    lv_pmos    4.0   0.13   1
     MSIN    lv_nmos    4.0   0.13   1
     MSEN    lv_nmos    4.0   0.13   1
     MEP     lv_pmos    2.0   0.13   1
@@ -270,8 +270,8 @@ set y_fn      [expr {$y_read + 0.4}]
 
 # sense row: NMOS gates on top, PMOS gates below, lines between
 set y_vss1    [expr {$read_top + 1.0}]
-set sense_n   {MON MNE MNI MTN MFN2 MFN1 MIN MCNN MCMN MSIN MSEN MEN}
-set sense_p   {MOP MPE MPI MTP MFP2 MFP1 MIP MCNP MCMP MSIP MSEP MEP}
+set sense_n   {MON MNI MNE MTN MFN2 MFN1 MIN MCNN MCMN MSIN MSEN MEN}
+set sense_p   {MOP MPI MPE MTP MFP2 MFP1 MIP MCNP MCMP MSIP MSEP MEP}
 set n_top     [expr {$y_vss1 + $rail_height + 0.4 + [max_finger $sense_n]}]
 set y_saen_lo [expr {$n_top + 0.76}]
 set y_saenb   [expr {$n_top + 1.26}]
@@ -382,12 +382,22 @@ strap $mpc {1} $y_blstrap
 stripe_to $mpc 0 [expr {$y_vss0 + 0.25}]
 stripe_to $mpc 2 [expr {$y_vss0 + 0.25}]
 gate_pad $mpc $x_pre
-vwire m3 $x_bl $y_blstrap $y_ppad
-via $x_bl $y_blstrap 2 3
+
+# BL rises past the sense row at place 1, away from the SO stripes, and
+# steps over to its spine above the row, since a BL edge on a floating SO
+# is what kicked it below VSS.
+set x_blin $gx(1)
+set y_jog  [expr {$y_vdd1 + $rail_height + 0.3}]
+hwire m2 $y_blstrap $x_blin [lindex [dict get $mr cols] 1] 0.29
+via $x_blin $y_blstrap 2 3
+vwire m3 $x_blin $y_blstrap $y_jog
+via $x_blin $y_jog 2 3
+hwire m2 $y_jog $x_blin $x_bl 0.29
+via $x_bl $y_jog 2 3
 
 # sense row, place by place
-set n_names {MON MNE MNI MTN MFN2 MFN1 MIN MCNN MCMN}
-set p_names {MOP MPE MPI MTP MFP2 MFP1 MIP MCNP MCMP}
+set n_names {MON MNI MNE MTN MFN2 MFN1 MIN MCNN MCMN}
+set p_names {MOP MPI MPE MTP MFP2 MFP1 MIP MCNP MCMP}
 for {set k 0} {$k < 9} {incr k} {
     set n($k) [sense_n [lindex $n_names $k] $k]
     set p($k) [sense_p [lindex $p_names $k] $k]
@@ -411,15 +421,15 @@ foreach k {0 1 2 3 4 5 7} {
 # enable gates reach their lines by stubs. An NMOS gate on SAEN uses the
 # lower SAEN line and a PMOS gate on SAEN the upper one, so that the two
 # stubs of place 4 do not meet.
-foreach k {0 2 5 6 7 8} {
+foreach k {0 1 5 6 7 8} {
     gate_link $n($k) $p($k)
 }
 via $gx(7) $y_ldnb 1 2
 via $gx(8) $y_ldmb 1 2
-gate_stub $n(1) $gx(1) $y_saen_lo
+gate_stub $n(2) $gx(2) $y_saen_lo
 gate_stub $n(3) $gx(3) $y_saen_lo
 gate_stub $n(4) $gx(4) $y_saenb
-gate_stub $p(1) $gx(1) $y_saenb
+gate_stub $p(2) $gx(2) $y_saenb
 gate_stub $p(3) $gx(3) $y_saenb
 gate_stub $p(4) $gx(4) $y_saen_hi
 
@@ -429,7 +439,8 @@ gate_pad $n(6) $gx(6)
 hwire m2 $y_npad $gx(0) $gx(6)
 gate_pad $p(5) $gx(5)
 hwire m2 $y_ppad $gx(5) $x_xb
-gate_pad $p(2) $gx(2) 3
+
+gate_pad $p(1) $gx(1) 3
 
 # stripes across the lines: DOUT, SO, X, XB, LDN, LDM
 foreach x [list $x_dout $x_so $x_x $x_xb $x_ldn $x_ldm] {
@@ -452,7 +463,7 @@ via $x_xn [expr {$y_cap + [finger MSN] - 0.22}] 2 3
 foreach k {1 3} {
     gate_pad $msn [lindex [dict get $msn cols] $k]
 }
-vwire m3 $x_bl $y_ppad [expr {$y_msm + [finger MSM] - 0.22}]
+vwire m3 $x_bl $y_jog [expr {$y_msm + [finger MSM] - 0.22}]
 
 # cancel capacitors on VBIAS: LDN and LDM on every column
 set mcn [mos MCN $x_capn $y_cap top]
@@ -531,17 +542,18 @@ via $x_enh $y_blstrap 1 3
 vwire m3 $x_enh $y_blstrap $y_npad
 via $x_enh $y_npad 2 3
 
-# sense inverter at places 1 and 2
-set rn(1) [sense_n MSEN 1]
-set rn(2) [sense_n MSIN 2]
-set rp(1) [sense_p MSEP 1]
-set rp(2) [sense_p MSIP 2]
+# sense inverter at places 1 and 2, enables next to RSO as in the column
+set rn(1) [sense_n MSIN 1]
+set rn(2) [sense_n MSEN 2]
+set rp(1) [sense_p MSIP 1]
+set rp(2) [sense_p MSEP 2]
 stripe_to $rn(1) 0 [expr {$y_vss1 + 0.25}]
 stripe_to $rp(1) 0 [expr {$y_vdd1 + 0.25}]
 plate $rn(1) $rn(2) [expr {min([dict get $rn(1) y1], [dict get $rn(2) y1])}] [expr {$n_top - 0.07}]
 plate $rp(1) $rp(2) [expr {$p_bottom + 0.07}] [expr {max([dict get $rp(1) y2], [dict get $rp(2) y2])}]
-gate_link $rn(2) $rp(2)
-gate_pad $rp(2) $gx(2) 3
+gate_link $rn(1) $rp(1)
+gate_pad $rn(1) $gx(1) 3 down
+hwire m3 $y_npad $gx(1) $gx(2)
 vwire m3 $x_bl $y_blstrap [expr {$y_cap + 0.22}]
 
 # RSO: the last stripes, led right to the column's SO place
@@ -550,10 +562,10 @@ rect m1 [expr {$gx(2) + 0.125}] [expr {$p_bottom + 0.105}] [expr {$x_so + 0.145}
 cross_link $x_so
 
 # ENH to the NMOS enable gate, ENB from the PMOS enable gate
-gate_pad $rn(1) $gx(1)
-hwire m2 $y_npad $gx(1) $x_enh
-gate_pad $rp(1) $gx(1)
-hwire m2 $y_ppad $x_dout $gx(1)
+gate_pad $rn(2) $gx(2)
+hwire m2 $y_npad $gx(2) $x_enh
+gate_pad $rp(2) $gx(2)
+hwire m2 $y_ppad $x_dout $gx(2)
 via $x_dout $y_ppad 2 3
 set y_enb [expr {$y_cap + 0.5}]
 vwire m3 $x_dout $y_ppad $y_enb

@@ -78,29 +78,29 @@ C {lab_pin.sym} 500 170 0 0 {name=l35 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 500 230 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {read NMOS to fuse wire} 520 208 0 0 0.15 0.15 {}
 T {clocked sense inverter} 1200 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -130 0 0 {name=l37 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1260 -190 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 -160 0 0 {name=l39 sig_type=std_logic lab=SAENB}
+C {lab_pin.sym} 1220 -160 0 0 {name=l39 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1260 -160 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {same as MPI} 1280 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -40 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak PMOS against MNI: V_M about 0.35 VDD, lower read current for one trip} 1280 -32 0 0 0.15 0.15 {}
+T {weak PMOS against MNI: V_M about 0.35 VDD, lower read current for one trip} 1280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -40 0 0 {name=MPE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u as MNE: its SAENB edge cancels the charge of the SAEN edge on SO} 1280 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 -10 0 0 {name=l41 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1260 -70 0 0 {name=l42 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1220 -40 0 0 {name=l43 sig_type=std_logic lab=BL}
+C {lab_pin.sym} 1220 -40 0 0 {name=l43 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 1260 -40 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 80 0 0 {name=MNI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 80 0 0 {name=MNE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 50 0 0 {name=l45 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1260 110 0 0 {name=l46 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1220 80 0 0 {name=l47 sig_type=std_logic lab=BL}
+C {lab_pin.sym} 1220 80 0 0 {name=l47 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 1260 80 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {4u: skews the threshold low, copied in the replica} 1280 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MNE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as MNI, adds no threshold shift} 1280 208 0 0 0.15 0.15 {}
+T {enables next to SO, so no input edge reaches it while it floats} 1280 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=MNI l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u: skews the threshold low, copied in the replica} 1280 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 170 0 0 {name=l49 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1260 230 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 200 0 0 {name=l51 sig_type=std_logic lab=SAEN}
+C {lab_pin.sym} 1220 200 0 0 {name=l51 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1260 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {latch, transparent while SAENB is low} 1700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -160 0 0 {name=MTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

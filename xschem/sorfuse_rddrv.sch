@@ -23,43 +23,56 @@ C {ipin.sym} 0 250 0 0 {name=pFSHI lab=FSHI}
 C {opin.sym} 0 220 0 0 {name=pDVALID lab=DVALID}
 C {iopin.sym} 0 100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 0 130 0 0 {name=pVSS lab=VSS}
-T {sense enables, SAENB one stage ahead of SAEN} 200 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -160 0 0 {name=MSBP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense enables, two matched paths} 200 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -160 0 0 {name=MSBP l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -130 0 0 {name=l1 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 260 -190 0 0 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -160 0 0 {name=l3 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 220 -160 0 0 {name=l3 sig_type=std_logic lab=SAE2}
 C {lab_pin.sym} 260 -160 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {eight columns, 60 fF} 280 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -40 0 0 {name=MSBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2u: half of MSBP} 280 -32 0 0 0.15 0.15 {}
+T {as MSAP: SAENB rises as SAEN falls} 280 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -40 0 0 {name=MSBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MSAN} 280 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 260 -10 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 -40 0 0 {name=l7 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 220 -40 0 0 {name=l7 sig_type=std_logic lab=SAE2}
 C {lab_pin.sym} 260 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MS1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2u: SAEN falls soon after the window closes, DVALID waits on it} 280 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MS1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u: SAEN falls as SAENB rises, so their kicks cancel} 280 88 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 110 0 0 {name=l9 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 50 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 80 0 0 {name=l11 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 80 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=MS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half of MS1P} 280 208 0 0 0.15 0.15 {}
+T {SAEN rise is not timed} 280 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 170 0 0 {name=l13 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l15 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 260 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=MSAP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=MSAP l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 350 0 0 {name=l17 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 260 290 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 320 0 0 {name=l19 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 320 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {8u: eight sense enables and the latch gates} 280 328 0 0 0.15 0.15 {}
+T {10u: rise as fast as the 4u fall} 280 328 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 440 0 0 {name=MSAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {4u: fast fall, it closes every latch} 280 448 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 410 0 0 {name=l21 sig_type=std_logic lab=SAEN}
 C {lab_pin.sym} 260 470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 440 0 0 {name=l23 sig_type=std_logic lab=SAE1}
 C {lab_pin.sym} 260 440 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {always-on pass gate, one inverter delay} -460 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 320 0 0 {name=MSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 290 0 0 {name=l901 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} -380 350 0 0 {name=l902 sig_type=std_logic lab=SAE2}
+C {lab_pin.sym} -420 320 0 0 {name=l903 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -380 320 0 0 {name=l904 sig_type=std_logic lab=VSS}
+T {matches MS1N into the same load} -360 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 440 0 0 {name=MSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 410 0 0 {name=l905 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} -380 470 0 0 {name=l906 sig_type=std_logic lab=SAE2}
+C {lab_pin.sym} -420 440 0 0 {name=l907 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -380 440 0 0 {name=l908 sig_type=std_logic lab=VDD}
+T {one stage delay, as MS1P} -360 448 0 0 0.15 0.15 {}
 T {read hold: RWLEN high or SAENB low} 700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1u: RWLEN inverter, light load} 780 -152 0 0 0.15 0.15 {}

@@ -39,27 +39,27 @@ C {lab_pin.sym} 260 170 0 0 {name=l13 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 260 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {replica bitline wire} 280 208 0 0 0.15 0.15 {}
 T {replica sense inverter, column sizes} 700 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MSEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MSIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -190 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 -160 0 0 {name=l16 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 720 -160 0 0 {name=l16 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 760 -130 0 0 {name=l17 sig_type=std_logic lab=SCP}
 C {lab_pin.sym} 760 -160 0 0 {name=l18 sig_type=std_logic lab=VDD}
-T {enables held on} 780 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -40 0 0 {name=MSIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as the column} 780 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -40 0 0 {name=MSEP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -70 0 0 {name=l19 sig_type=std_logic lab=SCP}
-C {lab_pin.sym} 720 -40 0 0 {name=l20 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 720 -40 0 0 {name=l20 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 760 -10 0 0 {name=l21 sig_type=std_logic lab=RSO}
 C {lab_pin.sym} 760 -40 0 0 {name=l22 sig_type=std_logic lab=VDD}
-T {same as the column} 780 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 80 0 0 {name=MSIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enables held on, next to RSO as in the column} 780 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 80 0 0 {name=MSEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 50 0 0 {name=l23 sig_type=std_logic lab=RSO}
-C {lab_pin.sym} 720 80 0 0 {name=l24 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 720 80 0 0 {name=l24 sig_type=std_logic lab=ENH}
 C {lab_pin.sym} 760 110 0 0 {name=l25 sig_type=std_logic lab=SCN}
 C {lab_pin.sym} 760 80 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {same} 780 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MSEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MSIN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 170 0 0 {name=l27 sig_type=std_logic lab=SCN}
-C {lab_pin.sym} 720 200 0 0 {name=l28 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 720 200 0 0 {name=l28 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 760 230 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 200 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {same} 780 208 0 0 0.15 0.15 {}

@@ -50,7 +50,7 @@ C {lab_pin.sym} 1000 230 0 0 {name=l33 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 1000 290 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {resistor wire} 1020 268 0 0 0.15 0.15 {}
 T {threshold copy, input on output} 1800 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -190 0 0 {name=l51 sig_type=std_logic lab=TCP}
 C {lab_pin.sym} 1820 -160 0 0 {name=l52 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1860 -130 0 0 {name=l53 sig_type=std_logic lab=VM}
