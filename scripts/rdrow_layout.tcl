@@ -273,17 +273,19 @@ set y_vss1    [expr {$read_top + 1.0}]
 set sense_n   {MON MNI MNE MTN MFN2 MFN1 MIN MCNN MCMN MSIN MSEN MEN}
 set sense_p   {MOP MPI MPE MTP MFP2 MFP1 MIP MCNP MCMP MSIP MSEP MEP}
 set n_top     [expr {$y_vss1 + $rail_height + 0.4 + [max_finger $sense_n]}]
-set y_saen_lo [expr {$n_top + 0.76}]
-set y_saenb   [expr {$n_top + 1.26}]
-set y_saen_hi [expr {$n_top + 1.76}]
-set y_ldnb    [expr {$n_top + 2.26}]
-set y_ldmb    [expr {$n_top + 2.76}]
-set y_saed    [expr {$n_top + 1.51}]
-set p_bottom  [expr {$n_top + 3.52}]
+set y_shield1 [expr {$n_top + 0.76}]
+set y_saen_lo [expr {$n_top + 1.26}]
+set y_saenb   [expr {$n_top + 1.76}]
+set y_saen_hi [expr {$n_top + 2.26}]
+set y_shield2 [expr {$n_top + 2.76}]
+set y_ldnb    [expr {$n_top + 3.26}]
+set y_ldmb    [expr {$n_top + 3.76}]
+set y_saed    [expr {$n_top + 2.01}]
+set p_bottom  [expr {$n_top + 4.52}]
 set y_npad    [expr {$n_top + 0.285}]
 set y_ppad    [expr {$p_bottom - 0.285}]
 set y_vdd1    [expr {$p_bottom + [max_finger $sense_p] + 0.45}]
-set y_well    [expr {$n_top + 1.5}]
+set y_well    [expr {$n_top + 2.0}]
 
 # cancel capacitors and normal switch
 set y_cap     [expr {$y_vdd1 + $rail_height + 0.6}]
@@ -665,13 +667,22 @@ foreach y [list $y_rwl $y_pre $y_saen_lo $y_saenb $y_saen_hi $y_ldnb $y_ldmb \
     hwire m2 $y 0 $width
 }
 
+# VSS shields keep the SAEN edges off the X bus below and the load switch
+# lines above. Without them SAEN coupled 1.5 fF into each X and 21 fF into
+# LDNB, which passed VSS by 60 mV when SAEN fell.
+foreach y [list $y_shield1 $y_shield2] {
+    hwire m2 $y 0 $width
+}
+
 # Rail and line joins at both ends. The SAEN, LDNB, LDMB and VBIAS lines
 # are joined at the left end only, where their pins are.
 foreach x0 [list 0 [expr {$width - $pitch}]] {
     set x [expr {$x0 + 0.5}]
     via $x [expr {$y_vss0 + 0.25}] 1 3
     via $x [expr {$y_vss1 + 0.25}] 1 3
-    vwire m3 $x [expr {$y_vss0 + 0.25}] [expr {$y_vss1 + 0.25}]
+    via $x $y_shield1 2 3
+    via $x $y_shield2 2 3
+    vwire m3 $x [expr {$y_vss0 + 0.25}] $y_shield2
     set x [expr {$x0 + 1.0}]
     via $x [expr {$y_vdd1 + 0.25}] 1 3
     via $x [expr {$y_vdd2 + 0.25}] 1 3
