@@ -7,7 +7,7 @@ sorfuse function bench: program 0xA5 through blow-mode fuses, read back, schemat
 .param rf0=150 rf1=150 rf2=150 rf3=150 rf4=150 rf5=150 rf6=150 rf7=150
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=50k qblow=1.5n
-.param tready=1.2u
+.param tready=1.2u tset={tready-40n} ropen=20k
 .csparam vdd={vdd}
 
 .lib cornerMOSlv.lib mos_tt
@@ -32,16 +32,19 @@ Vclk3 c2    c3 pulse(0 {vdd} {tready+394.5n} 50p 50p 0.95n 2n 14)
 Vclk4 c3    c4 pulse(0 {vdd} {tready+468.5n} 50p 50p 0.95n 2n 5)
 Vclk5 c4    c5 pulse(0 {vdd} {tready+624.5n} 50p 50p 0.95n 2n 4)
 Vclk6 c5    c6 pulse(0 {vdd} {tready+778.5n} 50p 50p 0.95n 2n 4)
-Vclk7 c6    0  pulse(0 {vdd} {tready+824.5n} 50p 50p 0.95n 2n 14)
+Vclk7 c6    c7 pulse(0 {vdd} {tready+824.5n} 50p 50p 0.95n 2n 14)
+Vclk0 c7    0  pulse(0 {vdd} {tset+0.5n}     50p 50p 0.95n 2n 12)
 
-Vrst rst_n_s 0 pwl(0 0 {tready+50n} 0 {tready+50.1n} {vdd} {tready+424n} {vdd} {tready+424.1n} 0 {tready+470n} 0 {tready+470.1n} {vdd})
+Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
++ {tready+50n} 0 {tready+50.1n} {vdd} {tready+424n} {vdd} {tready+424.1n} 0 {tready+470n} 0 {tready+470.1n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 pwl(0 0 {tready+52.7n} 0 {tready+52.8n} {vdd} {tready+394.7n} {vdd} {tready+394.8n} 0
 + {tready+472.7n} 0 {tready+472.8n} {vdd} {tready+780.7n} {vdd} {tready+780.8n} 0)
 Va0  a0_s    0 pwl(0 0 {tready+472.7n} 0 {tready+472.8n} {vdd})
 Va1  a1_s    0 pwl(0 0 {tready+204.7n} 0 {tready+204.8n} {vdd} {tready+472.7n} {vdd} {tready+472.8n} 0 {tready+626.7n} 0 {tready+626.8n} {vdd})
 Va2  a2_s    0 pwl(0 0 {tready+472.7n} 0 {tready+472.8n} {vdd})
-Vrd  rd_s    0 pwl(0 0 {tready+398.7n} 0 {tready+398.8n} {vdd} {tready+400.7n} {vdd} {tready+400.8n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
++ {tready+398.7n} 0 {tready+398.8n} {vdd} {tready+400.7n} {vdd} {tready+400.8n} 0
 + {tready+406.7n} 0 {tready+406.8n} {vdd} {tready+408.7n} {vdd} {tready+408.8n} 0
 + {tready+826.7n} 0 {tready+826.8n} {vdd} {tready+828.7n} {vdd} {tready+828.8n} 0
 + {tready+834.7n} 0 {tready+834.8n} {vdd} {tready+836.7n} {vdd} {tready+836.8n} 0)
@@ -53,10 +56,15 @@ Vfs fsource_s 0 pwl(0 0 {tready+10n} 0 {tready+40n} {vfs} {tready+360n} {vfs} {t
 + {tready+790n} {vfs} {tready+820n} 0)
 Rfs fsource_s fsource 2
 
-* latches start opposite to the pattern read back first
-.ic v(xdut.xrow.xcol0_x)=0 v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)=0
-+ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
-+ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
+* A normal read at tset of the opposite pattern (0xFA) leaves every latch
+* opposite to the pattern read back first. RST_N is asserted again before
+* the open fuses return to r_fresh.
+Vset1 xdut.xbit1.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf1/1e3})
+Vset3 xdut.xbit3.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf3/1e3})
+Vset4 xdut.xbit4.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf4/1e3})
+Vset5 xdut.xbit5.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf5/1e3})
+Vset6 xdut.xbit6.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf6/1e3})
+Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf7/1e3})
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dvalid) v(fsource) v(pgm) v(rd) v(xdut.fn0) v(xdut.fn2) v(xdut.fn5) v(xdut.fn7)

@@ -9,7 +9,8 @@ sorfuse interrupts bench: RST_N, FSOURCE and EN during a read, schematic
 .param rblown=10k qblow=1.5n
 .csparam vdd={vdd}
 
-.param tready=1.2u
+.param tready=1.2u tset={tready-40n}
+.param rlow=200 ropen=20k
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -38,25 +39,34 @@ sorfuse interrupts bench: RST_N, FSOURCE and EN during a read, schematic
 * before these cases. Case 6 depends on it: SAEN kicks the sense outputs
 * of the columns whose latch holds 1 (failure log 5.6).
 
-Vclk clk_s   0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 {tready+2n} 0 {tready+2.1n} {vdd} {tready+39n} {vdd} {tready+39.1n} 0
+Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
++ {tready+2n} 0 {tready+2.1n} {vdd} {tready+39n} {vdd} {tready+39.1n} 0
 + {tready+44n} 0 {tready+44.1n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd} {tready+109n} {vdd} {tready+109.1n} 0)
 Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc {vdd}
-Vrd  rd_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+6.7n} {vdd} {tready+6.8n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
++ {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+6.7n} {vdd} {tready+6.8n} 0
 + {tready+34.6n} 0 {tready+34.7n} {vdd} {tready+36.7n} {vdd} {tready+36.8n} 0
 + {tready+64.6n} 0 {tready+64.7n} {vdd} {tready+66.7n} {vdd} {tready+66.8n} 0
 + {tready+104.6n} 0 {tready+104.7n} {vdd} {tready+106.7n} {vdd} {tready+106.8n} 0)
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 pwl(0 0 {tready+50n} 0 {tready+60n} 3.6 {tready+80n} 3.6 {tready+90n} 0)
 
-* Latches start opposite to the data.
-.ic v(xdut.xrow.xcol0_x)={vdd} v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)={vdd}
-+ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)={vdd}
-+ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)={vdd}
+* A normal read at tset of the opposite pattern leaves every latch
+* opposite to the data. RST_N is asserted again before the fuses take
+* their values. Resistances in kOhm.
+Vset0 xdut.xbit0.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf0/1e3})
+Vset1 xdut.xbit1.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf1/1e3})
+Vset2 xdut.xbit2.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf2/1e3})
+Vset3 xdut.xbit3.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf3/1e3})
+Vset4 xdut.xbit4.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf4/1e3})
+Vset5 xdut.xbit5.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf5/1e3})
+Vset6 xdut.xbit6.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf6/1e3})
+Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf7/1e3})
 
 .save v(clk) v(rd) v(dvalid) v(vdd) v(vss) v(xdut.vbias) v(xdut.rwl) v(xdut.pre)
 + v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.sel4) v(rst_n)

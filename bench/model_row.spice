@@ -5,7 +5,7 @@ sorfuse model row bench: load, bitline, sense and driver figures of the read row
 * Run by scripts/model_bench.tcl, which supplies the corner, vdd and the
 * cells. The fuse values here are never those of the comparison reads.
 
-.param tready=1.2u
+.param tready=1.2u tset={tready-40n}
 .param rf0=1k rf1=2k rf2=3k rf3=4k rf4=10k rf5=12k rf6=16k rf7=100k
 .csparam vdd={vdd}
 
@@ -21,6 +21,8 @@ sorfuse model row bench: load, bitline, sense and driver figures of the read row
 * EN rises at 10 ns and the reference settles until tready. Times below are
 * counted from tready.
 *
+*   S  -39 to -31 ns normal read in the sequencer's order of the opposite
+*                    pattern, which sets every latch against phase A
 *   A  1 to 27 ns    normal load, sense opened before PRE falls, so the
 *                    high bitlines cross the threshold with the latch open
 *   M  30 to 64 ns   margin load, same order, for its static currents
@@ -35,20 +37,24 @@ Vfs  fsource 0 0
 
 Ven    en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vrwlen rwlen_s 0 pwl(0 0
++ {tset+1n}    0 {tset+1.05n}    {vdd} {tset+6n}    {vdd} {tset+6.05n}    0
 + {tready+1n}  0 {tready+1.05n}  {vdd} {tready+26n} {vdd} {tready+26.05n} 0
 + {tready+31n} 0 {tready+31.05n} {vdd} {tready+61n} {vdd} {tready+61.05n} 0
 + {tready+71n} 0 {tready+71.05n} {vdd} {tready+76n} {vdd} {tready+76.05n} 0)
 Vpren  pren_s  0 pwl(0 {vdd}
++ {tset+2n}    {vdd} {tset+2.05n}    0 {tset+7n}    0 {tset+7.05n}    {vdd}
 + {tready+3n}  {vdd} {tready+3.05n}  0 {tready+27n} 0 {tready+27.05n} {vdd}
 + {tready+33n} {vdd} {tready+33.05n} 0 {tready+62n} 0 {tready+62.05n} {vdd}
 + {tready+72n} {vdd} {tready+72.05n} 0 {tready+77n} 0 {tready+77.05n} {vdd})
 Vsae   sae_s   0 pwl(0 0
++ {tset+3n}    0 {tset+3.05n}    {vdd} {tset+6n}    {vdd} {tset+6.05n}    0
 + {tready+2n}  0 {tready+2.05n}  {vdd} {tready+26n} {vdd} {tready+26.05n} 0
 + {tready+32n} 0 {tready+32.05n} {vdd} {tready+61n} {vdd} {tready+61.05n} 0
 + {tready+66n} 0 {tready+66.05n} {vdd} {tready+68n} {vdd} {tready+68.05n} 0
 + {tready+73n} 0 {tready+73.05n} {vdd} {tready+76n} {vdd} {tready+76.05n} 0)
 Vmrg   mrg_s   0 pwl(0 0 {tready+29n} 0 {tready+29.05n} {vdd} {tready+64n} {vdd} {tready+64.05n} 0)
-Vdone  done_s  0 pwl(0 0 {tready+76n} 0 {tready+76.05n} {vdd} {tready+79n} {vdd} {tready+79.05n} 0)
+Vdone  done_s  0 pwl(0 0 {tset+6n} 0 {tset+6.05n} {vdd} {tset+9n} {vdd} {tset+9.05n} 0
++ {tready+76n} 0 {tready+76.05n} {vdd} {tready+79n} {vdd} {tready+79.05n} 0)
 
 * driver inputs through kit buffers, as from the sequencer's cells
 Xben   en    en_s    vdd 0 sg13g2_buf_1
@@ -88,11 +94,18 @@ Xld6 load6 dout6  vdd 0 sg13g2_inv_1
 Xld7 load7 dout7  vdd 0 sg13g2_inv_1
 Xldv loadv dvalid vdd 0 sg13g2_inv_1
 
-* Every latch starts opposite to its phase A data: columns 0 to 2 read 0
+* Every latch is set opposite to its phase A data by the read at tset,
+* with columns 0 to 3 open and 4 to 7 at 100 ohm: columns 0 to 2 read 0
 * and 4 to 7 read 1 at every corner. Column 3 lies near the normal trip at
-* ff_hot and is not timed.
-.ic v(xrow.xcol0_x)=0 v(xrow.xcol1_x)=0 v(xrow.xcol2_x)=0 v(xrow.xcol3_x)=0
-+ v(xrow.xcol4_x)={vdd} v(xrow.xcol5_x)={vdd} v(xrow.xcol6_x)={vdd} v(xrow.xcol7_x)={vdd}
+* ff_hot and is not timed. Resistances in kOhm.
+Vset0 xbit0.xfuse.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} {rf0/1e3})
+Vset1 xbit1.xfuse.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} {rf1/1e3})
+Vset2 xbit2.xfuse.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} {rf2/1e3})
+Vset3 xbit3.xfuse.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} {rf3/1e3})
+Vset4 xbit4.xfuse.rset 0 pwl(0 0.1 {tset+20n} 0.1 {tset+21n} {rf4/1e3})
+Vset5 xbit5.xfuse.rset 0 pwl(0 0.1 {tset+20n} 0.1 {tset+21n} {rf5/1e3})
+Vset6 xbit6.xfuse.rset 0 pwl(0 0.1 {tset+20n} 0.1 {tset+21n} {rf6/1e3})
+Vset7 xbit7.xfuse.rset 0 pwl(0 0.1 {tset+20n} 0.1 {tset+21n} {rf7/1e3})
 
 .save v(rwlen) v(pren) v(sae) v(mrg) v(done) v(rwl) v(pre) v(saen) v(saed) v(ldnb) v(ldmb) v(dvalid)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -9,7 +9,8 @@ sorfuse modes bench: RD held high, TM_EN and PGM raised during a read, schematic
 .param rblown=10k qblow=1.5n
 .csparam vdd={vdd}
 
-.param tready=1.2u
+.param tready=1.2u tset={tready-40n}
+.param rlow=200 ropen=20k
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -35,23 +36,32 @@ sorfuse modes bench: RD held high, TM_EN and PGM raised during a read, schematic
 * bench, and case 7 (VDD ramped with EN high) the vdd_ramp bench, so that
 * the three run side by side (failure log 5.6).
 
-Vclk clk_s   0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 {tready+2n} 0 {tready+2.1n} {vdd})
+Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
++ {tready+2n} 0 {tready+2.1n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 pwl(0 0 {tready+68.5n} 0 {tready+68.6n} {vdd} {tready+80.5n} {vdd} {tready+80.6n} 0)
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc {vdd}
-Vrd  rd_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+25n} {vdd} {tready+25.1n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
++ {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+25n} {vdd} {tready+25.1n} 0
 + {tready+34.6n} 0 {tready+34.7n} {vdd} {tready+36.7n} {vdd} {tready+36.8n} 0
 + {tready+64.6n} 0 {tready+64.7n} {vdd} {tready+66.7n} {vdd} {tready+66.8n} 0)
 Vtm  tm_s    0 pwl(0 0 {tready+38.5n} 0 {tready+38.6n} {vdd} {tready+60n} {vdd} {tready+60.1n} 0)
 Vfs  fsource 0 dc 0
 
-* Latches start opposite to the data.
-.ic v(xdut.xrow.xcol0_x)={vdd} v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)={vdd}
-+ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)={vdd}
-+ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)={vdd}
+* A normal read at tset of the opposite pattern leaves every latch
+* opposite to the data. RST_N is asserted again before the fuses take
+* their values. Resistances in kOhm.
+Vset0 xdut.xbit0.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf0/1e3})
+Vset1 xdut.xbit1.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf1/1e3})
+Vset2 xdut.xbit2.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf2/1e3})
+Vset3 xdut.xbit3.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf3/1e3})
+Vset4 xdut.xbit4.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf4/1e3})
+Vset5 xdut.xbit5.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf5/1e3})
+Vset6 xdut.xbit6.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf6/1e3})
+Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} {rf7/1e3})
 
 .save v(clk) v(rd) v(dvalid) v(vdd) v(vss) v(xdut.vbias) v(xdut.rwl) v(xdut.pre)
 + v(xdut.ldnb) v(xdut.ldmb) v(xdut.saen) v(xdut.saenb) v(xdut.sel4) v(rst_n)

@@ -18,10 +18,13 @@ sorfuse rdrow bench: one normal read of the drawn read row with its driver and t
 * Timing
 * ---------------------------------------------------------------------------
 * EN rises at ten and the read starts at tread, well after VBIAS has
-* settled at every corner. The read edges follow the control block's.
+* settled at every corner. A read of the opposite pattern at tset, 40 ns
+* earlier, sets every latch on the value it must leave. The read edges
+* follow the control block's.
 
 .param ten   = 20n
 .param tread = 1u
+.param tset  = {tread-40n}
 
 Vvdd vdd     0 {vdd}
 Vfs  fsource 0 0
@@ -31,9 +34,9 @@ Vfs  fsource 0 0
 * ---------------------------------------------------------------------------
 
 Ven    en_s    0 pulse(0 {vdd} {ten} 50p 50p 10u 20u)
-Vrwlen rwlen_s 0 pulse(0 {vdd} {tread}     50p 50p 4.95n 20u)
-Vpren  pren_s  0 pulse({vdd} 0 {tread+1n}  50p 50p 4.95n 20u)
-Vsae   sae_s   0 pulse(0 {vdd} {tread+2n}  50p 50p 2.95n 20u)
+Vrwlen rwlen_s 0 pulse(0 {vdd} {tset}     50p 50p 4.95n 40n)
+Vpren  pren_s  0 pulse({vdd} 0 {tset+1n}  50p 50p 4.95n 40n)
+Vsae   sae_s   0 pulse(0 {vdd} {tset+2n}  50p 50p 2.95n 40n)
 Xben   en      en_s    vdd 0 sg13g2_buf_1
 Xbrwl  rwlen   rwlen_s vdd 0 sg13g2_buf_1
 Xbpre  pren    pren_s  vdd 0 sg13g2_buf_1
@@ -60,6 +63,16 @@ Xf5 fsource fn5 efuse r_fresh=8k
 Xf6 fsource fn6 efuse r_fresh=200
 Xf7 fsource fn7 efuse r_fresh=8k
 
+* fuse resistances in kOhm, opposite pattern first
+Vset0 xf0.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} 0.2)
+Vset1 xf1.rset 0 pwl(0 0.2 {tset+20n} 0.2 {tset+21n} 8)
+Vset2 xf2.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} 0.2)
+Vset3 xf3.rset 0 pwl(0 0.2 {tset+20n} 0.2 {tset+21n} 8)
+Vset4 xf4.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} 0.2)
+Vset5 xf5.rset 0 pwl(0 0.2 {tset+20n} 0.2 {tset+21n} 8)
+Vset6 xf6.rset 0 pwl(0 20  {tset+20n} 20  {tset+21n} 0.2)
+Vset7 xf7.rset 0 pwl(0 0.2 {tset+20n} 0.2 {tset+21n} 8)
+
 * output loads
 Xld0 load0 dout0 vdd 0 sg13g2_inv_1
 Xld1 load1 dout1 vdd 0 sg13g2_inv_1
@@ -70,11 +83,8 @@ Xld5 load5 dout5 vdd 0 sg13g2_inv_1
 Xld6 load6 dout6 vdd 0 sg13g2_inv_1
 Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 
-* The trip reference starts near its balance, as in its own bench, and every
-* latch starts on the value it must leave.
+* The trip reference starts near its balance, as in its own bench.
 .nodeset v(vbias)=0.45 v(rbl)=0.5 v(xref.vm)=0.5 v(rso)=0.5
-.ic v(xrow.xcol0_x)=0 v(xrow.xcol1_x)={vdd} v(xrow.xcol2_x)=0 v(xrow.xcol3_x)={vdd}
-+ v(xrow.xcol4_x)=0 v(xrow.xcol5_x)={vdd} v(xrow.xcol6_x)=0 v(xrow.xcol7_x)={vdd}
 
 .save v(vbias) v(en) v(saenb) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7)

@@ -5,8 +5,9 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 
 .param vdd=1.2 vfs=3.3
 .param rhi=8k tmode=0 rdend=19.7n
-.param tready=1.2u
-.param rf0={rhi} rf1={rhi} rf2={rhi} rf3={rhi} rf4=100 rf5=100 rf6=100 rf7=100
+.param tready=1.2u tset={tready-40n}
+.param rlow=100 ropen=20k
+.param rf0={rhi} rf1={rhi} rf2={rhi} rf3={rhi} rf4={rlow} rf5={rlow} rf6={rlow} rf7={rlow}
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
 .csparam vdd={vdd}
@@ -28,26 +29,46 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 * back-to-back reads, 6 ns apart. Bits 0 to 3 hold
 * high fuses, 4 to 7 hold 100 ohm fuses.
 
-Vclk clk_s 0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 {tready+2n} 0 {tready+2.1n} {vdd})
+* A normal read of the opposite pattern at tset leaves every latch opposite
+* to the data, and RST_N is asserted again before the fuses change, so the
+* sequencer starts the measured reads from reset as before.
+
+Vclk clk_s 0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
++ {tready+2n} 0 {tready+2.1n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
+Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
++ {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
 Vtm  tm_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd*tmode} {tready+6.6n} {vdd*tmode} {tready+6.7n} 0)
 Vfs  fsource 0 dc 0
 
-* latches start opposite to the data
-.ic v(xdut.xrow.xcol0_x)={vdd} v(xdut.xrow.xcol1_x)={vdd} v(xdut.xrow.xcol2_x)={vdd}
-+ v(xdut.xrow.xcol3_x)={vdd} v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
-+ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
+* fuse resistances in kOhm, opposite pattern first
+Vset0 xdut.xbit0.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
+Vset1 xdut.xbit1.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
+Vset2 xdut.xbit2.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
+Vset3 xdut.xbit3.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
+Vset4 xdut.xbit4.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
+Vset5 xdut.xbit5.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
+Vset6 xdut.xbit6.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
+Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
 
 .save v(rd) v(clk) v(dvalid) v(xdut.saen) v(xdut.sae) v(xdut.done) v(xdut.saed) v(xdut.saenb) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.vbias)
 + i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
 + i(v.xdut.xbit6.xfuse.vsense) i(v.xdut.xbit7.xfuse.vsense)
++ v(xdut.rwl) v(xdut.pre) v(xdut.ldnb) v(xdut.ldmb)
++ v(xdut.xrow.xcol0_so) v(xdut.xrow.xcol0_x) v(xdut.xrow.xcol0_xb) v(xdut.xrow.xcol0_bl)
++ v(xdut.xrow.xcol1_so) v(xdut.xrow.xcol1_x) v(xdut.xrow.xcol1_xb) v(xdut.xrow.xcol1_bl)
++ v(xdut.xrow.xcol2_so) v(xdut.xrow.xcol2_x) v(xdut.xrow.xcol2_xb) v(xdut.xrow.xcol2_bl)
++ v(xdut.xrow.xcol3_so) v(xdut.xrow.xcol3_x) v(xdut.xrow.xcol3_xb) v(xdut.xrow.xcol3_bl)
++ v(xdut.xrow.xcol4_so) v(xdut.xrow.xcol4_x) v(xdut.xrow.xcol4_xb) v(xdut.xrow.xcol4_bl)
++ v(xdut.xrow.xcol5_so) v(xdut.xrow.xcol5_x) v(xdut.xrow.xcol5_xb) v(xdut.xrow.xcol5_bl)
++ v(xdut.xrow.xcol6_so) v(xdut.xrow.xcol6_x) v(xdut.xrow.xcol6_xb) v(xdut.xrow.xcol6_bl)
++ v(xdut.xrow.xcol7_so) v(xdut.xrow.xcol7_x) v(xdut.xrow.xcol7_xb) v(xdut.xrow.xcol7_bl)
 
 * ---------------------------------------------------------------------------
 * Runs
@@ -60,12 +81,18 @@ Vfs  fsource 0 dc 0
 * how long it stays high before the next read's latch opens. A DVALID edge
 * that never comes fails all four of its rows.
 
+* From the measured RD on, each run also counts the latches that already
+* hold the data and takes the largest excursion of a read-path node of the
+* extracted row beyond VDD or VSS.
+
 * The largest time step is 3 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
 * breakpoints and the truncation-error control (failure log 5.6).
 
 .control
 set ipeak = 0
+set early = 0
+set excursion = 0
 foreach mode 0 1
   if $mode eq 1
     alterparam tmode=1
@@ -79,7 +106,43 @@ foreach mode 0 1
 
   let half = vdd / 2
   let trd = -1
-  meas tran trd when v(rd)=half rise=1
+  meas tran trd when v(rd)=half rise=2
+
+  * latches already at the data
+  foreach bit 0 1 2 3 4 5 6 7
+    let dstart = -10
+    meas tran dstart find v(dout$bit) at=$&trd
+    let held = (dstart gt half) eq ($bit lt 4)
+    if dstart lt -5
+      let held = 1
+    end
+    let count = $early + held
+    set early = "$&count"
+    unlet dstart
+  end
+
+  * rail excursion
+  set nodes = ( xdut.rwl xdut.pre xdut.saen xdut.saenb xdut.ldnb xdut.ldmb )
+  foreach col 0 1 2 3 4 5 6 7
+    foreach kind so x xb bl
+      set nodes = ( $nodes xdut.xrow.xcol{$col}_{$kind} )
+    end
+  end
+  foreach node $nodes
+    let vhigh = 10
+    let vlow = -10
+    meas tran vhigh max v($node) from=$&trd
+    meas tran vlow min v($node) from=$&trd
+    let beyond = (vhigh - vdd) * 1e3
+    if -vlow * 1e3 gt beyond
+      let beyond = -vlow * 1e3
+    end
+    if beyond gt $excursion
+      set excursion = "$&beyond"
+    end
+    unlet vhigh vlow
+  end
+
   let tlast = 0
   foreach bit 0 1 2 3 4 5 6 7
     let tbit = 1
@@ -130,7 +193,7 @@ foreach mode 0 1
       let tsae = 1
       let tdown = -1
       meas tran tup when v(dvalid)=half rise=$read from=1.2046u
-      meas tran tsae when v(xdut.saen)=half fall=$read
+      meas tran tsae when v(xdut.saen)=half fall=$read from=1.2046u
       let gap = (tup - tsae) * 1e9
       if gap lt ahead
         let ahead = gap
@@ -178,6 +241,10 @@ end
 
 let i_peak = $ipeak
 print i_peak
+let latched_early = $early
+print latched_early
+let rail_excursion = $excursion
+print rail_excursion
 .endc
 
 .end

@@ -4,7 +4,7 @@ sorfuse trip bench: normal and margin trip resistance from the read sequence, sc
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2 vfs=3.3
-.param tmode=0 rdend=2.6n tready=1.2u
+.param tmode=0 rdend=2.6n tready=1.2u tset={tready-40n} ropen=20k
 .param rf0=2k rf1=3k rf2=4k rf3=5k rf4=6k rf5=7k rf6=8k rf7=9k
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -21,16 +21,20 @@ sorfuse trip bench: normal and margin trip resistance from the read sequence, sc
 * Stimulus
 * ---------------------------------------------------------------------------
 * EN rises at 10 ns from power-down, and the reads start at tready, when
-* the reference has settled.
+* the reference has settled. A normal read at tset with every fuse at ropen
+* leaves every latch at DOUT = 1, so a bit that reads 0 must flip it. RST_N
+* is asserted again before the fuses take their values.
 
-Vclk clk_s   0 pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
-Vrst rst_n_s 0 pwl(0 0 {tready+0.3n} 0 {tready+0.4n} {vdd})
+Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
++ {tready+0.3n} 0 {tready+0.4n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 {tready+0.6n} 0 {tready+0.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
+Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
++ {tready+0.6n} 0 {tready+0.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
 Vtm  tm_s    0 pwl(0 0 {tready+0.6n} 0 {tready+0.7n} {vdd*tmode} {tready+2.6n} {vdd*tmode} {tready+2.7n} 0)
 Vfs  fsource 0 dc 0
 
@@ -40,10 +44,15 @@ Vfs  fsource 0 dc 0
 Xrefcopy nref 0 0 rppd w=2e-6 l=122e-6 m=1 b=0
 Iref     0 nref 10u
 
-* every latch starts at DOUT = 1, so a bit that reads 0 must flip it
-.ic v(xdut.xrow.xcol0_x)=0 v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)=0
-+ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
-+ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
+* fuse resistances in kOhm, open for the first read
+Vset0 xdut.xbit0.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf0/1e3})
+Vset1 xdut.xbit1.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf1/1e3})
+Vset2 xdut.xbit2.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf2/1e3})
+Vset3 xdut.xbit3.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf3/1e3})
+Vset4 xdut.xbit4.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf4/1e3})
+Vset5 xdut.xbit5.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf5/1e3})
+Vset6 xdut.xbit6.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf6/1e3})
+Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rf7/1e3})
 
 .save v(nref) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 

@@ -5,7 +5,7 @@ sorfuse trip_mc bench: trip resistance of every column in both read modes, for m
 
 .param vdd=1.2
 .csparam vdd={vdd}
-.param tready=1.2u
+.param tready=1.2u tset={tready-40n}
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -22,7 +22,9 @@ sorfuse trip_mc bench: trip resistance of every column in both read modes, for m
 * EN rises at 10 ns from power-down. From tready on, RD stays high, so the
 * reads run back to back as the sequencer makes them: seven normal reads
 * from E0 = tready + 2.5 ns, 6 ns apart, then seven margin reads from
-* tready + 44.5 ns, 10 ns apart.
+* tready + 44.5 ns, 10 ns apart. A normal read at tset, with every fuse
+* 20 kOhm higher, leaves every latch at DOUT = 1, so the first read of a
+* column that reads 0 must flip it.
 
 Vvdd vdd     0 {vdd}
 Vfs  fsource 0 0
@@ -30,6 +32,7 @@ Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
 Xben en      en_s vdd 0 sg13g2_buf_1
 
 Vrwlen rwlen_s 0 pwl(0 0
++ {tset+2.5n} 0 {tset+2.55n} {vdd} {tset+7.5n} {vdd} {tset+7.55n} 0
 + {tready+2.5n} 0 {tready+2.55n} {vdd} {tready+7.5n} {vdd} {tready+7.55n} 0
 + {tready+8.5n} 0 {tready+8.55n} {vdd} {tready+13.5n} {vdd} {tready+13.55n} 0
 + {tready+14.5n} 0 {tready+14.55n} {vdd} {tready+19.5n} {vdd} {tready+19.55n} 0
@@ -45,6 +48,7 @@ Vrwlen rwlen_s 0 pwl(0 0
 + {tready+94.5n} 0 {tready+94.55n} {vdd} {tready+103.5n} {vdd} {tready+103.55n} 0
 + {tready+104.5n} 0 {tready+104.55n} {vdd} {tready+113.5n} {vdd} {tready+113.55n} 0)
 Vpren pren_s 0 pwl(0 {vdd}
++ {tset+3.5n} {vdd} {tset+3.55n} 0 {tset+8.5n} 0 {tset+8.55n} {vdd}
 + {tready+3.5n} {vdd} {tready+3.55n} 0 {tready+8.5n} 0 {tready+8.55n} {vdd}
 + {tready+9.5n} {vdd} {tready+9.55n} 0 {tready+14.5n} 0 {tready+14.55n} {vdd}
 + {tready+15.5n} {vdd} {tready+15.55n} 0 {tready+20.5n} 0 {tready+20.55n} {vdd}
@@ -60,6 +64,7 @@ Vpren pren_s 0 pwl(0 {vdd}
 + {tready+95.5n} {vdd} {tready+95.55n} 0 {tready+104.5n} 0 {tready+104.55n} {vdd}
 + {tready+105.5n} {vdd} {tready+105.55n} 0 {tready+114.5n} 0 {tready+114.55n} {vdd})
 Vsae sae_s 0 pwl(0 0
++ {tset+4.5n} 0 {tset+4.55n} {vdd} {tset+7.5n} {vdd} {tset+7.55n} 0
 + {tready+4.5n} 0 {tready+4.55n} {vdd} {tready+7.5n} {vdd} {tready+7.55n} 0
 + {tready+10.5n} 0 {tready+10.55n} {vdd} {tready+13.5n} {vdd} {tready+13.55n} 0
 + {tready+16.5n} 0 {tready+16.55n} {vdd} {tready+19.5n} {vdd} {tready+19.55n} 0
@@ -121,54 +126,52 @@ Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 Vwn  winn 0 pulse(0 1 {tready+8.8n} 10p 10p 0.28n 6n 7)
 Vwm  winm 0 pulse(0 1 {tready+54.8n} 10p 10p 0.28n 10n 7)
 Vsel mode 0 pwl(0 0 {tready+44.6n} 0 {tready+44.65n} 1)
+Vopen open 0 pwl(0 1 {tset+20n} 1 {tset+21n} 0)
 
 Cn0 rn0 0 1p
 Bn0 0 rn0 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout0)))
 Cm0 rm0 0 1p
 Bm0 0 rm0 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout0)))
-Bf0 fn0 0 I = v(fn0) / (1e3 * (v(rn0) + (v(rm0) - v(rn0)) * v(mode)))
+Bf0 fn0 0 I = v(fn0) / (1e3 * (v(rn0) + (v(rm0) - v(rn0)) * v(mode)) + 20e3 * v(open))
 Cn1 rn1 0 1p
 Bn1 0 rn1 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout1)))
 Cm1 rm1 0 1p
 Bm1 0 rm1 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout1)))
-Bf1 fn1 0 I = v(fn1) / (1e3 * (v(rn1) + (v(rm1) - v(rn1)) * v(mode)))
+Bf1 fn1 0 I = v(fn1) / (1e3 * (v(rn1) + (v(rm1) - v(rn1)) * v(mode)) + 20e3 * v(open))
 Cn2 rn2 0 1p
 Bn2 0 rn2 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout2)))
 Cm2 rm2 0 1p
 Bm2 0 rm2 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout2)))
-Bf2 fn2 0 I = v(fn2) / (1e3 * (v(rn2) + (v(rm2) - v(rn2)) * v(mode)))
+Bf2 fn2 0 I = v(fn2) / (1e3 * (v(rn2) + (v(rm2) - v(rn2)) * v(mode)) + 20e3 * v(open))
 Cn3 rn3 0 1p
 Bn3 0 rn3 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout3)))
 Cm3 rm3 0 1p
 Bm3 0 rm3 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout3)))
-Bf3 fn3 0 I = v(fn3) / (1e3 * (v(rn3) + (v(rm3) - v(rn3)) * v(mode)))
+Bf3 fn3 0 I = v(fn3) / (1e3 * (v(rn3) + (v(rm3) - v(rn3)) * v(mode)) + 20e3 * v(open))
 Cn4 rn4 0 1p
 Bn4 0 rn4 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout4)))
 Cm4 rm4 0 1p
 Bm4 0 rm4 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout4)))
-Bf4 fn4 0 I = v(fn4) / (1e3 * (v(rn4) + (v(rm4) - v(rn4)) * v(mode)))
+Bf4 fn4 0 I = v(fn4) / (1e3 * (v(rn4) + (v(rm4) - v(rn4)) * v(mode)) + 20e3 * v(open))
 Cn5 rn5 0 1p
 Bn5 0 rn5 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout5)))
 Cm5 rm5 0 1p
 Bm5 0 rm5 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout5)))
-Bf5 fn5 0 I = v(fn5) / (1e3 * (v(rn5) + (v(rm5) - v(rn5)) * v(mode)))
+Bf5 fn5 0 I = v(fn5) / (1e3 * (v(rn5) + (v(rm5) - v(rn5)) * v(mode)) + 20e3 * v(open))
 Cn6 rn6 0 1p
 Bn6 0 rn6 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout6)))
 Cm6 rm6 0 1p
 Bm6 0 rm6 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout6)))
-Bf6 fn6 0 I = v(fn6) / (1e3 * (v(rn6) + (v(rm6) - v(rn6)) * v(mode)))
+Bf6 fn6 0 I = v(fn6) / (1e3 * (v(rn6) + (v(rm6) - v(rn6)) * v(mode)) + 20e3 * v(open))
 Cn7 rn7 0 1p
 Bn7 0 rn7 I = 1p / 0.28n * v(winn) * 1.5 * pow(0.5, floor(max(time - {tready} - 8.8n, 0) / 6n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout7)))
 Cm7 rm7 0 1p
 Bm7 0 rm7 I = 1p / 0.28n * v(winm) * 8 * pow(0.5, floor(max(time - {tready} - 54.8n, 0) / 10n + 0.01)) * tanh(20 * ({vdd} / 2 - v(dout7)))
-Bf7 fn7 0 I = v(fn7) / (1e3 * (v(rn7) + (v(rm7) - v(rn7)) * v(mode)))
+Bf7 fn7 0 I = v(fn7) / (1e3 * (v(rn7) + (v(rm7) - v(rn7)) * v(mode)) + 20e3 * v(open))
 
-* Every latch starts at DOUT = 1, so the first read of a column that reads
-* 0 must flip it.
+* search nodes at the middle of their brackets
 .ic v(rn0)=5.5 v(rn1)=5.5 v(rn2)=5.5 v(rn3)=5.5 v(rn4)=5.5 v(rn5)=5.5 v(rn6)=5.5 v(rn7)=5.5
 .ic v(rm0)=24 v(rm1)=24 v(rm2)=24 v(rm3)=24 v(rm4)=24 v(rm5)=24 v(rm6)=24 v(rm7)=24
-.ic v(xrow.xcol0_x)=0 v(xrow.xcol1_x)=0 v(xrow.xcol2_x)=0 v(xrow.xcol3_x)=0
-+ v(xrow.xcol4_x)=0 v(xrow.xcol5_x)=0 v(xrow.xcol6_x)=0 v(xrow.xcol7_x)=0
 
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(rn0) v(rn1) v(rn2) v(rn3) v(rn4) v(rn5) v(rn6) v(rn7)

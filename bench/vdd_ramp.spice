@@ -26,7 +26,7 @@ sorfuse vdd_ramp bench: reference start-up with VDD ramped and EN already high, 
 * ---------------------------------------------------------------------------
 * EN follows VDD through its input buffer, which the ramping VDD feeds. The
 * harness's VDD source is given its ramp in the run below. The operating
-* point is taken with VDD at 0 V, the latches held at 0 V.
+* point is taken with VDD at 0 V, where no latch holds a state.
 
 Vclk clk_s   0 dc 0
 Vrst rst_n_s 0 dc 0
@@ -38,10 +38,6 @@ Va2  a2_s    0 dc {vdd}
 Vrd  rd_s    0 dc 0
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0
-
-.ic v(xdut.xrow.xcol0_x)=0 v(xdut.xrow.xcol1_x)=0 v(xdut.xrow.xcol2_x)=0
-+ v(xdut.xrow.xcol3_x)=0 v(xdut.xrow.xcol4_x)=0 v(xdut.xrow.xcol5_x)=0
-+ v(xdut.xrow.xcol6_x)=0 v(xdut.xrow.xcol7_x)=0
 
 .save v(vdd) v(xdut.vbias)
 

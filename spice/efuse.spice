@@ -8,6 +8,11 @@
 * transient: in the operating point it would make STATE bistable, and the
 * solver could start a fresh fuse blown.
 *
+* The unblown resistance is read from the node RSET, in kOhm per volt. RSET
+* is tied to r_fresh through 1 kOhm, so a bench that leaves it alone gets
+* r_fresh; a bench source on the flattened name (xdut.xbit4.xfuse.rset)
+* changes the resistance during a transient.
+*
 *   r_fresh    unprogrammed resistance (100 to 200 ohm)
 *   r_blown    programmed resistance (8 kOhm or more)
 *   blown      initial state, 0 or 1
@@ -17,7 +22,11 @@
 .subckt efuse TOP BOT params: r_fresh=150 r_blown=10k blown=0 q_blow=1.5n i_min=1m
 
 * body
-Bfuse TOP MID I = v(TOP,BOT) / (r_fresh + (r_blown - r_fresh) * min(max(2*v(STATE) - 1, 0), 1))
+Bfuse TOP MID I = v(TOP,BOT) / (1e3*v(RSET) + (r_blown - 1e3*v(RSET)) * min(max(2*v(STATE) - 1, 0), 1))
+
+* resistance setting, r_fresh unless driven
+Rset RSET FRESH 1k
+Vfresh FRESH 0 {r_fresh/1e3}
 
 * blow charge and latch
 Bcharge 0 STATE I = 0.5n / q_blow * max(abs(i(Vsense)) - i_min, 0)
