@@ -25,7 +25,8 @@ sorfuse energy bench: supply energy of one normal read, all fuses 100 ohm, schem
 * edge to 7 ns after it, so it holds the whole read, the clock and the
 * reference's standing current over four clock periods.
 
-Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})

@@ -39,7 +39,8 @@ sorfuse interrupts bench: RST_N, FSOURCE and EN during a read, schematic
 * before these cases. Case 6 depends on it: SAEN kicks the sense outputs
 * of the columns whose latch holds 1 (failure log 5.6).
 
-Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd} {tready+39n} {vdd} {tready+39.1n} 0
 + {tready+44n} 0 {tready+44.1n} {vdd})

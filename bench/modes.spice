@@ -36,7 +36,8 @@ sorfuse modes bench: RD held high, TM_EN and PGM raised during a read, schematic
 * bench, and case 7 (VDD ramped with EN high) the vdd_ramp bench, so that
 * the three run side by side (failure log 5.6).
 
-Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})

@@ -33,7 +33,8 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 * to the data, and RST_N is asserted again before the fuses change, so the
 * sequencer starts the measured reads from reset as before.
 
-Vclk clk_s 0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})

@@ -26,7 +26,8 @@ sorfuse read_mc bench: 200 ohm and 8 kOhm fuses with mismatch, normal read, sche
 * to its expected data. EN rises at 10 ns from power-down, and the read
 * waits tready for the reference to settle.
 
-Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+0.3n} 0 {tready+0.4n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})

@@ -25,7 +25,8 @@ sorfuse trip bench: normal and margin trip resistance from the read sequence, sc
 * leaves every latch at DOUT = 1, so a bit that reads 0 must flip it. RST_N
 * is asserted again before the fuses take their values.
 
-Vclk clk_s   0 pulse(0 {vdd} {tset+0.5n} 50p 50p 0.95n 2n)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+0.3n} 0 {tready+0.4n} {vdd})
 Ven  en_s    0 pwl(0 0 10n 0 10.1n {vdd})
