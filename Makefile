@@ -39,18 +39,22 @@ $(SEQ) build/rtl/sorfuse_seq.v &: rtl/sorfuse_seq.sv scripts/synth_seq.tcl
 flow:
 	tclsh scripts/seq_flow.tcl build/flow
 
-# Read row layout, drawn by its script in Magic. Magic stays at its prompt
-# after a script error and exits 0, so the GDS that the script writes last
-# is checked.
+# Read row and trip reference layouts, drawn by their scripts in Magic.
+# Magic stays at its prompt after a script error and exits 0, so the GDS
+# that each script writes last is checked. The read row's script clears
+# build/layout, so it runs first.
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/sorfuse_rdrow.gds
+	rm -f build/layout/sorfuse_rdrow.gds build/layout/sorfuse_tripref.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/rdrow_layout.tcl </dev/null
 	test -s build/layout/sorfuse_rdrow.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/tripref_layout.tcl </dev/null
+	test -s build/layout/sorfuse_tripref.gds
 
-# picture of the read row
+# pictures of the read row and the trip reference
 picture: layout
 	klayout -zz -r scripts/rdrow_png.py
+	klayout -zz -r scripts/tripref_png.py
 
 # Read row schematic with the leaves inside it, for the layout checks. Its
 # cparasitic wire loads are dropped, because LVS refuses ideal elements and
@@ -63,6 +67,7 @@ $(RDROW): spice/sorfuse_rdrow.spice build/xschem/sorfuse_rdcol.spice \
 tests: netlists rtl layout
 	tclsh tests/run.tcl
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rdrow.gds sorfuse_rdrow
+	tclsh scripts/layout_rules.tcl build/layout/sorfuse_tripref.gds sorfuse_tripref
 
 signoff: netlists rtl layout $(RDROW)
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -45,10 +45,6 @@ C {sg13g2_pr/rppd.sym} 760 260 0 0 {name=RREF w=2e-6 l=122e-6 model=rppd body=VS
 C {lab_pin.sym} 760 230 0 0 {name=l29 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 760 290 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {2u x 122u rppd: 15.8 kOhm, four times a 4 kOhm static trip; the columns trip 5 to 35 % higher in the 4 ns window} 780 268 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 260 0 0 {name=CRF model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 230 0 0 {name=l33 sig_type=std_logic lab=RFN}
-C {lab_pin.sym} 1000 290 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {resistor wire} 1020 268 0 0 0.15 0.15 {}
 T {threshold copy, input on output} 1800 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -190 0 0 {name=l51 sig_type=std_logic lab=TCP}
@@ -119,10 +115,6 @@ C {sg13g2_pr/cap_cmim.sym} 2860 260 0 0 {name=CBIAS model=cap_cmim w=63.2e-6 l=6
 C {lab_pin.sym} 2860 230 0 0 {name=l91 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2860 290 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {6 pF: dominant pole, crossover 1 MHz at fs_hot and 17 MHz at sf_cold} 2880 268 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3260 260 0 0 {name=CWB model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 3260 230 0 0 {name=l93 sig_type=std_logic lab=VBIAS}
-C {lab_pin.sym} 3260 290 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {bias wire along the row} 3280 268 0 0 0.15 0.15 {}
 T {power down} 3700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -160 0 0 {name=MDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3760 -190 0 0 {name=l95 sig_type=std_logic lab=VDD}
