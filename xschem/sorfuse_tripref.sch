@@ -46,7 +46,7 @@ C {lab_pin.sym} 760 230 0 0 {name=l29 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 760 290 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {2u x 122u rppd: 15.8 kOhm, four times a 4 kOhm static trip; the columns trip 5 to 35 % higher in the 4 ns window} 780 268 0 0 0.15 0.15 {}
 T {threshold copy, input on output} 1800 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -160 0 0 {name=MTEP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -190 0 0 {name=l51 sig_type=std_logic lab=TCP}
 C {lab_pin.sym} 1820 -160 0 0 {name=l52 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1860 -130 0 0 {name=l53 sig_type=std_logic lab=VM}
