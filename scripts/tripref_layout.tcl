@@ -10,7 +10,7 @@
 
 #   name    kind       w      l      nf   drain  gate   source
 set threshold_table {
-    MTEP    lv_pmos    0.3    0.13   1    VM     ENB    TCP
+    MTEP    lv_pmos    4.0    0.13   1    VM     ENB    TCP
     MTIP    lv_pmos    0.3    0.13   1    TCP    VM     VDD
     MTIN    lv_nmos    4.0    0.13   1    TCN    VM     VSS
     MTEN    lv_nmos    4.0    0.13   1    VM     ENH    TCN
@@ -19,8 +19,9 @@ set threshold_table {
 # ---------------------------------------------------------------------------
 # Other devices
 # ---------------------------------------------------------------------------
-# Total width and length (um) and fingers, as in the schematic. The dummies
-# DN1, DN2, DP1 and DP2 close the input pair and the mirror at both ends.
+# Total width and length (um) and fingers, as in the schematic. The input
+# pair and the mirror are split in two halves each, placed ABBA, and the
+# dummies DN1, DN2, DP1 and DP2 close them at both ends. LVS joins the halves.
 
 #   name    kind       w      l      nf   drain  gate   source
 set device_table {
@@ -28,20 +29,24 @@ set device_table {
     MEHN    lv_nmos    0.5    0.13   1    ENH    ENB    VSS
     MDS     lv_nmos    0.3    0.13   1    RSO    ENB    VSS
     MDT     lv_nmos    0.3    0.13   1    VM     ENB    VSS
-    DN1     lv_nmos    1.5    4.0    1    VSS    VSS    VSS
-    MAIB    lv_nmos    1.5    4.0    1    MIR    VM     VSS
-    MAIA    lv_nmos    1.5    4.0    1    VBIAS  RSO    VSS
-    DN2     lv_nmos    1.5    4.0    1    VSS    VSS    VSS
+    DN1     lv_nmos    0.75   4.0    1    VSS    VSS    VSS
+    MAIB1   lv_nmos    0.75   4.0    1    MIR    VM     VSS
+    MAIA1   lv_nmos    0.75   4.0    1    VBIAS  RSO    VSS
+    MAIA2   lv_nmos    0.75   4.0    1    VBIAS  RSO    VSS
+    MAIB2   lv_nmos    0.75   4.0    1    MIR    VM     VSS
+    DN2     lv_nmos    0.75   4.0    1    VSS    VSS    VSS
     MUDN    lv_nmos    0.15   4.0    1    UPB    RBL    VSS
     MAST    hv_nmos    8.0    0.6    1    VBIAS  RSO    VSS
     MEBP    lv_pmos    1.0    0.13   1    ENB    EN     VDD
     MEHP    lv_pmos    1.0    0.13   1    ENH    ENB    VDD
     MDM     lv_pmos    0.3    0.13   1    MIR    ENH    VDD
     MDB     lv_pmos    1.0    0.13   1    VBIAS  ENH    VDD
-    DP1     lv_pmos    1.0    1.0    1    VDD    VDD    VDD
-    MAMD    lv_pmos    1.0    1.0    1    MIR    MIR    VDD
-    MAMO    lv_pmos    1.0    1.0    1    VBIAS  MIR    VDD
-    DP2     lv_pmos    1.0    1.0    1    VDD    VDD    VDD
+    DP1     lv_pmos    0.5    1.0    1    VDD    VDD    VDD
+    MAMD1   lv_pmos    0.5    1.0    1    MIR    MIR    VDD
+    MAMO1   lv_pmos    0.5    1.0    1    VBIAS  MIR    VDD
+    MAMO2   lv_pmos    0.5    1.0    1    VBIAS  MIR    VDD
+    MAMD2   lv_pmos    0.5    1.0    1    MIR    MIR    VDD
+    DP2     lv_pmos    0.5    1.0    1    VDD    VDD    VDD
     MUDP    lv_pmos    1.0    0.13   1    UPB    RBL    VDD
     MAUP    lv_pmos    0.3    2.0    1    VBIAS  UPB    VDD
     MAUR    hv_pmos    0.3    1.0    1    VBIAS  RSO    VDD
@@ -62,11 +67,11 @@ foreach {name kind w l nf drain gate source} [concat $threshold_table $device_ta
 # reach a lower track than the PMOS one, which the order below keeps.
 set n_row {
     MEBN 0.0  MEHN 0.7  MDS 0.7  MDT 0.7  MTEN 0.7  MTIN 0.7
-    DN1 1.0  MAIB 0.6  MAIA 0.6  DN2 0.6  MUDN 1.0  MAST 2.0
+    DN1 1.0  MAIB1 0.6  MAIA1 0.6  MAIA2 0.6  MAIB2 0.6  DN2 0.6  MUDN 1.0  MAST 2.0
 }
 set p_row {
     MEBP 0.0  MEHP 0.7  MTEP 0.7  MDB 0.7  MDM 0.7  MTIP 0.7
-    DP1 0.6  MAMD 0.6  MAMO 0.6  DP2 0.6  MAUP 0.7  MAUR 2.0  MUDP 2.0
+    DP1 0.6  MAMD1 0.6  MAMO1 0.6  MAMO2 0.6  MAMD2 0.6  DP2 0.6  MAUP 0.7  MAUR 2.0  MUDP 2.0
 }
 set row_start 3.4
 
@@ -81,12 +86,14 @@ set rav_l        6.66
 set rhigh_w      0.5
 
 # Metal2 channel between the rows, one track a net, from the NMOS side up.
-# VBIAS takes the track next to the PMOS row, away from the enable lines.
-set tracks {EN ENB ENH TCN TCP UPB RBL RSO VM MIR VBIAS}
+# VBIAS stays out of the channel, where every track is crossed by the
+# enable runs. It runs on Metal4 over the two rails, which shield it from
+# the rows, and the two lines meet at the capacitor's landing.
+set tracks {EN ENB ENH TCN TCP UPB RBL RSO VM MIR}
 set track_pitch 0.5
 
 # nets that reach the left edge as pins, and the spine x of resistor nets
-set pin_nets {EN ENB ENH RBL RSO VBIAS}
+set pin_nets {EN ENB ENH RBL RSO}
 set spine {RBL 0.9 RSO 1.5 VM 2.1 VSS 2.7}
 
 # ---------------------------------------------------------------------------
@@ -334,6 +341,7 @@ file delete sorfuse_tripref.gds tripref_marks.gds
 load sorfuse_tripref
 
 # NMOS row: gates up into the channel, drains and sources reached below
+set vbias_low {}
 set x $row_start
 set first 1
 foreach {name gap} $n_row {
@@ -354,6 +362,12 @@ foreach {name gap} $n_row {
             set cx [lindex [dict get $dev($name) cols] $k]
             if {$net eq "VSS"} {
                 stripe_to $dev($name) $k [expr {$y_vss + 0.25}]
+            } elseif {$net eq "VBIAS"} {
+                stripe_to $dev($name) $k $n_pad
+                via $cx $n_pad 1 3
+                vwire m3 $cx [expr {$y_vss + 0.25}] $n_pad
+                via $cx [expr {$y_vss + 0.25}] 3 4
+                lappend vbias_low $cx
             } else {
                 stripe_to $dev($name) $k $n_pad
                 via $cx $n_pad 1 3
@@ -397,6 +411,11 @@ foreach {name gap} $p_row {
             set cx [lindex [dict get $dev($name) cols] $k]
             if {$net eq "VDD"} {
                 stripe_to $dev($name) $k [expr {$y_vdd + 0.25}]
+            } elseif {$net eq "VBIAS"} {
+                stripe_to $dev($name) $k $pad
+                via $cx $pad 1 3 down
+                vwire m3 $cx $pad [expr {$y_vdd + 0.25}]
+                via $cx [expr {$y_vdd + 0.25}] 3 4
             } else {
                 stripe_to $dev($name) $k $pad
                 via $cx $pad 1 3 down
@@ -544,10 +563,15 @@ getcell $cap child 0 0 parent [grid $x_cap]um [grid $y_cap]um
 set width    [expr {$x_cap + $cap_half + 0.5}]
 set height   [expr {max($res_top, $y_cap + $cap_half + 0.5)}]
 
-# VBIAS: track, stack to Metal5, TopVia1 and TopMetal1 into the top plate
-set y_land $y_track(VBIAS)
-reach VBIAS $x_land
-via $x_land $y_land 2 5
+# VBIAS: Metal4 lines over both rails, joined at the landing, then Metal5,
+# TopVia1 and TopMetal1 into the top plate
+set y_land [expr {($y_track0 + $y_track_top) / 2}]
+set y_low  [expr {$y_vss + 0.25}]
+set y_high [expr {$y_vdd + 0.25}]
+hwire m4 $y_low [expr {[tcl::mathfunc::min {*}$vbias_low] - 0.145}] [expr {$x_land + 0.15}] 0.3
+hwire m4 $y_high 0 [expr {$x_land + 0.15}] 0.3
+vwire m4 $x_land $y_low $y_high 0.3
+via $x_land $y_land 4 5
 rect m5 [expr {$x_land - 1.0}] [expr {$y_land - 1.0}] [expr {$x_land + 1.0}] [expr {$y_land + 1.0}]
 rect via5 [expr {$x_land - 0.5}] [expr {$y_land - 0.5}] [expr {$x_land + 0.5}] [expr {$y_land + 0.5}]
 rect m6 [expr {$x_land - 1.0}] [expr {$y_land - 1.0}] [expr {$x_cap - $cap_half + 3.0}] [expr {$y_land + 1.0}]
@@ -579,11 +603,33 @@ foreach net $tracks {
 foreach name [array names gate_at] {
     lassign $nets($name) drain gate source
     via $gate_at($name) $y_track($gate) 1 2
+    lappend pads($gate) [list $gate_at($name) m2]
 }
 foreach other $runs {
     lassign $other layer x low high net
     if {$layer eq "m3" && $net in $tracks} {
         via $x $y_track($net) 2 3
+        lappend pads($net) [list $x m3]
+    }
+}
+
+# Pads of one net closer than a pad and a space leave a notch, so the gap
+# between them is filled.
+foreach net [array names pads] {
+    set y $y_track($net)
+    set previous {}
+    foreach pad [lsort -real -index 0 $pads($net)] {
+        lassign $pad x layer
+        if {[llength $previous]} {
+            lassign $previous x0 layer0
+            if {$x - $x0 < 0.6} {
+                rect m2 $x0 [expr {$y - 0.145}] $x [expr {$y + 0.145}]
+                if {$layer eq "m3" && $layer0 eq "m3"} {
+                    rect m3 $x0 [expr {$y - 0.145}] $x [expr {$y + 0.145}]
+                }
+            }
+        }
+        set previous $pad
     }
 }
 
@@ -612,7 +658,7 @@ getcell tripref_marks child 0 0 parent 0um 0um
 # ---------------------------------------------------------------------------
 
 foreach {name y layer} [list EN $y_track(EN) m2 RBL $y_track(RBL) m2 RSO $y_track(RSO) m2 \
-        RFN $y_line(RFN) m2 VBIAS $y_track(VBIAS) m2 ENB $y_track(ENB) m2 ENH $y_track(ENH) m2] {
+        RFN $y_line(RFN) m2 VBIAS $y_high m4 ENB $y_track(ENB) m2 ENH $y_track(ENH) m2] {
     pin $name $layer 0 [expr {$y - 0.12}] 0.4 [expr {$y + 0.12}]
 }
 pin VDD m1 0 $y_vdd 0.4 [expr {$y_vdd + $rail_height}]
