@@ -30,9 +30,9 @@ set device_table {
     MFN2    lv_nmos    0.3   0.13   1
     MOP     lv_pmos    2.0   0.13   1
     MON     lv_nmos    1.0   0.13   1
-    MCNP    lv_pmos    1.0   0.13   1
-    MCNN    lv_nmos    0.5   0.13   1
-    MCN     lv_pmos    3.0   1.0    1
+    MCNP    lv_pmos    4.0   0.13   1
+    MCNN    lv_nmos    2.0   0.13   1
+    MCN     lv_pmos    2.5   1.0    1
     MCMP    lv_pmos    1.0   0.13   1
     MCMN    lv_nmos    0.5   0.13   1
     MCM     lv_pmos    8.0   1.0    2

@@ -81,7 +81,7 @@ set ref_w        2.0
 set ref_l        30.5
 set ref_segments 4
 set ref_pitch    3.2
-set rsh_l        33.7
+set rsh_l        16.85
 set rav_l        6.66
 set rhigh_w      0.5
 
@@ -559,12 +559,20 @@ set cap_half [expr {$cap_side / 2 + 0.6}]
 set x_land   [expr {max($rows_end, $res_end) + 1.5}]
 set x_cap    [expr {$x_land + 3.0 + $cap_half}]
 set y_cap    [expr {max($y_vss + 1.5 + $cap_half, $res_top - $cap_half)}]
-getcell $cap child 0 0 parent [grid $x_cap]um [grid $y_cap]um
-set width    [expr {$x_cap + $cap_half + 0.5}]
+
+# Two units side by side (the area rule caps one unit at 6 pF), 2 um apart.
+set cap_pitch [expr {2 * $cap_half + 2.0}]
+set x_caps    [list $x_cap [expr {$x_cap + $cap_pitch}]]
+foreach xc $x_caps {
+    getcell $cap child 0 0 parent [grid $xc]um [grid $y_cap]um
+}
+set x_last   [lindex $x_caps end]
+set width    [expr {$x_last + $cap_half + 0.5}]
 set height   [expr {max($res_top, $y_cap + $cap_half + 0.5)}]
 
 # VBIAS: Metal4 lines over both rails, joined at the landing, then Metal5,
-# TopVia1 and TopMetal1 into the top plate
+# TopVia1 and TopMetal1 into the first top plate, and TopMetal1 on across
+# the gap into the second
 set y_land [expr {($y_track0 + $y_track_top) / 2}]
 set y_low  [expr {$y_vss + 0.25}]
 set y_high [expr {$y_vdd + 0.25}]
@@ -575,13 +583,16 @@ via $x_land $y_land 4 5
 rect m5 [expr {$x_land - 1.0}] [expr {$y_land - 1.0}] [expr {$x_land + 1.0}] [expr {$y_land + 1.0}]
 rect via5 [expr {$x_land - 0.5}] [expr {$y_land - 0.5}] [expr {$x_land + 0.5}] [expr {$y_land + 0.5}]
 rect m6 [expr {$x_land - 1.0}] [expr {$y_land - 1.0}] [expr {$x_cap - $cap_half + 3.0}] [expr {$y_land + 1.0}]
+rect m6 [expr {$x_cap + $cap_half - 3.0}] [expr {$y_cap - 2.0}] [expr {$x_last - $cap_half + 3.0}] [expr {$y_cap + 2.0}]
 
-# bottom plate to the VSS rail through a Metal5 tab and via stacks
-set tab_x1 [expr {$x_cap - 10.0}]
-set tab_x2 [expr {$x_cap + 10.0}]
-rect m5 $tab_x1 $y_vss $tab_x2 [expr {$y_cap - $cap_half + 0.5}]
-for {set k 0} {$k < 10} {incr k} {
-    via [expr {$tab_x1 + 1.0 + $k * 2.0}] [expr {$y_vss + 0.25}] 1 5
+# each bottom plate to the VSS rail through a Metal5 tab and via stacks
+foreach xc $x_caps {
+    set tab_x1 [expr {$xc - 10.0}]
+    set tab_x2 [expr {$xc + 10.0}]
+    rect m5 $tab_x1 $y_vss $tab_x2 [expr {$y_cap - $cap_half + 0.5}]
+    for {set k 0} {$k < 10} {incr k} {
+        via [expr {$tab_x1 + 1.0 + $k * 2.0}] [expr {$y_vss + 0.25}] 1 5
+    }
 }
 
 # ---------------------------------------------------------------------------

@@ -169,24 +169,24 @@ C {lab_pin.sym} 2540 90 0 0 {name=l93 sig_type=std_logic lab=DOUT}
 C {lab_pin.sym} 2540 150 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {output wire} 2560 128 0 0 0.15 0.15 {}
 T {load switch charge cancellation} 2900 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -160 0 0 {name=MCNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -160 0 0 {name=MCNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 -190 0 0 {name=l501 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2960 -130 0 0 {name=l502 sig_type=std_logic lab=LDN}
 C {lab_pin.sym} 2920 -160 0 0 {name=l503 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 2960 -160 0 0 {name=l504 sig_type=std_logic lab=VDD}
-T {LDN rises as the normal load switch closes} 2980 -152 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -40 0 0 {name=MCNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5u: half of MCNP, light load on LDNB} 2980 -32 0 0 0.15 0.15 {}
+T {4u: LDN rises while XN falls, so the cancel lands with the kick} 2980 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -40 0 0 {name=MCNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: LDN falls as fast as XN rises when the switch opens} 2980 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2960 -70 0 0 {name=l505 sig_type=std_logic lab=LDN}
 C {lab_pin.sym} 2960 -10 0 0 {name=l506 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 -40 0 0 {name=l507 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 2960 -40 0 0 {name=l508 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 80 0 0 {name=MCN l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 80 0 0 {name=MCN l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 50 0 0 {name=l509 sig_type=std_logic lab=LDN}
 C {lab_pin.sym} 2960 110 0 0 {name=l510 sig_type=std_logic lab=LDN}
 C {lab_pin.sym} 2920 80 0 0 {name=l511 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2960 80 0 0 {name=l512 sig_type=std_logic lab=VDD}
-T {3u/1u MOS capacitor: returns the charge the normal load drain takes from VBIAS} 2980 88 0 0 0.15 0.15 {}
+T {2.5u/1u MOS capacitor: returns the charge the normal load drain takes from VBIAS (3u overshot once the edge was timely)} 2980 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -160 0 0 {name=MCMP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 -190 0 0 {name=l513 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3360 -130 0 0 {name=l514 sig_type=std_logic lab=LDM}

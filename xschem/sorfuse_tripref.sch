@@ -71,10 +71,10 @@ C {lab_pin.sym} 1860 270 0 0 {name=l65 sig_type=std_logic lab=TCN}
 C {lab_pin.sym} 1860 240 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {same} 1880 248 0 0 0.15 0.15 {}
 T {gain setting} 2300 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 2340 -120 0 0 {name=RSH w=0.5e-6 l=33.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2340 -120 0 0 {name=RSH w=0.5e-6 l=16.85e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2340 -150 0 0 {name=l67 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 2340 -90 0 0 {name=l68 sig_type=std_logic lab=VM}
-T {100 kOhm: caps the replica bitline gain at ss_cold, no current at balance} 2360 -112 0 0 0.15 0.15 {}
+T {50 kOhm: caps the replica bitline gain, no current at balance; 100 kOhm left 44 deg at sf_cold once the replica sense stage had its enable devices next to the output} 2360 -112 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 2340 60 0 0 {name=RAV w=0.5e-6 l=6.66e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2340 30 0 0 {name=l69 sig_type=std_logic lab=RSO}
 C {lab_pin.sym} 2340 90 0 0 {name=l70 sig_type=std_logic lab=VM}
@@ -114,7 +114,10 @@ T {bias line} 2800 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2860 260 0 0 {name=CBIAS model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2860 230 0 0 {name=l91 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 2860 290 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {6 pF: dominant pole, crossover 1 MHz at fs_hot and 17 MHz at sf_cold} 2880 268 0 0 0.15 0.15 {}
+T {two 6 pF units (the kit's largest MIM is 75 um a side): dominant pole, and the charge the load switches kick into VBIAS spreads over 12 pF} 2880 268 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 380 0 0 {name=CBIAS2 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2860 350 0 0 {name=l93 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 2860 410 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {power down} 3700 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -160 0 0 {name=MDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3760 -190 0 0 {name=l95 sig_type=std_logic lab=VDD}
