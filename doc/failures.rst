@@ -666,3 +666,205 @@ Fix
    warm_errors 8 with v_lv_read 10 V, and t_vdd_settle 1e4 ns; the
    committed benches print 0, 1.4212 V and 35 ns, and 379 ns at ss_cold
    (signoff sim).
+
+
+6 Read path within its ratings
+==============================
+
+The read path was brought back inside the rails and the VBIAS kick inside
+5 mV for the review findings R9-1 to R9-3 (design review, section 4).
+Runs named "signoff sim" ran the project's configuration on the extracted
+read row and, from commit 490b766 on, the extracted trip reference;
+"scratch" runs were plain ngspice copies of those decks with inner nodes
+printed.
+
+6.1 Sense output kicked below VSS when SAEN fell
+------------------------------------------------
+
+Symptom
+   The sense output of a column that reads 1 went to -0.34 V at every
+   read at tt (failure log 5.2).
+
+Cause
+   The clock devices of the clocked inverter sat next to the rails, so the
+   output, which only the latch's pass gate touches, floated as soon as
+   SAEN fell and took the edge of the clock NMOS and of the input NMOS that
+   the high bitline held on.
+
+Fix
+   The enable devices MPE and MNE, 4u each, sit next to SO, and the pass
+   gate MTN and MTP is balanced the same way; the replica's sense stage
+   and the reference's threshold copy were changed to match (commits
+   688cbe4 and 7f65baa). SAEN and SAENB now come through two matched
+   paths in the read driver, an inverter pair and an always-on pass gate
+   with one inverter. A first cut of the SAEN path with a 6u MS1P made
+   SAEN fall ahead of SAENB and was cut to 4u; the figures of those
+   scratch runs were not kept. The largest excursion of the row's nodes
+   fell to about 60 mV at tt (rdrow bench, scratch probe of 7f65baa:
+   LDNB -61.3 mV, X of column 1 -59.7 mV at the SAEN fall).
+
+6.2 SAEN coupled into the latch nodes and LDNB through the row's wiring
+------------------------------------------------------------------------
+
+Symptom
+   After 6.1 the latch node X of every column dipped to -59.7 mV at the
+   SAEN fall, and LDNB to -61.3 mV (rdrow bench, scratch probe, tt).
+
+Cause
+   The extracted row put 1.54 fF between SAEN and each column's X bus
+   against 0.14 fF from SAENB, since the X bus ran beside the lower SAEN
+   line, and 21 fF between SAEN and LDNB out of LDNB's 72.5 fF.
+
+Fix
+   Two Metal2 VSS lines in the row, one between the lower SAEN line and
+   the X buses, one between the upper SAEN line and LDNB (commit 252f322,
+   row area 5094.1 to 5209.3 um2). X left the list of nodes above 50 mV;
+   LDNB stayed at -56.9 mV (rdrow bench, scratch probe, tt), which 6.3
+   explains.
+
+6.3 Load switches closed while the bitlines fell
+------------------------------------------------
+
+Symptom
+   LDNB dipped to -65 mV in the normal reads and LDMB to -79.7 mV at the
+   end of the margin read (read bench, tt, scratch copy with every node's
+   excursion printed, commit e9c8e7f).
+
+Cause
+   The load switches followed RWLON, which holds the row on until PRE has
+   returned. PRE therefore pulled the bitlines down while the switches
+   were still closed, and each falling bitline coupled through the
+   channel of its 4u switch onto LDNB or LDMB just as RWLON fell and
+   weakened the NAND pulling them down.
+
+Attempts
+   1. HOLD as a third input of the two NANDs, tried before the shields of
+      6.2: LDNB went to -67 mV at the SAEN fall, since the stack was
+      opening while SAEN still coupled 21 fF into LDNB (rdrow bench,
+      scratch, tt). Not kept then.
+   2. The same change after the shields: LDNB and LDMB left the list of
+      nodes above 48.6 mV, access stayed at 5.09 ns and the peak fuse
+      current fell from 103.65 to 100.04 uA (read bench, tt, scratch copy
+      of the extracted row with the driver changed).
+
+Fix
+   Attempt 2, with the three-high stacks at 6u (read driver schematic).
+   The switches now open when SAEN falls, before PRE pulls the bitlines
+   down; the data is latched by then.
+
+6.4 Sense output floating between reads
+---------------------------------------
+
+Symptom
+   With 6.1 to 6.3 in, the sense outputs of columns 4 to 7 sat at -47 mV
+   before the measured read and went to -79.6 mV as SAEN rose (read bench,
+   tt, scratch copy with waveforms).
+
+Cause
+   Outside the sense window SO is touched by no device that conducts. The
+   bitline's fall at precharge kicks CN below VSS through the input NMOS,
+   and CN kicks SO through the off enable NMOS; SO keeps that charge until
+   the next read, whose SAEN and SAENB edges add to it.
+
+Fix
+   MSR, a 0.3u NMOS from SO to VSS gated by PRE, holds SO at VSS while the
+   bitlines are precharged. It is off from PRE's fall, before SAEN rises,
+   to PRE's return after the latch has closed, so it never acts during
+   sensing (S9-1). The replica carries an off copy on RSO. The read
+   row's rail excursion fell to 46.7 mV at tt and 48.4 mV at fs_hot
+   (signoff sim read, five corners).
+
+6.5 Sense output past the rails at VDD 1.32 V and at ss_cold
+-------------------------------------------------------------
+
+Symptom
+   After 6.4 the sense outputs still pass the rails: 51.6 mV at ss_cold,
+   66.4 mV at sf_cold and 70.4 mV at ff_hot, against 50 mV (signoff sim
+   read). SO of the columns that read 1 rises to VDD + 58 mV at ff_hot
+   when SAEN falls, and SO of the columns that read 0 falls to -70 mV at
+   ff_hot when SAENB falls about 50 ps before SAEN rises (scratch copy of
+   the ff_hot read deck, waveforms).
+
+Cause
+   Each enable device injects its channel charge into SO when it turns
+   off, and that charge depends on the data: with SO high the PMOS enable
+   carries its full channel while the NMOS enable, with its gate and drain
+   both near VDD, carries almost none; with SO low it is the other way
+   round. Equal widths can only balance the edges' overlap charge, not
+   this. At the SAEN rise the SAENB path leads by some 50 ps at ff_hot.
+
+Attempts
+   1. Enable devices of column and replica halved to 2u (scratch copy of
+      the project with the row redrawn): 54.7 mV at tt and 90.3 mV at
+      ff_hot, worse, since SO lost more capacitance than the edges lost
+      charge. Not kept.
+
+Status
+   read_rail_excursion stays in the pending list with its figures. The
+   next step is a pair of half-size dummies on SO, a PMOS gated by SAEN
+   and an NMOS gated by SAENB, whose channels form only for the data that
+   needs them; it needs a wider column place and a redrawn row.
+
+6.6 VBIAS kick from the load switches, again
+--------------------------------------------
+
+Symptom
+   The load switch edges kicked VBIAS by 11.7 mV at tt (signoff sim
+   tripref, commit b58b7a2, extracted row and reference), against the 5
+   mV of the kick row.
+
+Cause
+   With VBIAS held by an ideal source, the charge drawn from it (scratch
+   deck, schematic row, tt) rose by 85 fC within 0.2 ns of LDNB's fall,
+   while the drains of the normal loads fell from VDD to about 0.71 V, and
+   settled near 62 fC. The cancel capacitor MCN, a 3u/1u PMOS on LDN,
+   only takes charge once LDN passes VBIAS plus a threshold, near the top
+   of its rise, and its 1u/0.5u inverter raised LDN too late. A larger
+   MCN only made the opposite edge worse: 9u gave -282 fC at the read's
+   end.
+
+Fix
+   The cancel inverter at 4u/2u, so that LDN rises while XN falls and
+   falls as fast as XN rises, and MCN at 2.5u/1u. The spike fell from 85
+   to 35 fC and the end of the read from -44 to -27 fC (scratch deck).
+   The kick then was 6.0 mV at tt and 8.3 mV at ff_hot with 6 pF
+   (signoff sim tripref, five corners), so VBIAS now holds 12 pF in two
+   6 pF MIM units, the largest the area rule allows: 3.5 mV at tt and 4.95
+   mV at ff_hot, the worst corner (signoff sim tripref, five corners,
+   commit e9c8e7f). The margin loads were not changed: in the same
+   scratch deck a margin read takes about 270 fC from VBIAS as LDM falls
+   after the read, while the drains of the three-high margin stack
+   recover over nanoseconds. The tripref bench reads in normal mode only,
+   so the kick row does not see it; it is listed in the README.
+
+6.7 Phase margin at sf_cold after the replica's sense stage changed
+--------------------------------------------------------------------
+
+Symptom
+   tripref_stability gave 55.3 deg at sf_cold with the reference as
+   schematic and 34.3 deg with it extracted, at crossovers of 26.8 and
+   18.0 MHz (signoff sim tripref, sf_cold, commits b58b7a2 and 490b766),
+   against 66.1 deg at 19.8 MHz before.
+
+Cause
+   With its enable devices next to RSO, the replica's sense stage is
+   cascoded and its gain rose to 17 dB at sf_cold against 10.5 dB at
+   fs_hot (AC scratch copy of the loop bench), and the replica bitline's
+   pole near 18 MHz took most of the margin. Added capacitance was not the
+   cause: 10 fF more on RBL, RSO, MIR or VM moved the margin by 1.2 deg
+   at most, and removing MAUR or MAST by about 1 deg.
+
+Attempts
+   1. 12 pF on VBIAS (6.6): 44.0 deg at sf_cold.
+   2. With 12 pF, RAV 20 to 10 kOhm: 64.2 deg at sf_cold, but start-up
+      1522 ns at fs_hot; 13.5 kOhm: 55.7 deg and 1060 ns.
+   3. With 12 pF, RSH 100 to 60 kOhm: 59.5 deg and 816 ns; 75 kOhm: 52.6
+      deg and 722 ns; 60 kOhm with RAV 15 kOhm: 67.4 deg but 1178 ns; 75
+      kOhm with RAV 15 kOhm: 61.1 deg but 1050 ns (signoff sim tripref,
+      sf_cold and fs_hot, scratch copies of the project).
+
+Fix
+   RSH at 50 kOhm with RAV at 20 kOhm: 64.9 deg at sf_cold and a start-up
+   of 909 ns at fs_hot (signoff sim tripref, five corners). Both rows
+   keep some margin only; the gain spread of the reference over the
+   corners is what a later revision should narrow.

@@ -30,6 +30,7 @@ set device_table {
     MFN2    lv_nmos    0.3   0.13   1
     MOP     lv_pmos    2.0   0.13   1
     MON     lv_nmos    1.0   0.13   1
+    MSR     lv_nmos    0.3   0.13   1
     MCNP    lv_pmos    4.0   0.13   1
     MCNN    lv_nmos    2.0   0.13   1
     MCN     lv_pmos    2.5   1.0    1
@@ -435,6 +436,19 @@ gate_stub $p(2) $gx(2) $y_saenb
 gate_stub $p(3) $gx(3) $y_saenb
 gate_stub $p(4) $gx(4) $y_saen_hi
 
+# SO reset at place 4, below the small devices, gate bar down: its drain
+# runs left on Metal1 into the SO plate, its source right into the VSS
+# plate of places 5 and 6, and PRE comes up on Metal3 from its line.
+set msr [mos MSR $gx(4) [expr {$y_vss1 + 1.2}] bottom]
+set r_low  [expr {[dict get $msr bottom] + 0.05}]
+set r_high [expr {[dict get $msr bottom] + 0.25}]
+rect m1 [expr {$gx(2) + 0.125}] $r_low [expr {[lindex [dict get $msr cols] 0] + 0.13}] $r_high
+rect m1 [expr {[lindex [dict get $msr cols] 1] - 0.13}] $r_low [expr {$gx(5) + 0.3}] $r_high
+gate_pad $msr $gx(4) 3
+lassign [dict get $msr bar] b1 b2
+via $gx(4) $y_pre 2 3
+vwire m3 $gx(4) $y_pre [expr {$b2 - 0.145}]
+
 # X bus beside the NMOS gate bars, XB bus beside the PMOS ones
 gate_pad $n(0) $gx(0)
 gate_pad $n(6) $gx(6)
@@ -557,6 +571,14 @@ gate_link $rn(1) $rp(1)
 gate_pad $rn(1) $gx(1) 3 down
 hwire m3 $y_npad $gx(1) $gx(2)
 vwire m3 $x_bl $y_blstrap [expr {$y_cap + 0.22}]
+
+# off copy of the column's SO reset, gate and source on VSS
+set rsr [mos MSR $gx(4) [expr {$y_vss1 + 1.2}] bottom]
+rect m1 [expr {$gx(2) + 0.125}] [expr {[dict get $rsr bottom] + 0.05}] \
+    [expr {[lindex [dict get $rsr cols] 0] + 0.13}] [expr {[dict get $rsr bottom] + 0.25}]
+stripe_to $rsr 1 [expr {$y_vss1 + 0.25}]
+lassign [dict get $rsr bar] b1 b2
+rect m1 [expr {$gx(4) - 0.145}] [expr {$y_vss1 + 0.25}] [expr {$gx(4) + 0.145}] $b2
 
 # RSO: the last stripes, led right to the column's SO place
 rect m1 [expr {$gx(2) + 0.125}] [expr {$n_top - 0.395}] [expr {$x_so + 0.145}] [expr {$n_top - 0.105}]

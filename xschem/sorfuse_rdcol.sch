@@ -205,3 +205,9 @@ C {lab_pin.sym} 3360 110 0 0 {name=l522 sig_type=std_logic lab=LDM}
 C {lab_pin.sym} 3320 80 0 0 {name=l523 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 3360 80 0 0 {name=l524 sig_type=std_logic lab=VDD}
 T {8u/1u: three series units move more charge} 3380 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 320 0 0 {name=MSR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 290 0 0 {name=l601 sig_type=std_logic lab=SO}
+C {lab_pin.sym} 1260 350 0 0 {name=l602 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 320 0 0 {name=l603 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1260 320 0 0 {name=l604 sig_type=std_logic lab=VSS}
+T {0.3u: holds SO at VSS while PRE is up, so no precharge edge moves a floating SO; off from PRE's fall, before SAEN rises, to its return after the latch has closed} 1280 328 0 0 0.15 0.15 {}

@@ -135,16 +135,16 @@ C {lab_pin.sym} 1760 110 0 0 {name=l77 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 1760 50 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 80 0 0 {name=l79 sig_type=std_logic lab=MRGB}
 C {lab_pin.sym} 1760 80 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 200 0 0 {name=MNAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 200 0 0 {name=MNAN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 170 0 0 {name=l81 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 1560 230 0 0 {name=l82 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1520 200 0 0 {name=l83 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1560 200 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {eight 4u switch gates} 1580 208 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 320 0 0 {name=MNBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4u: series pair with MNAN} 1580 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 320 0 0 {name=MNBN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u: stack of three with MNAN and MNCN} 1580 328 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 290 0 0 {name=l85 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 1560 350 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 350 0 0 {name=l86 sig_type=std_logic lab=LN2}
 C {lab_pin.sym} 1520 320 0 0 {name=l87 sig_type=std_logic lab=MRGB}
 C {lab_pin.sym} 1560 320 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 80 0 0 {name=MMAP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -159,16 +159,16 @@ C {lab_pin.sym} 2160 110 0 0 {name=l93 sig_type=std_logic lab=LDMB}
 C {lab_pin.sym} 2160 50 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 80 0 0 {name=l95 sig_type=std_logic lab=MRG}
 C {lab_pin.sym} 2160 80 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 200 0 0 {name=MMAN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4u: same as MNAN} 1980 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 200 0 0 {name=MMAN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u: same as MNAN} 1980 208 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 170 0 0 {name=l97 sig_type=std_logic lab=LDMB}
 C {lab_pin.sym} 1960 230 0 0 {name=l98 sig_type=std_logic lab=LM}
 C {lab_pin.sym} 1920 200 0 0 {name=l99 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1960 200 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 320 0 0 {name=MMBN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {4u: series pair with MMAN} 1980 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 320 0 0 {name=MMBN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u: stack of three with MMAN and MMCN} 1980 328 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1960 290 0 0 {name=l101 sig_type=std_logic lab=LM}
-C {lab_pin.sym} 1960 350 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 350 0 0 {name=l102 sig_type=std_logic lab=LM2}
 C {lab_pin.sym} 1920 320 0 0 {name=l103 sig_type=std_logic lab=MRG}
 C {lab_pin.sym} 1960 320 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {PRE held on until RWL is up} 2400 -240 0 0 0.3 0.3 {}
@@ -375,3 +375,28 @@ C {lab_pin.sym} 3820 440 0 0 {name=l421 sig_type=std_logic lab=DVN}
 C {lab_pin.sym} 3860 470 0 0 {name=l422 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3860 440 0 0 {name=l423 sig_type=std_logic lab=VSS}
 T {1u: half of MVOP} 3880 448 0 0 0.15 0.15 {}
+T {HOLD as a third input: the load switches open when SAEN falls, before PRE pulls the bitlines down, so no bitline edge reaches LDNB or LDMB through a closed switch} 1540 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 440 0 0 {name=MNCP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u: as MNAP} 1580 448 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1560 470 0 0 {name=l611 sig_type=std_logic lab=LDNB}
+C {lab_pin.sym} 1560 410 0 0 {name=l612 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 440 0 0 {name=l613 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1560 440 0 0 {name=l614 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 560 0 0 {name=MNCN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u: bottom of the stack} 1580 568 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1560 530 0 0 {name=l615 sig_type=std_logic lab=LN2}
+C {lab_pin.sym} 1560 590 0 0 {name=l616 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 560 0 0 {name=l617 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1560 560 0 0 {name=l618 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 440 0 0 {name=MMCP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u: as MMAP} 1980 448 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1960 470 0 0 {name=l619 sig_type=std_logic lab=LDMB}
+C {lab_pin.sym} 1960 410 0 0 {name=l620 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 440 0 0 {name=l621 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1960 440 0 0 {name=l622 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 560 0 0 {name=MMCN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u: bottom of the stack} 1980 568 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1960 530 0 0 {name=l623 sig_type=std_logic lab=LM2}
+C {lab_pin.sym} 1960 590 0 0 {name=l624 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 560 0 0 {name=l625 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1960 560 0 0 {name=l626 sig_type=std_logic lab=VSS}
