@@ -69,8 +69,16 @@ tests: netlists rtl layout
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rdrow.gds sorfuse_rdrow
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_tripref.gds sorfuse_tripref
 
+# The configurations run side by side, each into its own log, which is
+# printed when all have ended; any that fails fails the target.
 signoff: netlists rtl layout $(RDROW)
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: tests signoff
 	@echo "signoff/pending:"

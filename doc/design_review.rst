@@ -262,3 +262,119 @@ as schematic.
      - 1.3222 V at sf_cold, still over 1.32 V. After three recorded attempts
        (failure log 4.1) the largest excursion is the select's own edge
        from its kit AND cell, and the row stays listed as out of reach.
+
+4 Review of the macro as built
+==============================
+
+The built macro was reviewed from its netlists and waveforms (findings R9-1
+to R9-5), and the plan's fixes were read once more (S9-1 to S9-4). The
+table gives each item with the fix and the run that covers it. Unless
+named otherwise, figures come from ``signoff sim`` of the project's
+configuration at commit f32ea9e, on the extracted read row and trip
+reference and every other block as schematic; failure log section 6
+gives the way there. S9-4 belongs to the drawing of the program driver,
+which is not done yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 14 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R9-1
+     - The sense output of a column that reads 1 floated when SAEN fell and
+       was kicked to -0.34 V at tt in every read.
+     - high
+     - Enable devices next to SO, 4u each, pass gate balanced the same way,
+       replica and threshold copy changed to match (failure log 6.1);
+       SO held at VSS by a 0.3u NMOS on PRE between reads, off copy in
+       the replica (6.4). No keeper acts during sensing.
+     - read bench, row read_rail_excursion, five corners
+     - Partly fixed. 46.7 mV at tt and 48.4 mV at fs_hot, against 50 mV;
+       51.6 mV at ss_cold, 66.4 mV at sf_cold and 70.4 mV at ff_hot, set
+       by the enable devices' channel charge on SO when they turn off,
+       which depends on the data (6.5). The row stays in the pending
+       list.
+   * - R9-2
+     - SAEN passed VDD by 87 mV and LDNB passed VSS by 76 mV at their
+       edges.
+     - medium
+     - SAEN and SAENB through matched paths (6.1); VSS shield lines between
+       SAEN and the X buses and LDNB in the row (6.2); HOLD into the load
+       switch NANDs, so the switches open before PRE pulls the bitlines
+       down (6.3).
+     - read bench, per-node excursions printed by scratch copies of the
+       ss_cold, ff_hot and sf_cold decks
+     - Fixed for SAEN, SAENB, LDNB, LDMB, RWL, PRE, X and the bitlines,
+       which stay under the latch output XB. XB reaches 43.4 mV at
+       ss_cold, 49.8 mV at sf_cold and 50.1 mV at ff_hot; every other node
+       above 50 mV is a sense output (6.5).
+   * - R9-3
+     - The load switch edges kicked VBIAS by 7.0 to 14.2 mV, and the trip
+       after a burst moved one step at sf_cold.
+     - medium
+     - Cancel inverter sized so LDN moves with the load drains, cancel
+       capacitor 2.5u/1u, 12 pF on VBIAS (6.6); RSH 50 kOhm for the phase
+       margin that followed (6.7).
+     - tripref bench, own row vbias_kick, five corners; trip bench,
+       trip_shift, five corners
+     - Kick met: 3.5 mV at tt, worst 4.95 mV at ff_hot. Trip after a
+       burst not met: one 2 % step up at tt, ff_hot and fs_hot and three
+       at ss_cold, none at sf_cold (signoff sim trip). VBIAS moves by
+       under 1 mV over the tripref bench's burst, so the shift has another
+       cause, not yet found; it stays in the pending list. The margin
+       loads still take about 270 fC from VBIAS after a margin read
+       (scratch deck, 6.6); no row covers that yet.
+   * - R9-4
+     - The read bench's latches, set by .ic, flipped in the quiet settling
+       at ss_cold_hi and t_access printed 1e9 ns.
+     - high
+     - The bench fuse takes its resistance from a bench source, and a real
+       read of the opposite pattern sets every latch before the measured
+       reads (S9-2).
+     - read bench, row read_latched_early, five corners; ``make
+       stepcheck``: read bench at ss_cold_hi and at tt with the largest
+       step cut to a third
+     - 0 latches early at every corner; see README section 4 for the two
+       runs of make stepcheck.
+   * - R9-5
+     - CI took 1979 s in a fresh clone.
+     - medium
+     - The configurations run side by side, and the planted faults stay
+       on the read bench, the shortest that catches them.
+     - the CI script's own time
+     - See README section 2 for the time of the CI run.
+   * - S9-1
+     - A keeper strong enough to hold SO within 50 mV would hold a latched
+       1 against the clocked inverter.
+     - high
+     - No keeper. The reset on PRE is off from before SAEN rises until the
+       latch has closed.
+     - read bench, rows errors, dvalid_data, read_latched_early
+     - 0 wrong bits at every corner.
+   * - S9-2
+     - Capping the step over the 1.2 us settling would cost about 18
+       minutes of CI.
+     - high
+     - Real set-up read through the bench fuse source (R9-4); no step cap.
+     - read bench at every corner and at ss_cold_hi; CI time
+     - Largest step stays 3 ns in CI.
+   * - S9-3
+     - An access measure that skips a DOUT already at its level passes a
+       failed set-up.
+     - medium
+     - The sentinel stays; read_latched_early counts the latches that hold
+       the data when the measured read starts.
+     - read bench, row read_latched_early
+     - 0 at every corner.
+   * - S9-4
+     - Sizing FN's metal to DC current density would add 20 to 40 fF to
+       the fuse node.
+     - medium
+     - Belongs to the drawing of the program driver.
+     - not run
+     - Open; the program driver is still a schematic.
