@@ -68,8 +68,8 @@ The blocks are listed in the table below.
      - xschem leaf
      - RWL, PRE, sense enable and load switch drivers, DVALID gate
    * - sorfuse_tripref
-     - xschem leaf
-     - reference resistor, threshold copy, error amplifier, 6 pF VBIAS
+     - xschem leaf, drawn in Magic
+     - reference resistor, threshold copy, error amplifier, 12 pF VBIAS
        capacitor, slew and start-up devices, power-down
    * - sorfuse_rdrow
      - drawn in Magic
@@ -191,7 +191,7 @@ The behaviour outside the normal sequences is as follows.
 - RST_N low during a read returns PRE within 1.16 ns and takes RWL low
   within 1.86 ns.
 - EN taken low during a read lets that read finish with the right data,
-  since VBIAS moves only slowly on its 6 pF. The next read is invalid
+  since VBIAS moves only slowly on its 12 pF. The next read is invalid
   until EN has been high for 1 us.
 - While FSOURCE is above 0.67 to 0.85 V, the detector holds RWL and the
   loads off, so a read returns zeros. Reads need FSOURCE at 0 V.
@@ -491,10 +491,25 @@ The read row is drawn by ``scripts/rdrow_layout.tcl`` in Magic at a
 9.6 um pitch, with the eight columns, the replica between columns 3 and 4,
 the row end and a dummy end on each side. Every load unit is drawn in one
 orientation, and dummy load units fill the load stacks of the ends and the
-replica. The row measures 115.2 um by 42.2 um (4864 um2), passes the kit's
-KLayout DRC with no error and matches its schematic in Netgen.
+replica. Each column holds the sense output and the node below its
+enable NMOS at VSS through two 0.3u NMOS on PRE between reads, and the
+replica carries off copies of both. The row measures 115.2 um by 45.2 um
+(5209 um2), passes the kit's KLayout DRC with no error and matches its
+schematic in Netgen.
 
 .. image:: rdrow_layout.png
+
+The trip reference is drawn by ``scripts/tripref_layout.tcl``: the
+15.8 kOhm rppd reference in four equal segments side by side with a dummy
+at each end, the amplifier's input pair and mirror split in halves placed
+ABBA between end dummies, VBIAS on Metal4 over the two rails into two
+6 pF cap_cmim units, and every N+ area within 20 um of a substrate tie.
+It measures 189.2 um by 66.7 um (12468 um2), passes the kit's KLayout DRC
+with no error and matches its schematic in Netgen; its loop keeps at least
+60 degrees of phase margin on its extraction with the extracted row as
+load (configuration sorfuse_tripref).
+
+.. image:: tripref_layout.png
 
 8 Model
 =======

@@ -31,6 +31,7 @@ set device_table {
     MOP     lv_pmos    2.0   0.13   1
     MON     lv_nmos    1.0   0.13   1
     MSR     lv_nmos    0.3   0.13   1
+    MCR     lv_nmos    0.3   0.13   1
     MCNP    lv_pmos    4.0   0.13   1
     MCNN    lv_nmos    2.0   0.13   1
     MCN     lv_pmos    2.5   1.0    1
@@ -416,6 +417,9 @@ foreach k {0 1 2 3 4 5 7} {
         set low  $n_rail
         set high $p_rail
     }
+    if {$k == 2} {
+        set low [dict get $n(3) y1]
+    }
     plate $n($k) $n([expr {$k + 1}]) $low [expr {$n_top - 0.07}]
     plate $p($k) $p([expr {$k + 1}]) [expr {$p_bottom + 0.07}] $high
 }
@@ -448,6 +452,24 @@ gate_pad $msr $gx(4) 3
 lassign [dict get $msr bar] b1 b2
 via $gx(4) $y_pre 2 3
 vwire m3 $gx(4) $y_pre [expr {$b2 - 0.145}]
+
+# CN reset at place 3 above the SO reset, gate bar down: its drain reaches
+# the CN stripe of places 1 and 2 on Metal2, its source runs right into the
+# VSS plate of places 5 and 6, and PRE comes up on Metal3.
+set mcr [mos MCR $gx(3) [expr {$y_vss1 + 2.2}] bottom]
+set c_low  [expr {[dict get $mcr bottom] + 0.05}]
+set c_high [expr {[dict get $mcr bottom] + 0.25}]
+set c_mid  [expr {[dict get $mcr bottom] + 0.15}]
+set c_via  [expr {$c_high + 0.2}]
+rect m1 [expr {[lindex [dict get $mcr cols] 1] - 0.13}] $c_low [expr {$gx(5) + 0.3}] $c_high
+rect m1 [expr {[lindex [dict get $mcr cols] 0] - 0.13}] $c_low [expr {[lindex [dict get $mcr cols] 0] + 0.13}] [expr {$c_via + 0.145}]
+via [lindex [dict get $mcr cols] 0] $c_via 1 2
+hwire m2 $c_via [expr {$gx(1) + 0.51}] [lindex [dict get $mcr cols] 0] 0.26
+via [expr {$gx(1) + 0.51}] $c_via 1 2
+gate_pad $mcr $gx(3) 3 down
+lassign [dict get $mcr bar] b1 b2
+via $gx(3) $y_pre 2 3
+vwire m3 $gx(3) $y_pre [expr {$b2 - 0.145}]
 
 # X bus beside the NMOS gate bars, XB bus beside the PMOS ones
 gate_pad $n(0) $gx(0)
@@ -579,6 +601,21 @@ rect m1 [expr {$gx(2) + 0.125}] [expr {[dict get $rsr bottom] + 0.05}] \
 stripe_to $rsr 1 [expr {$y_vss1 + 0.25}]
 lassign [dict get $rsr bar] b1 b2
 rect m1 [expr {$gx(4) - 0.145}] [expr {$y_vss1 + 0.25}] [expr {$gx(4) + 0.145}] $b2
+
+# off copy of the column's CN reset on SCN, gate and source on VSS
+set rcr [mos MCR $gx(3) [expr {$y_vss1 + 2.2}] bottom]
+set c_low  [expr {[dict get $rcr bottom] + 0.05}]
+set c_high [expr {[dict get $rcr bottom] + 0.25}]
+set c_mid  [expr {[dict get $rcr bottom] + 0.15}]
+lassign [dict get $rcr bar] b1 b2
+rect m1 [expr {[lindex [dict get $rcr cols] 1] - 0.13}] $c_low [expr {$gx(5) + 0.13}] $c_high
+rect m1 [expr {$gx(3) - 0.145}] [expr {$b2 - 0.29}] [expr {$gx(5) + 0.13}] $b2
+rect m1 [expr {$gx(5) - 0.13}] [expr {$y_vss1 + 0.25}] [expr {$gx(5) + 0.13}] $c_high
+set c_via  [expr {$c_high + 0.2}]
+rect m1 [expr {[lindex [dict get $rcr cols] 0] - 0.13}] $c_low [expr {[lindex [dict get $rcr cols] 0] + 0.13}] [expr {$c_via + 0.145}]
+via [lindex [dict get $rcr cols] 0] $c_via 1 2
+hwire m2 $c_via [expr {$gx(1) + 0.51}] [lindex [dict get $rcr cols] 0] 0.26
+via [expr {$gx(1) + 0.51}] $c_via 1 2
 
 # RSO: the last stripes, led right to the column's SO place
 rect m1 [expr {$gx(2) + 0.125}] [expr {$n_top - 0.395}] [expr {$x_so + 0.145}] [expr {$n_top - 0.105}]

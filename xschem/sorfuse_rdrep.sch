@@ -69,3 +69,9 @@ C {lab_pin.sym} 760 350 0 0 {name=l602 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 0 {name=l603 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 320 0 0 {name=l604 sig_type=std_logic lab=VSS}
 T {0.3u, off: the column's SO reset, so RSO carries the same load as SO} 780 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 440 0 0 {name=MCR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 410 0 0 {name=l605 sig_type=std_logic lab=SCN}
+C {lab_pin.sym} 760 470 0 0 {name=l606 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 440 0 0 {name=l607 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 440 0 0 {name=l608 sig_type=std_logic lab=VSS}
+T {0.3u, off: the column's CN reset, so SCN carries the same load as CN} 780 448 0 0 0.15 0.15 {}

@@ -46,12 +46,12 @@ The blocks are listed in the table below.
 | efuse           | hand SPICE    | two-state fuse model with a blow mode |
 | sorfuse_bit     | hand SPICE    | fuse and program driver of one bit |
 | sorfuse_pgdrv   | xschem leaf   | hv level shifter, FSOURCE-domain buffer, program gate hold, 100 um hv program NMOS |
-| sorfuse_rdcol   | xschem leaf   | hv read NMOS, precharge, switched normal and margin loads, skewed clocked sense inverter, latch, DOUT buffer |
+| sorfuse_rdcol   | xschem leaf   | hv read NMOS, precharge, switched normal and margin loads with their charge-cancel capacitors, skewed clocked sense inverter with its enables next to the output, sense output reset on PRE, latch, DOUT buffer |
 | sorfuse_rdrep   | xschem leaf   | replica column: one finger of the load, switch and read NMOS, and the sense inverter |
 | sorfuse_rdend   | xschem leaf   | SAEN return inverter at the far end of the row |
 | sorfuse_rdrow   | hand SPICE, drawn in Magic | the eight columns, the replica between columns 3 and 4, the row end and the shared lines |
 | sorfuse_rddrv   | xschem leaf   | RWL, PRE, sense enable and load switch drivers with their interlocks, DVALID gate |
-| sorfuse_tripref | xschem leaf   | reference resistor, threshold copy, error amplifier, 6 pF VBIAS capacitor, slew and start-up devices, power-down |
+| sorfuse_tripref | xschem leaf, drawn in Magic | reference resistor, threshold copy, error amplifier, 12 pF VBIAS capacitor, slew and start-up devices, power-down |
 | sorfuse_fsdet   | xschem leaf   | FSOURCE detector that holds RWL and the loads off while FSOURCE is up |
 | sorfuse_seq     | SystemVerilog | read sequencer, program select registers, synthesised to sg13g2 cells |
 | sorfuse         | hand SPICE    | the macro |
@@ -192,7 +192,7 @@ Other figures of the same run, with no row:
 | EN taken low mid-read: DVALID and DOUT | DVALID rises, DOUT right | the same at all corners |
 
 When EN falls during a read, the read already under way finishes with the
-right data, because VBIAS rises only slowly on its 6 pF. A read that
+right data, because VBIAS rises only slowly on its 12 pF. A read that
 starts with EN low returns no valid data; reads need EN high for 1 us.
 
 The simulator options add a 1 GOhm shunt from every node to ground
@@ -289,6 +289,17 @@ ss_bcs. The thin-oxide stress misses only at the two crossings with VDD at
 in section 2.
 No block stopped working at a crossing.
 
+`make stepcheck` ran the read bench once more outside CI on the design of
+commit f32ea9e (extracted row and trip reference, 2026-12-25). At
+ss_cold_hi, where latches set by `.ic` once flipped in the quiet settling,
+every latch was set by the read of the opposite pattern (latched_early 0),
+the access was a real 5.057 ns and the margin access 7.233 ns, with 0
+wrong bits; the rail excursion was 54.5 mV there, over its 50 mV as at
+ss_cold (section 2). At tt with the largest time step cut from 3 ns to
+1 ns the figures agreed with the normal tt run: access 5.094 ns against
+5.094 ns, peak fuse current 99.073 uA against 99.073 uA, RD to DVALID
+7.471 ns in both, and the rail excursion 47.06 against 46.71 mV (0.7 %).
+
 ## 5 Model and sequencer
 
 `rtl/sorfuse_model.sv` is a timed real-number model of the macro. It runs
@@ -315,9 +326,26 @@ The read row is drawn by `scripts/rdrow_layout.tcl` in Magic at a 9.6 um
 pitch: twelve slots for the eight columns, the replica, the row end and a
 dummy end on each side. Every load unit is drawn in one orientation, and
 dummy load units fill the load stacks of the ends and the replica. The row
-is 115.2 um by 42.2 um, 4864 um2 (signoff, same run).
+is 115.2 um by 45.2 um, 5209 um2 (signoff, CI run of section 2). Each column
+holds its sense output and the node below its enable NMOS at VSS through
+two 0.3u NMOS on PRE between reads, and the replica carries off copies of
+both.
 
 ![read row layout](doc/rdrow_layout.png)
+
+The trip reference is drawn by `scripts/tripref_layout.tcl`: the 15.8 kOhm
+rppd reference in four equal segments side by side with a dummy segment at
+each end, the amplifier's input pair and mirror each split in two halves
+placed ABBA between end dummies, and VBIAS on Metal4 over the two rails,
+away from the enable lines in the channel, into the top plates of two
+6 pF cap_cmim units (the kit's area rule caps one unit at 75 um a side).
+Every N+ area lies within 20 um of a substrate tie
+(`scripts/layout_rules.tcl`, run by `make test`). It is judged alone by
+`signoff/sorfuse_tripref.toml`: DRC, LVS, and the loop's phase margin on
+the extracted block with the extracted row on its bias line at tt, ss_cold
+and ff_hot. The block is 189.2 um by 66.7 um, 12468 um2 (signoff).
+
+![trip reference layout](doc/tripref_layout.png)
 
 ## 7 Use
 
@@ -331,10 +359,11 @@ whose last line is SIGNOFF PASS is signed off.
 |------------------|------|
 | `make`           | builds the leaf netlists and the sequencer netlist, and runs the function bench at tt |
 | `make test`      | runs the project's own tests and the layout rule measurement, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout`    | draws the read row into `build/layout/` |
-| `make picture`   | renders `doc/rdrow_layout.png` from the drawn row |
+| `make layout`    | draws the read row and the trip reference into `build/layout/` |
+| `make picture`   | renders `doc/rdrow_layout.png` and `doc/tripref_layout.png` from the drawn blocks |
 | `make mc`        | the mismatch sweep of section 3, outside CI |
 | `make crossings` | the corner crossings of section 4, outside CI |
+| `make stepcheck` | the read bench at ss_cold_hi, and at tt with its largest time step cut to a third (section 4), outside CI |
 | `make flow`      | the sequencer through the stock OpenROAD flow into `build/flow/` |
 | `make plots`     | the datasheet plots, from the last `make test` and `make mc` |
 
