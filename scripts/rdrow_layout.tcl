@@ -406,7 +406,7 @@ gate_stub $p(4) $gx(4) $y_saen_hi
 
 # SO reset at place 4, below the small devices, gate bar down: its drain
 # runs left on Metal1 into the SO plate, its source right into the VSS
-# plate of places 5 and 6, and PRE comes up on Metal3 from its line.
+# plate of places 5 and 6, and SAENB comes down on Metal3 from its line.
 set msr [mos MSR $gx(4) [expr {$y_vss1 + 1.2}] bottom]
 set r_low  [expr {[dict get $msr bottom] + 0.05}]
 set r_high [expr {[dict get $msr bottom] + 0.25}]
@@ -414,8 +414,8 @@ rect m1 [expr {$gx(2) + 0.125}] $r_low [expr {[lindex [dict get $msr cols] 0] + 
 rect m1 [expr {[lindex [dict get $msr cols] 1] - 0.13}] $r_low [expr {$gx(5) + 0.3}] $r_high
 gate_pad $msr $gx(4) 3
 lassign [dict get $msr bar] b1 b2
-via $gx(4) $y_pre 2 3
-vwire m3 $gx(4) $y_pre [expr {$b2 - 0.145}]
+via $gx(4) $y_saenb 2 3
+vwire m3 $gx(4) [expr {$b2 - 0.145}] $y_saenb
 
 # CN reset at place 3 above the SO reset, gate bar down: its drain reaches
 # the CN stripe of places 1 and 2 on Metal2, its source runs right into the
