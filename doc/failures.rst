@@ -767,12 +767,12 @@ Cause
    the next read, whose SAEN and SAENB edges add to it.
 
 Fix
-   MSR, a 0.3u NMOS from SO to VSS gated by PRE, holds SO at VSS while the
-   bitlines are precharged. It is off from PRE's fall, before SAEN rises,
-   to PRE's return after the latch has closed, so it never acts during
-   sensing (S9-1). The replica carries an off copy on RSO. The read
-   row's rail excursion fell to 46.7 mV at tt and 48.4 mV at fs_hot
-   (signoff sim read, five corners).
+   MSR, a 0.3u NMOS from SO to VSS, first gated by PRE, held SO at VSS
+   while the bitlines were precharged. The read row's rail excursion fell
+   to 46.7 mV at tt and 48.4 mV at fs_hot (signoff sim read, five corners,
+   commit f32ea9e). Its gate is now SAENB (6.5), so it is off exactly while
+   the clocked inverter drives SO and never acts during sensing (S9-1).
+   The replica carries an off copy on RSO.
 
 6.5 Sense output past the rails at VDD 1.32 V and at ss_cold
 -------------------------------------------------------------
@@ -798,12 +798,28 @@ Attempts
       the project with the row redrawn): 54.7 mV at tt and 90.3 mV at
       ff_hot, worse, since SO lost more capacitance than the edges lost
       charge. Not kept.
+   2. A 2u PMOS on SO with its source and drain on SO and its gate on
+      SAEN, to take back the channel charge of the PMOS enable when SO is
+      high (scratch copies of the sf_cold and ff_hot read decks with the
+      dummy added to the extracted row): the columns that read 1 went to
+      -147 mV at sf_cold and -108 mV at ff_hot, since the dummy's overlap
+      to SO, twice its width, takes SAEN's fall whatever the data. Not
+      kept.
+   3. The SO reset of 6.4 gated by SAENB instead of PRE (scratch copies
+      of the tt, ss_cold, sf_cold and ff_hot decks with the gate moved in
+      the extracted row, commit e021bf6): SO is held until SAENB falls and
+      taken again as SAENB rises, so neither edge finds it floating. 0
+      wrong bits and 0 latches early at those corners; the largest
+      excursions were 43.5 mV at tt, 45.4 mV at ss_cold, 50.7 mV at
+      ff_hot and 54.9 mV at sf_cold, and the node that sets them is now
+      the latch output XB, no longer SO. Kept, and the row redrawn with
+      SAENB brought down on Metal3 (commit 3c9e39a).
 
 Status
-   read_rail_excursion stays in the pending list with its figures. The
-   next step is a pair of half-size dummies on SO, a PMOS gated by SAEN
-   and an NMOS gated by SAENB, whose channels form only for the data that
-   needs them; it needs a wider column place and a redrawn row.
+   read_rail_excursion stays in the pending list where it misses (README,
+   section 2, for the CI figures). At VDD 1.32 V the latch output XB
+   passes VDD by about 50 to 55 mV as the latch is written, which is not
+   analysed yet.
 
 6.6 VBIAS kick from the load switches, again
 --------------------------------------------
@@ -868,3 +884,78 @@ Fix
    of 909 ns at fs_hot (signoff sim tripref, five corners). Both rows
    keep some margin only; the gain spread of the reference over the
    corners is what a later revision should narrow.
+
+6.8 Trip moving with the read history
+-------------------------------------
+
+Symptom
+   The normal trip after a burst of sixteen reads was one 2 % step above
+   the first read's at tt, ff_hot and fs_hot and three steps at ss_cold
+   (signoff sim trip, five corners, commit f32ea9e).
+
+Cause
+   Not VBIAS: over the burst it moved by under 1 mV (tripref bench), and
+   in a scratch copy of the ss_cold trip deck with every read's data
+   printed the trip stepped up within the first three reads and then held,
+   while VBIAS moved by 0.35 mV. The node below the enable NMOS, CN,
+   floats between reads since the enables sit next to SO (6.1). It
+   started the first read at -0.17 V, left there by an old precharge
+   edge, and every later read at +0.19 to +0.22 V, left by the read
+   before; at SAEN's rise it shares that charge with SO, and a higher CN
+   favours a 0.
+
+Fix
+   MCR, a 0.3u NMOS from CN to VSS, holds CN at VSS between reads; the
+   replica carries an off copy on SCN. Gated by PRE, it brought the shift
+   to 0 at tt and ss_cold and left one step at ff_hot, sf_cold and fs_hot
+   (signoff sim trip, five corners, commit e021bf6). On PRE it also fought
+   the sense stage in the model bench's sense pulse with PRE up, which
+   clears the latches, so that bench's next read found them set and its
+   measure of DOUT7 failed (CI run at 3c9e39a, model_sense_delay without a
+   value). MCR is now gated by SAENB like the SO reset: model_sense_delay
+   0.925 % at tt (signoff sim model). The shift that remains is listed in
+   the pending list.
+
+6.9 VBIAS settling after a VDD ramp at ss_cold
+----------------------------------------------
+
+Symptom
+   modes_vdd_ramp gave 1185 ns at ss_cold against 1000 ns (CI run at
+   3c9e39a), where it had been 379 ns.
+
+Cause
+   The start-up lift MAUR, a 0.3u/1u thick-oxide PMOS, now charges 12 pF
+   instead of 6 pF (6.6), and RSH at 50 kOhm lowered the loop's crossover
+   at ss_cold from 2.0 to 1.2 MHz (6.7).
+
+Fix
+   MAUR at 1.2u/1u. With 0.6u the settling took 1059 ns (signoff sim
+   vdd_ramp, ss_cold), with 1.2u 889 ns and with 2.4u 701 ns (scratch
+   copies of that deck with MAUR changed in the extracted reference). The
+   phase margin at sf_cold was 64.3, 63.0 and 60.8 deg for 0.6u, 1.2u and
+   2.4u (signoff sim tripref and scratch copies of its sf_cold deck), so
+   1.2u is kept.
+
+6.10 CI over its 30 minutes again
+---------------------------------
+
+Symptom
+   The CI script took 2367 s in a fresh clone (CI run at 3c9e39a): 1740 s
+   for the main configuration's rows and 623 s for its planted faults.
+
+Cause
+   The rows took about 13400 s of simulation: read_mc 3865 s for its 50
+   runs, trip 3131 s for five runs of up to 719 s each, function 1306 s,
+   interrupts 1085 s, modes 1075 s and read 1014 s. Every transient
+   starts from power-down and waits 1.2 us for the reference, and since
+   the benches set their latches by a real read (S9-2) each also reads
+   once before the measured reads. The trip bench runs five such
+   transients one after another, so one corner of it is on the critical
+   path. The faults rerun the read bench at five corners twice, one
+   fault after the other.
+
+Status
+   Not fixed in this round; listed in the pending list. The trip bench
+   is the first to change: its two search passes and the burst could
+   share one settled reference if the run stopped after each pass, set the
+   fuse sources for the next and resumed. This was not tried.

@@ -32,7 +32,7 @@ set device_table {
     MON     lv_nmos    1.0   0.13   1
     MSR     lv_nmos    0.3   0.13   1
     MCR     lv_nmos    0.3   0.13   1
-    MCNP    lv_pmos    4.0   0.13   1
+    MCNP    lv_pmos    6.0   0.13   1
     MCNN    lv_nmos    2.0   0.13   1
     MCN     lv_pmos    2.5   1.0    1
     MCMP    lv_pmos    1.0   0.13   1
@@ -88,7 +88,7 @@ set x_bl       $gx(2)
 set x_so       [expr {$gx(2) + 0.51}]
 set x_x        [expr {$gx(3) + 0.51}]
 set x_xb       [expr {$gx(6) + 0.255}]
-set x_ldn      [expr {$gx(7) - 0.255}]
+set x_ldn      [expr {$gx(7) + 0.255}]
 set x_ldm      [expr {$gx(8) + 0.255}]
 set x_xn       1.29
 set x_vdd      6.6
@@ -371,13 +371,19 @@ for {set k 0} {$k < 9} {incr k} {
     set p($k) [sense_p [lindex $p_names $k] $k]
 }
 
-# shared stripes: VSS and VDD at places 0|1, 5|6 and 7|8 reach the rails
+# shared stripes: VSS and VDD at places 0|1 and 5|6 reach the rails. The
+# cancel inverters of places 7 and 8 each take their rails on the left, so
+# that XB at place 6 faces a rail and not LDN, whose edge is fast.
 set n_rail [expr {$y_vss1 + 0.25}]
 set p_rail [expr {$y_vdd1 + 0.25}]
-foreach k {0 1 2 3 4 5 7} {
+foreach k {7 8} {
+    stripe_to $n($k) 0 $n_rail
+    stripe_to $p($k) 0 $p_rail
+}
+foreach k {0 1 2 3 4 5} {
     set low  [expr {min([dict get $n($k) y1], [dict get $n([expr {$k + 1}]) y1])}]
     set high [expr {max([dict get $p($k) y2], [dict get $p([expr {$k + 1}]) y2])}]
-    if {$k in {0 5 7}} {
+    if {$k in {0 5}} {
         set low  $n_rail
         set high $p_rail
     }
@@ -419,7 +425,7 @@ vwire m3 $gx(4) [expr {$b2 - 0.145}] $y_saenb
 
 # CN reset at place 3 above the SO reset, gate bar down: its drain reaches
 # the CN stripe of places 1 and 2 on Metal2, its source runs right into the
-# VSS plate of places 5 and 6, and PRE comes up on Metal3.
+# VSS plate of places 5 and 6, and SAENB comes down on Metal3.
 set mcr [mos MCR $gx(3) [expr {$y_vss1 + 2.2}] bottom]
 set c_low  [expr {[dict get $mcr bottom] + 0.05}]
 set c_high [expr {[dict get $mcr bottom] + 0.25}]
@@ -432,8 +438,8 @@ hwire m2 $c_via [expr {$gx(1) + 0.51}] [lindex [dict get $mcr cols] 0] 0.26
 via [expr {$gx(1) + 0.51}] $c_via 1 2
 gate_pad $mcr $gx(3) 3 down
 lassign [dict get $mcr bar] b1 b2
-via $gx(3) $y_pre 2 3
-vwire m3 $gx(3) $y_pre [expr {$b2 - 0.145}]
+via $gx(3) $y_saenb 2 3
+vwire m3 $gx(3) [expr {$b2 - 0.145}] $y_saenb
 
 # X bus beside the NMOS gate bars, XB bus beside the PMOS ones
 gate_pad $n(0) $gx(0)

@@ -49,7 +49,7 @@ set device_table {
     DP2     lv_pmos    0.5    1.0    1    VDD    VDD    VDD
     MUDP    lv_pmos    1.0    0.13   1    UPB    RBL    VDD
     MAUP    lv_pmos    0.3    2.0    1    VBIAS  UPB    VDD
-    MAUR    hv_pmos    0.3    1.0    1    VBIAS  RSO    VDD
+    MAUR    hv_pmos    1.2    1.0    1    VBIAS  RSO    VDD
 }
 
 # MUDN's gate contact covers a fifth of its gate, because a full-length

@@ -169,12 +169,12 @@ C {lab_pin.sym} 2540 90 0 0 {name=l93 sig_type=std_logic lab=DOUT}
 C {lab_pin.sym} 2540 150 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {output wire} 2560 128 0 0 0.15 0.15 {}
 T {load switch charge cancellation} 2900 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -160 0 0 {name=MCNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -160 0 0 {name=MCNP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 -190 0 0 {name=l501 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2960 -130 0 0 {name=l502 sig_type=std_logic lab=LDN}
 C {lab_pin.sym} 2920 -160 0 0 {name=l503 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 2960 -160 0 0 {name=l504 sig_type=std_logic lab=VDD}
-T {4u: LDN rises while XN falls, so the cancel lands with the kick} 2980 -152 0 0 0.15 0.15 {}
+T {6u: LDN rises while XN falls, so the cancel lands with the kick (4u left 4.98 mV at ff_hot)} 2980 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 -40 0 0 {name=MCNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2u: LDN falls as fast as XN rises when the switch opens} 2980 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2960 -70 0 0 {name=l505 sig_type=std_logic lab=LDN}
@@ -214,6 +214,6 @@ T {0.3u: holds SO at VSS whenever SAEN is low, so no edge moves a floating SO; o
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MCR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 0 {name=l605 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1260 470 0 0 {name=l606 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 440 0 0 {name=l607 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1220 440 0 0 {name=l607 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 1260 440 0 0 {name=l608 sig_type=std_logic lab=VSS}
-T {0.3u: holds CN at VSS while PRE is up; a floating CN kept the last read's charge and shared it with SO at the next SAEN rise, so the trip moved with the read history} 1280 448 0 0 0.15 0.15 {}
+T {0.3u: holds CN at VSS whenever SAEN is low; a floating CN kept the last read's charge and shared it with SO at the next SAEN rise, so the trip moved with the read history; on PRE it fought the sense stage in a sense pulse with PRE up} 1280 448 0 0 0.15 0.15 {}

@@ -162,9 +162,9 @@ C {lab_pin.sym} 4220 320 0 0 {name=l217 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 4260 350 0 0 {name=l218 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 4260 320 0 0 {name=l219 sig_type=std_logic lab=VDD}
 T {pulls VBIAS up while the replica bitline sits far too high} 4280 328 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4240 480 0 0 {name=MAUR l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4240 480 0 0 {name=MAUR l=1u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4260 450 0 0 {name=l300 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4220 480 0 0 {name=l301 sig_type=std_logic lab=RSO}
 C {lab_pin.sym} 4260 510 0 0 {name=l302 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 4260 480 0 0 {name=l303 sig_type=std_logic lab=VDD}
-T {thick oxide for its high threshold: little gain at balance, lifts VBIAS while RSO sits low after a VDD ramp} 4280 488 0 0 0.15 0.15 {}
+T {thick oxide for its high threshold: little gain at balance, lifts VBIAS while RSO sits low after a VDD ramp; 1.2u since VBIAS holds 12 pF: 0.3u took 1185 ns and 0.6u 1059 ns at ss_cold, 2.4u left 60.8 deg at sf_cold} 4280 488 0 0 0.15 0.15 {}
