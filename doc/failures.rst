@@ -815,11 +815,21 @@ Attempts
       the latch output XB, no longer SO. Kept, and the row redrawn with
       SAENB brought down on Metal3 (commit 3c9e39a).
 
+   4. XB passed VDD by 50.7 mV at ff_hot and 54.9 mV at sf_cold at the
+      start of each read, with X, SO and the enables quiet. The extracted
+      row put 1.16 fF between XB and LDN: the cancel inverter's output
+      column, taller since 6.6, ran 0.51 um beside XB's. The cancel
+      inverters of places 7 and 8 now take their rails on the left, so XB
+      faces a rail: 0.34 fF, and the excursion fell to 33.0 mV at tt and
+      32.8 mV at ff_hot (signoff sim read, commit 3492dc8's row with the
+      4u cancel PMOS).
+
 Status
-   read_rail_excursion stays in the pending list where it misses (README,
-   section 2, for the CI figures). At VDD 1.32 V the latch output XB
-   passes VDD by about 50 to 55 mV as the latch is written, which is not
-   analysed yet.
+   At sf_cold the sense outputs of the columns that read 0 still pass VDD
+   by 54.3 mV when SAEN falls (signoff sim read, commit 3492dc8): the PMOS
+   enable, fast at sf, leaves its channel on SO before the SAENB-gated
+   reset, slow at -40 C, pulls SO down. read_rail_excursion stays in the
+   pending list where it misses (README, section 2, for the CI figures).
 
 6.6 VBIAS kick from the load switches, again
 --------------------------------------------
@@ -847,7 +857,13 @@ Fix
    (signoff sim tripref, five corners), so VBIAS now holds 12 pF in two
    6 pF MIM units, the largest the area rule allows: 3.5 mV at tt and 4.95
    mV at ff_hot, the worst corner (signoff sim tripref, five corners,
-   commit e9c8e7f). The margin loads were not changed: in the same
+   commit e9c8e7f). With the reset devices of 6.4 and 6.8 in, the kick
+   at ff_hot crept to 4.98 mV; the cancel PMOS at 6u brings it to 4.16 mV
+   there and 2.68 to 3.31 mV at the other corners (signoff sim tripref,
+   five corners, commit 3492dc8), at the cost of 2 um more row height
+   (5209.3 to 5439.7 um2). A larger MCN did not help (4.99 mV with 2.75u,
+   scratch copy of the ff_hot deck). The margin loads were not changed: in
+   the same
    scratch deck a margin read takes about 270 fC from VBIAS as LDM falls
    after the read, while the drains of the three-high margin stack
    recover over nanoseconds. The tripref bench reads in normal mode only,

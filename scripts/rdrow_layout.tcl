@@ -30,7 +30,7 @@ set device_table {
     MFN2    lv_nmos    0.3   0.13   1
     MOP     lv_pmos    2.0   0.13   1
     MON     lv_nmos    1.0   0.13   1
-    MSR     lv_nmos    0.3   0.13   1
+    MSR     lv_nmos    1.0   0.13   1
     MCR     lv_nmos    0.3   0.13   1
     MCNP    lv_pmos    6.0   0.13   1
     MCNN    lv_nmos    2.0   0.13   1
@@ -426,7 +426,7 @@ vwire m3 $gx(4) [expr {$b2 - 0.145}] $y_saenb
 # CN reset at place 3 above the SO reset, gate bar down: its drain reaches
 # the CN stripe of places 1 and 2 on Metal2, its source runs right into the
 # VSS plate of places 5 and 6, and SAENB comes down on Metal3.
-set mcr [mos MCR $gx(3) [expr {$y_vss1 + 2.2}] bottom]
+set mcr [mos MCR $gx(3) [expr {$y_vss1 + 2.9}] bottom]
 set c_low  [expr {[dict get $mcr bottom] + 0.05}]
 set c_high [expr {[dict get $mcr bottom] + 0.25}]
 set c_mid  [expr {[dict get $mcr bottom] + 0.15}]
@@ -573,7 +573,7 @@ lassign [dict get $rsr bar] b1 b2
 rect m1 [expr {$gx(4) - 0.145}] [expr {$y_vss1 + 0.25}] [expr {$gx(4) + 0.145}] $b2
 
 # off copy of the column's CN reset on SCN, gate and source on VSS
-set rcr [mos MCR $gx(3) [expr {$y_vss1 + 2.2}] bottom]
+set rcr [mos MCR $gx(3) [expr {$y_vss1 + 2.9}] bottom]
 set c_low  [expr {[dict get $rcr bottom] + 0.05}]
 set c_high [expr {[dict get $rcr bottom] + 0.25}]
 set c_mid  [expr {[dict get $rcr bottom] + 0.15}]

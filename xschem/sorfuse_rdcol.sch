@@ -205,12 +205,12 @@ C {lab_pin.sym} 3360 110 0 0 {name=l522 sig_type=std_logic lab=LDM}
 C {lab_pin.sym} 3320 80 0 0 {name=l523 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 3360 80 0 0 {name=l524 sig_type=std_logic lab=VDD}
 T {8u/1u: three series units move more charge} 3380 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 320 0 0 {name=MSR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 320 0 0 {name=MSR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 290 0 0 {name=l601 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1260 350 0 0 {name=l602 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 320 0 0 {name=l603 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 1260 320 0 0 {name=l604 sig_type=std_logic lab=VSS}
-T {0.3u: holds SO at VSS whenever SAEN is low, so no edge moves a floating SO; off exactly while the clocked inverter drives SO, so it never acts during sensing; on PRE instead, SO floated from PRE's fall to SAEN's rise and took SAENB's early edge} 1280 328 0 0 0.15 0.15 {}
+T {1u: holds SO at VSS whenever SAEN is low, and takes SO before the PMOS enable can lift it past VDD at sf_cold (0.3u: 54 mV), so no edge moves a floating SO; off exactly while the clocked inverter drives SO, so it never acts during sensing; on PRE instead, SO floated from PRE's fall to SAEN's rise and took SAENB's early edge} 1280 328 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MCR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 0 {name=l605 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1260 470 0 0 {name=l606 sig_type=std_logic lab=VSS}

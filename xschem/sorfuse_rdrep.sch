@@ -63,12 +63,12 @@ C {lab_pin.sym} 720 200 0 0 {name=l28 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 760 230 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 200 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {same} 780 208 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 320 0 0 {name=MSR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 320 0 0 {name=MSR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 290 0 0 {name=l601 sig_type=std_logic lab=RSO}
 C {lab_pin.sym} 760 350 0 0 {name=l602 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 0 {name=l603 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 320 0 0 {name=l604 sig_type=std_logic lab=VSS}
-T {0.3u, off: the column's SO reset, so RSO carries the same load as SO} 780 328 0 0 0.15 0.15 {}
+T {1u, off: the column's SO reset, so RSO carries the same load as SO} 780 328 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 440 0 0 {name=MCR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 410 0 0 {name=l605 sig_type=std_logic lab=SCN}
 C {lab_pin.sym} 760 470 0 0 {name=l606 sig_type=std_logic lab=VSS}
