@@ -74,7 +74,7 @@ The blocks are listed in the table below.
    * - sorfuse_rdrow
      - drawn in Magic
      - eight sorfuse_rdcol columns, the sorfuse_rdrep replica and the
-       sorfuse_rdend SAEN return, 115.2 um by 42.2 um
+       sorfuse_rdend SAEN return, 115.2 um by 47.2 um
    * - sorfuse_pgdrv
      - xschem leaf
      - FSOURCE-domain level shifter, buffer and 100 um program NMOS
@@ -202,9 +202,9 @@ The behaviour outside the normal sequences is as follows.
 The table below gives every row of the specification and the project's
 own rows with its limit, the figure at tt and the worst figure over tt,
 ss_cold, ff_hot, sf_cold and fs_hot. The corners are listed in section 5.1.
-All figures come from the CI run listed in section 9. The read row is the
-extracted layout (capacitance only), the program drivers and every other
-analog block are schematic (marked S), and the logic rows come from the
+All figures come from the CI run listed in section 9. The read row and
+the trip reference are extracted layouts (capacitance only), the program
+drivers and every other analog block are schematic (marked S), and the logic rows come from the
 model, Icarus or the stock flow.
 
 .. list-table::
@@ -219,14 +219,14 @@ model, Icarus or the stock flow.
      - Status
    * - Read access, RD to all DOUT (access_time)
      - at most 8 ns
-     - 5.02 ns
-     - 5.87 ns, ss_cold
+     - 5.20 ns
+     - 6.11 ns, ss_cold
      - extracted
-     - met, also the 6 ns stretch
+     - met; the 6 ns stretch missed by 0.11 ns
    * - Peak current through a 100 ohm fuse (read_peak_current)
      - at most 150 uA
-     - 102.3 uA
-     - 124.1 uA, ff_hot
+     - 99.6 uA
+     - 126.6 uA, ff_hot
      - extracted
      - met
    * - Normal read with mismatch, 10 samples (normal_read)
@@ -237,13 +237,13 @@ model, Icarus or the stock flow.
      - met
    * - Margin trip less normal trip (margin_trip_gap)
      - at least 4 kOhm
-     - 11.39 kOhm
-     - 8.39 kOhm, ff_hot
+     - 11.83 kOhm
+     - 8.72 kOhm, ff_hot
      - extracted
      - met
    * - Energy of one 8-bit read (read_energy)
      - at most 12 pJ
-     - 9.23 pJ
+     - 9.68 pJ
      - tt only
      - extracted
      - met
@@ -273,20 +273,20 @@ model, Icarus or the stock flow.
      - met
    * - Reference start-up (tripref_startup)
      - at most 1000 ns
-     - 167 ns
-     - 831 ns, fs_hot
+     - 174 ns
+     - 841 ns, fs_hot
      - extracted
      - met
    * - Reference loop phase margin (tripref_stability)
      - at least 60 deg
-     - 85.2 deg
-     - 66.1 deg, sf_cold
+     - 84.3 deg
+     - 63.0 deg, sf_cold
      - extracted
      - met
    * - Model against transistors, sense delay (model_sense_delay)
      - at most 15 %
-     - 1.13 %
-     - 9.47 %, ss_cold
+     - 1.05 %
+     - 3.65 %, ss_cold
      - model
      - met
    * - Sequencer testbench failures (sequencer_bench)
@@ -315,46 +315,64 @@ model, Icarus or the stock flow.
      - met
    * - RD to DVALID (dvalid_access)
      - at most 8 ns
-     - 7.45 ns
-     - 7.81 ns, ss_cold
+     - 7.46 ns
+     - 7.82 ns, ss_cold
      - extracted
      - met
    * - DVALID after SAEN at the far end (dvalid_after_hold)
      - at least 0 ns
-     - 0.115 ns
-     - 0.077 ns, ff_hot
+     - 0.121 ns
+     - 0.085 ns, ff_hot
      - extracted
      - met
    * - DVALID high between reads, RD held (dvalid_burst)
      - at least 2 ns
-     - 2.87 ns
-     - 2.79 ns, ss_cold
+     - 2.85 ns
+     - 2.77 ns, ss_cold
      - extracted
      - met
    * - Peak fuse current in a burst and a margin read (read_peak_budget)
      - at most 135 uA
-     - 102.3 uA
-     - 124.1 uA, ff_hot
+     - 99.6 uA
+     - 126.6 uA, ff_hot
      - extracted
      - met
    * - RST_N in a read: PRE on, RWL low (modes_reset_*)
      - at most 2 ns
-     - 0.70 and 1.18 ns
-     - 1.16 and 1.86 ns, ss_cold
+     - 0.70 and 1.21 ns
+     - 1.15 and 1.87 ns, ss_cold
      - extracted
      - met
    * - VBIAS after a VDD ramp with EN high (modes_vdd_ramp)
      - at most 1000 ns
-     - 35 ns
-     - 379 ns, ss_cold
+     - 269 ns
+     - 889 ns, ss_cold
+     - extracted
+     - met
+   * - Latches already at the data when the measured reads start (read_latched_early)
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - Read-path node past VDD or VSS in reads of both modes (read_rail_excursion)
+     - at most 50 mV
+     - 29.2 mV
+     - 44.0 mV, sf_cold
+     - extracted
+     - met
+   * - VBIAS moved by a burst of eight reads (vbias_kick)
+     - at most 5 mV
+     - 2.93 mV
+     - 4.17 mV, ff_hot
      - extracted
      - met
    * - Thin-oxide stress in a read with FSOURCE at 3.6 V (modes_fsource_read)
      - at most 1.32 V
-     - 1.42 V
-     - 1.64 V, sf_cold
+     - 1.22 V
+     - 1.36 V, sf_cold
      - extracted
-     - unmet, listed
+     - unmet at sf_cold and ff_hot, listed
 
 The bursts, the TM_EN change, PGM during a read and the data at each
 DVALID rise show no wrong bit at any corner. Other figures of the same run
@@ -368,26 +386,27 @@ are given below.
      - tt
      - Range over the corners
    * - Margin read access
-     - 6.62 ns
-     - 5.89 to 7.86 ns
-   * - Supply current of the reference, EN high
-     - 43.0 uA
-     - 18.2 to 79.8 uA
+     - 6.81 ns
+     - 6.08 to 8.16 ns
+   * - Supply current, EN high and idle (reference, replica and row)
+     - 48.6 uA
+     - 17.9 to 104.3 uA
    * - Supply current, EN low
-     - 0.21 uA
-     - 0.19 to 0.26 uA
+     - 0.22 uA
+     - 0.20 to 0.28 uA
    * - Normal trip resistance
      - 4.17 kOhm
-     - 3.61 to 4.83 kOhm
+     - 3.72 to 4.28 kOhm
    * - Margin trip resistance
-     - 15.56 kOhm
-     - 12.00 to 20.89 kOhm
-   * - VBIAS kick at the load switch edges
-     - 11.4 mV
-     - 7.0 to 14.2 mV
+     - 16.00 kOhm
+     - 12.44 to 22.22 kOhm
+   * - Normal trip after sixteen reads, against the first read's
+     - 0
+     - 0 to +2 % (one step, tt and sf_cold)
 
-The trip resistances over the corners are plotted below, with a quarter of
-the reference resistor, the static trip that the loop aims at.
+The trip resistances over the corners of the earlier CI run at 7d3d5b8
+are plotted below, with a quarter of the reference resistor, the static
+trip that the loop aims at; the plot was not rerun for this revision.
 
 .. image:: trip_corners.png
 
@@ -492,9 +511,10 @@ The read row is drawn by ``scripts/rdrow_layout.tcl`` in Magic at a
 the row end and a dummy end on each side. Every load unit is drawn in one
 orientation, and dummy load units fill the load stacks of the ends and the
 replica. Each column holds the sense output and the node below its
-enable NMOS at VSS through two 0.3u NMOS on PRE between reads, and the
-replica carries off copies of both. The row measures 115.2 um by 45.2 um
-(5209 um2), passes the kit's KLayout DRC with no error and matches its
+enable NMOS at VSS through a 1u and a 0.3u NMOS gated by SAENB, off only
+while the sense enable is on, and the replica carries off copies of both.
+The row measures 115.2 um by 47.2 um
+(5440 um2), passes the kit's KLayout DRC with no error and matches its
 schematic in Netgen.
 
 .. image:: rdrow_layout.png
@@ -540,12 +560,12 @@ mainly by the 8 kOhm case at ss_cold.
 =================
 
 All figures above come from the CI script run in a fresh clone
-(``signoff run`` on ``signoff/sorfuse.toml`` and
-``signoff/sorfuse_rdrow.toml``), on 2026-12-24 at commit 7d3d5b8 (1555 s for the whole script on 8 cores). Two rows stay unmet and listed in
+(``signoff run`` on ``signoff/sorfuse.toml``, ``signoff/sorfuse_rdrow.toml``
+and ``signoff/sorfuse_tripref.toml``), on 2026-12-25 at commit 20aba74
+(2534 s for the whole script on 8 cores), with the read row and the
+trip reference extracted. Two rows stay unmet and listed in
 ``signoff/pending``. The thin-oxide stress while programming misses by
 2 mV at the corners with VDD at 1.32 V, where every switching CMOS output
-overshoots its rail. The stress in a read with FSOURCE at 3.6 V no longer
-comes from FSOURCE but from the switching of the read path itself, and it
-holds only at fs_hot. The
-kick of the load switches on VBIAS (7.0 to 14.2 mV) is above the 5 mV aimed
-at and is also listed.
+overshoots its rail. The stress in a read with FSOURCE at 3.6 V is met at
+tt, ss_cold and fs_hot and misses at sf_cold and ff_hot, where VDD is
+1.32 V and the sense outputs still pass VDD by up to 44 mV.

@@ -44,7 +44,8 @@ and every other block as schematic.
      - read bench, vbias_step; tripref bench, vbias_kick
      - The gate step is gone. The drain switches still kick VBIAS at their
        edges by 7.0 to 14.2 mV over the corners (tripref bench, a burst of
-       reads), over the 5 mV aimed at, and this stays listed.
+       reads, CI run at 7d3d5b8); now 2.69 to 4.17 mV against the own row
+       vbias_kick (section 4, R9-3).
    * - DR-3
      - A loop restarted at every read could not settle in 2 ns and keep
        60 degrees of phase margin at every corner.
@@ -53,7 +54,9 @@ and every other block as schematic.
        pole on a 6 pF MIM capacitor.
      - tripref bench, rows tripref_stability and tripref_startup
      - 85.2 degrees and 167 ns at tt, 66.1 degrees (sf_cold) and 831 ns
-       (fs_hot) at worst.
+       (fs_hot) at worst (CI run at 7d3d5b8). With 12 pF and RSH at 50
+       kOhm (section 4): 84.3 degrees and 174 ns at tt, 63.0 degrees
+       (sf_cold) and 841 ns (fs_hot) at worst.
    * - DR-4
      - At ss_cold an 8 kOhm bitline crossed the threshold after the latch
        held.
@@ -178,7 +181,8 @@ The table gives the run that now covers each and its outcome.
        capacitor was later cut to 6 pF for start-up at fs_hot (failure log
        2.8), and the shift after the burst is now one 2% step at sf_cold
        and 0 at the other four corners (CI run). The edge
-       kick stays listed under DR-2.
+       kick stays listed under DR-2. Section 4 (R9-3) gives the kick and
+       the shift after the revision of 2026-12-25.
    * - 4
      - Only one read column was checked and extracted, not the row of
        eight with its shared lines.
@@ -268,10 +272,10 @@ as schematic.
 
 The built macro was reviewed from its netlists and waveforms (findings R9-1
 to R9-5), and the plan's fixes were read once more (S9-1 to S9-4). The
-table gives each item with the fix and the run that covers it. Unless
-named otherwise, figures come from ``signoff sim`` of the project's
-configuration at commit f32ea9e, on the extracted read row and trip
-reference and every other block as schematic; failure log section 6
+table gives each item with the fix and the run that covers it. Figures
+come from the CI script in a fresh clone at commit 20aba74 (README,
+section 2), on the extracted read row and trip reference and every other
+block as schematic, unless another run is named; failure log section 6
 gives the way there. S9-4 belongs to the drawing of the program driver,
 which is not done yet.
 
@@ -290,15 +294,13 @@ which is not done yet.
        was kicked to -0.34 V at tt in every read.
      - high
      - Enable devices next to SO, 4u each, pass gate balanced the same way,
-       replica and threshold copy changed to match (failure log 6.1);
-       SO held at VSS by a 0.3u NMOS on PRE between reads, off copy in
-       the replica (6.4). No keeper acts during sensing.
-     - read bench, row read_rail_excursion, five corners
-     - Partly fixed. 46.7 mV at tt and 48.4 mV at fs_hot, against 50 mV;
-       51.6 mV at ss_cold, 66.4 mV at sf_cold and 70.4 mV at ff_hot, set
-       by the enable devices' channel charge on SO when they turn off,
-       which depends on the data (6.5). The row stays in the pending
-       list.
+       replica and threshold copy changed to match (failure log 6.1); SO
+       held at VSS by a 1u NMOS on SAENB, off exactly while the clocked
+       inverter drives SO, with an off copy in the replica (6.4, 6.5).
+     - read bench, own row read_rail_excursion, five corners
+     - Fixed: the worst excursion of any read-path node is 29.2 mV at tt and 44.0 mV at sf_cold, against 50 mV. modes_fsource_read is met at tt, ss_cold and fs_hot
+       (1.22, 1.11 and 1.10 V; 1.36 V at sf_cold and 1.35 V at ff_hot) and listed as open at sf_cold and ff_hot, where VDD is
+       1.32 V.
    * - R9-2
      - SAEN passed VDD by 87 mV and LDNB passed VSS by 76 mV at their
        edges.
@@ -306,29 +308,25 @@ which is not done yet.
      - SAEN and SAENB through matched paths (6.1); VSS shield lines between
        SAEN and the X buses and LDNB in the row (6.2); HOLD into the load
        switch NANDs, so the switches open before PRE pulls the bitlines
-       down (6.3).
-     - read bench, per-node excursions printed by scratch copies of the
-       ss_cold, ff_hot and sf_cold decks
-     - Fixed for SAEN, SAENB, LDNB, LDMB, RWL, PRE, X and the bitlines,
-       which stay under the latch output XB. XB reaches 43.4 mV at
-       ss_cold, 49.8 mV at sf_cold and 50.1 mV at ff_hot; every other node
-       above 50 mV is a sense output (6.5).
+       down (6.3); the cancel inverters' rails placed beside XB (6.5).
+     - read bench, row read_rail_excursion, which takes every node of the
+       read path; per-node excursions printed by scratch copies of the
+       decks
+     - Fixed: no node of the read path passes a rail by more than the
+       row's worst figure above.
    * - R9-3
      - The load switch edges kicked VBIAS by 7.0 to 14.2 mV, and the trip
        after a burst moved one step at sf_cold.
      - medium
-     - Cancel inverter sized so LDN moves with the load drains, cancel
-       capacitor 2.5u/1u, 12 pF on VBIAS (6.6); RSH 50 kOhm for the phase
-       margin that followed (6.7).
+     - Cancel inverter sized so LDN moves with the load drains (6u/2u),
+       cancel capacitor 2.5u/1u, 12 pF on VBIAS (6.6); RSH 50 kOhm for the
+       phase margin and MAUR 1.2u for the VDD ramp that followed (6.7,
+       6.9); CN held at VSS between reads (6.8).
      - tripref bench, own row vbias_kick, five corners; trip bench,
        trip_shift, five corners
-     - Kick met: 3.5 mV at tt, worst 4.95 mV at ff_hot. Trip after a
-       burst not met: one 2 % step up at tt, ff_hot and fs_hot and three
-       at ss_cold, none at sf_cold (signoff sim trip). VBIAS moves by
-       under 1 mV over the tripref bench's burst, so the shift has another
-       cause, not yet found; it stays in the pending list. The margin
-       loads still take about 270 fC from VBIAS after a margin read
-       (scratch deck, 6.6); no row covers that yet.
+     - Kick met: 2.93 mV at tt, worst 4.17 mV at ff_hot. Trip after a burst: 0 at ss_cold, ff_hot and fs_hot, one 2 % step up at tt and sf_cold, where it was three steps at ss_cold before CN was held (6.8); listed. The margin loads
+       still take about 270 fC from VBIAS after a margin read (scratch
+       deck, 6.6); no row covers that yet, and it is listed.
    * - R9-4
      - The read bench's latches, set by .ic, flipped in the quiet settling
        at ss_cold_hi and t_access printed 1e9 ns.
@@ -339,30 +337,32 @@ which is not done yet.
      - read bench, row read_latched_early, five corners; ``make
        stepcheck``: read bench at ss_cold_hi and at tt with the largest
        step cut to a third
-     - 0 latches early at every corner; see README section 4 for the two
-       runs of make stepcheck.
+     - Fixed: 0 latches early at every corner; at ss_cold_hi a real access
+       of 5.057 ns with 0 early latches, and the fine-step run agrees with
+       the normal one (README, section 4).
    * - R9-5
      - CI took 1979 s in a fresh clone.
      - medium
-     - The configurations run side by side, and the planted faults stay
-       on the read bench, the shortest that catches them.
+     - The configurations run side by side. Not enough: the benches grew
+       with the set-up read, and the trip bench runs five transients a
+       corner.
      - the CI script's own time
-     - See README section 2 for the time of the CI run.
+     - Not met: 2534 (failure log 6.10); listed.
    * - S9-1
      - A keeper strong enough to hold SO within 50 mV would hold a latched
        1 against the clocked inverter.
      - high
-     - No keeper. The reset on PRE is off from before SAEN rises until the
-       latch has closed.
-     - read bench, rows errors, dvalid_data, read_latched_early
-     - 0 wrong bits at every corner.
+     - No keeper. The SO reset is off exactly while SAEN is high.
+     - read bench, rows dvalid_data and read_latched_early; function and
+       read_mc benches
+     - 0 wrong bits at every corner and in every mismatch sample.
    * - S9-2
      - Capping the step over the 1.2 us settling would cost about 18
        minutes of CI.
      - high
      - Real set-up read through the bench fuse source (R9-4); no step cap.
      - read bench at every corner and at ss_cold_hi; CI time
-     - Largest step stays 3 ns in CI.
+     - Largest step stays 3 ns in CI; the 1 ns run agrees within 1 %.
    * - S9-3
      - An access measure that skips a DOUT already at its level passes a
        failed set-up.
@@ -378,3 +378,39 @@ which is not done yet.
      - Belongs to the drawing of the program driver.
      - not run
      - Open; the program driver is still a schematic.
+
+Rows that the issue asked to hold within 5 % of their limits, before (CI
+run at 7d3d5b8) and after (CI run at 20aba74), worst corner each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Limit
+     - Before
+     - After
+   * - Read access, RD to all DOUT (access_time)
+     - at most 8 ns
+     - 5.87 ns, ss_cold
+     - 6.11 ns, ss_cold (+3.0 % of the limit)
+   * - Peak fuse current (read_peak_current)
+     - at most 150 uA
+     - 124.1 uA, ff_hot
+     - 126.6 uA, ff_hot (+1.7 %)
+   * - Trip gap (margin_trip_gap)
+     - at least 4 kOhm
+     - 8.39 kOhm, ff_hot
+     - 8.72 kOhm, ff_hot (more margin)
+   * - Highest normal trip (trip bench), against the 8 kOhm that must read 1
+     - below 8 kOhm
+     - 4.83 kOhm, ss_cold
+     - 4.28 kOhm, ss_cold (more margin)
+   * - Read energy (read_energy)
+     - at most 12 pJ
+     - 9.23 pJ, tt
+     - 9.68 pJ, tt (+3.75 %)
+
+The 6 ns stretch target of access_time_stretch, met before at 5.87 ns, is
+now missed by 0.11 ns at ss_cold (failure log 6.5); a stretch row gates
+nothing.

@@ -824,12 +824,19 @@ Attempts
       32.8 mV at ff_hot (signoff sim read, commit 3492dc8's row with the
       4u cancel PMOS).
 
+   5. At sf_cold the sense outputs of the columns that read 0 still
+      passed VDD by 54.3 mV when SAEN fell (signoff sim read, commit
+      3492dc8): the PMOS enable, fast at sf, leaves its channel on SO
+      before the SAENB-gated reset, slow at -40 C, pulls SO down. The
+      reset at 0.6u gave 50.3 mV and at 1u 45.1 mV (scratch copies of the
+      sf_cold deck, 0 wrong bits). Kept at 1u: 44.0 mV at sf_cold, 38.5 mV
+      at ss_cold and 25.6 mV at fs_hot (signoff sim read, commit 20aba74).
+      The reset fights the clocked inverter for the first picoseconds of
+      each sense window, and access at ss_cold went from 5.97 to 6.11 ns,
+      past the 6 ns stretch target though within 5 % of the 8 ns limit.
+
 Status
-   At sf_cold the sense outputs of the columns that read 0 still pass VDD
-   by 54.3 mV when SAEN falls (signoff sim read, commit 3492dc8): the PMOS
-   enable, fast at sf, leaves its channel on SO before the SAENB-gated
-   reset, slow at -40 C, pulls SO down. read_rail_excursion stays in the
-   pending list where it misses (README, section 2, for the CI figures).
+   Met at every corner; README section 2 gives the CI figures.
 
 6.6 VBIAS kick from the load switches, again
 --------------------------------------------
@@ -971,7 +978,9 @@ Cause
    fault after the other.
 
 Status
-   Not fixed in this round; listed in the pending list. The trip bench
+   Not fixed in this round; listed in the pending list. The final CI run
+   of the round, at 20aba74, took 2534 s: 1904 s for the rows and 624 s
+   for the faults. The trip bench
    is the first to change: its two search passes and the burst could
    share one settled reference if the run stopped after each pass, set the
    fuse sources for the next and resumed. This was not tried.

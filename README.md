@@ -17,6 +17,14 @@ second, stuck state with VBIAS low, and a start-up lift brings it out of
 its slow approach after a VDD ramp. While FSOURCE is up, a detector holds
 every read off the fuses.
 
+The clocked sense inverter has its enable devices next to its output, and
+its output and the node below its enable NMOS are held at VSS whenever the
+sense enable is off, so no edge finds a floating node and the trip does
+not depend on the read before. The load switches open as the sense window
+closes, before the bitlines are precharged, and each column returns the
+charge its load switch takes from VBIAS through a MOS capacitor driven in
+step with the load's drain.
+
 ## 1 Block diagram
 
 The macro contains the blocks below.
@@ -61,8 +69,10 @@ The blocks are listed in the table below.
 
 The table below gives every row with its limit, its figure at tt and its
 worst figure over tt, ss_cold, ff_hot, sf_cold and fs_hot. All figures
-come from the CI script in a fresh clone, on 2026-12-24 at commit 7d3d5b8 (1555 s for the whole script on 8 cores). The read row is the
-extracted layout (C only), and every other analog block is its schematic.
+come from the CI script in a fresh clone, on 2026-12-25 at commit 20aba74 (2534 s for the whole script on 8 cores, over the 30
+minutes aimed at; failure log 6.10). The read row and the trip reference
+are extracted layouts (C only), and every other analog block is its
+schematic.
 The program rows, marked so in the specification, are schematic. Rows
 below the line are the project's own. Note that signoff's own table calls
 every row of this configuration "on the schematic", although each run's
@@ -72,19 +82,19 @@ run folder).
 | Row | Limit | tt | Worst, corner | Status |
 |-----|-------|----|---------------|--------|
 | function_tt, function | 0 wrong bits | 0 | 0 | met |
-| access_time | at most 8 ns | 5.02 ns | 5.87 ns, ss_cold | met |
-| access_time_stretch | at most 6 ns | 5.02 ns | 5.87 ns, ss_cold | met (stretch) |
-| read_peak_current | at most 150 uA | 102.3 uA | 124.1 uA, ff_hot | met |
+| access_time | at most 8 ns | 5.20 ns | 6.11 ns, ss_cold | met |
+| access_time_stretch | at most 6 ns | 5.20 ns | 6.11 ns, ss_cold | missed (stretch, gates nothing; failure log 6.5) |
+| read_peak_current | at most 150 uA | 99.6 uA | 126.6 uA, ff_hot | met |
 | normal_read | 0 wrong bits, 10 samples | 0 | 0 | met |
-| margin_trip_gap | at least 4 kOhm | 11.39 kOhm | 8.39 kOhm, ff_hot | met |
-| read_energy | at most 12 pJ | 9.23 pJ | tt only | met |
+| margin_trip_gap | at least 4 kOhm | 11.83 kOhm | 8.72 kOhm, ff_hot | met |
+| read_energy | at most 12 pJ | 9.68 pJ | tt only | met |
 | program_current | at least 15 mA | 24.9 mA (-40 C), 22.1 mA (85 C) | 21.3 mA, ss_cold 85 C | met |
 | program_unselected | at most 10 uA | 6.47 uA | 8.13 uA, sf_cold | met |
 | program_lv_stress | at most 1.32 V | 1.202 V | 1.3222 V, sf_cold | **unmet**, out of reach after three attempts |
 | program_startup | at most 10 uA | 1.29 uA | 1.31 uA, ss_cold | met |
-| tripref_startup | at most 1000 ns | 167 ns | 831 ns, fs_hot | met |
-| tripref_stability | at least 60 deg | 85.2 deg | 66.1 deg, sf_cold | met |
-| model_sense_delay (model against extracted transistors) | at most 15 % | 1.13 % | 9.47 %, ss_cold | met |
+| tripref_startup | at most 1000 ns | 174 ns | 841 ns, fs_hot | met |
+| tripref_stability | at least 60 deg | 84.3 deg | 63.0 deg, sf_cold | met |
+| model_sense_delay (model against extracted transistors) | at most 15 % | 1.05 % | 3.65 %, ss_cold | met |
 | sequencer_bench (failed checks, model and RTL) | 0 | 0 | tt only | met |
 | sequencer_reset (unknown outputs, RTL and gates) | 0 | 0 | tt only | met |
 | sequencer_routing (stock flow) | 0 | 0 | one run | met |
@@ -92,20 +102,23 @@ run folder).
 | sequencer hold slack, slow and fast | at least 0 ns | 0.099 and 0.044 ns | 0.044 ns, fast | met |
 | program_select_high_fsource | at least 15 mA | 29.0 mA | 27.9 mA, fs_hot | met |
 | program_release_high_fsource | at most 10 uA | 0.0036 uA | 0.0040 uA, ff_hot | met |
-| dvalid_access (RD to DVALID) | at most 8 ns | 7.45 ns | 7.81 ns, ss_cold | met |
-| dvalid_after_hold (DVALID after SAEN falls at the far end) | at least 0 ns | 0.115 ns | 0.077 ns, ff_hot | met |
-| dvalid_burst (DVALID high between reads) | at least 2 ns | 2.87 ns | 2.79 ns, ss_cold | met |
+| dvalid_access (RD to DVALID) | at most 8 ns | 7.46 ns | 7.82 ns, ss_cold | met |
+| dvalid_after_hold (DVALID after SAEN falls at the far end) | at least 0 ns | 0.121 ns | 0.085 ns, ff_hot | met |
+| dvalid_burst (DVALID high between reads) | at least 2 ns | 2.85 ns | 2.77 ns, ss_cold | met |
 | dvalid_data (DOUT at each DVALID rise) | 0 wrong bits | 0 | 0 | met |
-| read_peak_budget | at most 135 uA | 102.3 uA | 124.1 uA, ff_hot | met |
+| read_peak_budget | at most 135 uA | 99.6 uA | 126.6 uA, ff_hot | met |
+| read_latched_early (latches already at the data when the measured reads start) | 0 | 0 | 0 | met |
+| read_rail_excursion (any read-path node past VDD or VSS, both modes) | at most 50 mV | 29.2 mV | 44.0 mV, sf_cold | met |
+| vbias_kick (VBIAS moved by a burst of eight reads) | at most 5 mV | 2.93 mV | 4.17 mV, ff_hot | met |
 | modes_burst (four reads, RD held high) | 0 | 0 | 0 | met |
 | modes_test_mode_change (TM_EN mid-read) | 0 | 0 | 0 | met |
 | modes_program_during_read (PGM mid-read) | 0 | 0 | 0 | met |
-| modes_program_wait_current | at most 10 uA | 2.82 uA | 2.82 uA, tt | met |
-| modes_reset_precharge (RST_N mid-read) | at most 2 ns | 0.70 ns | 1.16 ns, ss_cold | met |
-| modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.18 ns | 1.86 ns, ss_cold | met |
-| modes_reset_current (RST_N mid-read) | at most 135 uA | 96.1 uA | 122.9 uA, sf_cold | met |
-| modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.42 V | 1.64 V, sf_cold | **unmet**, listed (failure log 5.2) |
-| modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 35 ns | 379 ns, ss_cold | met |
+| modes_program_wait_current | at most 10 uA | 2.88 uA | 3.66 uA, sf_cold | met |
+| modes_reset_precharge (RST_N mid-read) | at most 2 ns | 0.70 ns | 1.15 ns, ss_cold | met |
+| modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.21 ns | 1.87 ns, ss_cold | met |
+| modes_reset_current (RST_N mid-read) | at most 135 uA | 97.7 uA | 123.8 uA, ff_hot | met |
+| modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.22 V | 1.36 V, sf_cold | **unmet** at sf_cold and ff_hot (VDD 1.32 V), listed (failure log 5.2, 6.5) |
+| modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 269 ns | 889 ns, ss_cold | met |
 
 The drawn row is judged alone by `signoff/sorfuse_rdrow.toml`: zero DRC
 errors in the kit's KLayout deck, an LVS match, and a normal read of
@@ -116,46 +129,53 @@ most 4.5 um from a substrate tie and no wide-metal spacing violation
 (`fault_circuit_1`, `fault_circuit_2`, `fault_layout`, `fault_logic`) are
 caught in the same run.
 
-What sets each worst figure, from the waveforms:
+What sets each worst figure, from the waveforms (the reasons given for
+figures that moved little since the last review come from the waveforms
+read then, and say so):
 
-- Access (5.87 ns, ss_cold) is set by the 8 kOhm bitlines, which rise
+- Access (6.11 ns, ss_cold) is set by the 8 kOhm bitlines, which rise
   slowly because the hv read NMOS sits close to its threshold with RWL at
-  1.08 V.
-- The peak fuse current (124.1 uA, ff_hot) comes at the end of each read.
-  PRE's return couples into the bitline while the steady 95 uA still
-  flows, and the RWL fall that follows gives 122 uA (scratch copy of the
-  ff_hot read deck, before the read inhibit was added). The RWL fall was
-  made faster for the reset row (failure log 5.3), so the two spikes are
-  now close.
-- The smallest trip gap (8.39 kOhm, ff_hot) is at the lowest normal trip,
-  3.61 kOhm, against a margin trip of 12.00 kOhm.
-- RD to DVALID (7.81 ns, ss_cold) is 1.84 ns of waiting for the sampling
-  edge, the 5 ns read window, and the fall of SAEN through the sense
-  enable drivers, the return inverter and the DVALID gate. The time from
-  SAEN's fall to DVALID (0.077 ns, ff_hot) is the delay of that gate.
+  1.08 V. It rose from 5.97 ns with the 1u SO reset, which fights the
+  clocked inverter at the start of each sense window, and the wider
+  cancel inverters on LDNB (failure log 6.5), past the 6 ns stretch target
+  and within 5 % of the 8 ns limit.
+- The peak fuse current (126.6 uA, ff_hot) comes at the end of each read,
+  as PRE's return couples into the bitline while the steady current still
+  flows (read in the waveforms of the earlier review).
+- The smallest trip gap (8.72 kOhm, ff_hot) is at the lowest normal trip,
+  3.72 kOhm, against a margin trip of 12.44 kOhm.
+- RD to DVALID (7.82 ns, ss_cold) is the wait for the sampling edge, the
+  5 ns read window, and the fall of SAEN through the sense enable
+  drivers, the return inverter and the DVALID gate; SAEN's fall to DVALID
+  (0.085 ns, ff_hot) is the delay of that gate.
 - The unselected-cell current (8.1 uA, sf_cold) is set by the select
   edges, which move FSOURCE through the bench's 2 ohm supply resistance.
 - The thin-oxide stress while programming (1.3222 V, sf_cold) is the
   select's own overshoot from its kit AND cell as it starts to fall
   (failure log 4.1).
-- Start-up (831 ns, fs_hot) is the loop's last approach at its lowest
-  crossover, 1.1 MHz. The phase margin is lowest at sf_cold (66.1 deg),
-  where the crossover is highest, 19.8 MHz.
-- RWL after RST_N (1.86 ns, ss_cold) is 1.16 ns for PRE to return through
-  seventeen registers and the PRE drivers, then the shaped RWL fall.
-- The thin-oxide stress of a read with FSOURCE at 3.6 V (1.64 V, sf_cold)
-  is no longer set by FSOURCE, which the detector keeps off the bitlines.
-  What remains comes from the read sequence itself: the sense outputs of
-  the bits that read 1 are dynamic and are kicked below VSS (-0.34 V at
-  tt when SAEN falls), and the SAEN and load switch drivers overshoot
-  their rails. Halving the sense stage's clock NMOS did not lower the
-  figure, so its source is not fully located (failure log 5.2). The kick
-  needs a latch that holds 1 from an earlier read: without one the figure
-  at ss_cold fell from 1.40 to 1.18 V, so the interrupts bench reads once
-  before its cases (failure log 5.6).
-- The model's largest error (9.47 %, ss_cold) is the 8 kOhm bit near
-  its trip, which the model resolves 0.21 ns after the transistors
-  (2.47 against 2.26 ns). Every other comparison is within 1.2 %.
+- Start-up (841 ns, fs_hot) is the loop's last approach at its lowest
+  crossover, 0.84 MHz. The phase margin is lowest at sf_cold (63.0 deg),
+  where the crossover is highest, 10.6 MHz, and the replica bitline's
+  pole near 18 MHz takes most of it (failure log 6.7).
+- The VBIAS kick (4.17 mV, ff_hot) is VBIAS pulled down at the start of
+  each read, when the load drains fall from VDD before the cancel
+  capacitors' LDN has passed VBIAS plus a threshold (failure log 6.6).
+- The rail excursion (44.0 mV, sf_cold) is the sense output of the
+  columns that read 0 passing VDD as SAEN falls, before the SO reset,
+  slow at -40 C, takes it (failure log 6.5); at tt the worst node is 29.2
+  mV.
+- VBIAS after a VDD ramp (889 ns, ss_cold) is the start-up lift charging
+  12 pF, then the loop's approach at 1.2 MHz (failure log 6.9).
+- RWL after RST_N (1.87 ns, ss_cold) is PRE returning through seventeen
+  registers and the PRE drivers, then the shaped RWL fall.
+- The thin-oxide stress of a read with FSOURCE at 3.6 V (1.36 V, sf_cold)
+  is no longer set by FSOURCE, which the detector keeps off the bitlines,
+  nor by a floating sense output; at VDD 1.32 V any node of the read path
+  that passes its rail by 40 mV fails it, and the sense outputs pass VDD
+  by up to 44 mV (failure log 6.5). At tt, ss_cold and fs_hot it is met
+  (1.22, 1.11 and 1.10 V).
+- The model's largest error (3.65 %, ss_cold) is the 8 kOhm bit near its
+  trip.
 - The sequencer's worst slack (0.026 ns, setup at the slow corner) is the
   path from the sense register through its output gate to SAE, against
   the half-cycle output budget.
@@ -166,18 +186,22 @@ trip the loop aims at; the loop error is the rest of the normal trip.
 
 | Corner | Normal trip | r_ref | Loop error | Margin trip | Gap | Shift after 16 reads |
 |--------|-------------|-------|------------|-------------|-----|----------------------|
-| tt      | 4.17 kOhm | 3.95 kOhm | +5.5 % | 15.56 kOhm | 11.39 kOhm | 0 |
-| ss_cold | 4.83 kOhm | 4.30 kOhm | +12.3 % | 20.89 kOhm | 16.06 kOhm | 0 |
-| ff_hot  | 3.61 kOhm | 3.60 kOhm | +0.4 % | 12.00 kOhm | 8.39 kOhm | 0 |
-| sf_cold | 4.17 kOhm | 3.91 kOhm | +6.5 % | 15.11 kOhm | 10.94 kOhm | +2 % |
-| fs_hot  | 4.06 kOhm | 3.99 kOhm | +1.6 % | 15.11 kOhm | 11.06 kOhm | 0 |
+| tt      | 4.17 kOhm | 3.95 kOhm | +5.5 % | 16.00 kOhm | 11.83 kOhm | +2 % |
+| ss_cold | 4.28 kOhm | 4.30 kOhm | -0.6 % | 22.22 kOhm | 17.94 kOhm | 0 |
+| ff_hot  | 3.72 kOhm | 3.60 kOhm | +3.5 % | 12.44 kOhm | 8.72 kOhm | 0 |
+| sf_cold | 4.17 kOhm | 3.91 kOhm | +6.5 % | 15.56 kOhm | 11.39 kOhm | +2 % |
+| fs_hot  | 4.06 kOhm | 3.99 kOhm | +1.6 % | 16.00 kOhm | 11.94 kOhm | 0 |
 
-The trip search steps in 111 ohm, the burst in 2 % steps. The resistor's
-share of the spread is 1.20 (rppd at wcs and -40 C against bcs and
-85 C), the loop's is 1.12. The start-up lift MAUR added about 0.1 kOhm to
-the ss_cold trip, where it still conducts a little at balance. The highest
-normal trip is 4.83 kOhm, 40 % below the 8 kOhm that must read 1. The
-plot below shows the trips over the corners (`make plots`).
+The shift after sixteen reads is one 2 % step at tt and sf_cold, where
+the first read's trip sits near a step; it was three steps at ss_cold
+before CN was held between reads (failure log 6.8), and what is left is
+listed in the pending list.
+
+The trip search steps in 111 ohm, the burst in 2 % steps. The highest
+normal trip is 4.28 kOhm (ss_cold), 47 % below the 8 kOhm that must read
+1; it was 4.83 kOhm at the last review. The plot below shows the trips
+over the corners of the earlier CI run at 7d3d5b8 (`make plots`, not
+rerun for this one).
 
 ![trips over the corners](doc/trip_corners.png)
 
@@ -185,11 +209,15 @@ Other figures of the same run, with no row:
 
 | Figure | tt | Range over the corners |
 |--------|----|------------------------|
-| Margin read access | 6.62 ns | 5.89 to 7.86 ns |
-| Reference supply current, EN high (reference and replica) | 43.0 uA | 18.2 to 79.8 uA |
-| Supply current, EN low (tripref bench) | 0.21 uA | 0.19 to 0.26 uA |
-| VBIAS kick at the load switch edges | 11.4 mV | 7.0 to 14.2 mV |
+| Margin read access | 6.81 ns | 6.08 to 8.16 ns |
+| Supply current, EN high and idle (reference, replica and row) | 48.6 uA | 17.9 to 104.3 uA |
+| Supply current, EN low (tripref bench) | 0.22 uA | 0.20 to 0.28 uA |
 | EN taken low mid-read: DVALID and DOUT | DVALID rises, DOUT right | the same at all corners |
+
+The idle supply current rose at ff_hot from the 79.8 uA of the last
+review. Its share by device was not measured; the start-up lift MAUR,
+now 1.2u (failure log 6.9), and RSH at 50 kOhm (6.7) are the changes in
+the reference since. No row covers the idle current.
 
 When EN falls during a read, the read already under way finishes with the
 right data, because VBIAS rises only slowly on its 12 pF. A read that
@@ -326,10 +354,10 @@ The read row is drawn by `scripts/rdrow_layout.tcl` in Magic at a 9.6 um
 pitch: twelve slots for the eight columns, the replica, the row end and a
 dummy end on each side. Every load unit is drawn in one orientation, and
 dummy load units fill the load stacks of the ends and the replica. The row
-is 115.2 um by 45.2 um, 5209 um2 (signoff, CI run of section 2). Each column
+is 115.2 um by 47.2 um, 5440 um2 (signoff, CI run of section 2). Each column
 holds its sense output and the node below its enable NMOS at VSS through
-two 0.3u NMOS on PRE between reads, and the replica carries off copies of
-both.
+a 1u and a 0.3u NMOS gated by SAENB, off only while the sense enable is
+on, and the replica carries off copies of both.
 
 ![read row layout](doc/rdrow_layout.png)
 
