@@ -288,6 +288,18 @@ proc gate_link {n p} {
     vwire m1 [dict get $n x] [lindex [dict get $n bar] 0] [lindex [dict get $p bar] 1] 0.16
 }
 
+# drain of a CN reset at place 3 up its contact column, then on Metal2 to
+# the stripe of places 1 and 2 (CN in a column, SCN in the replica)
+proc cn_reach {dev} {
+    set x    [lindex [dict get $dev cols] 0]
+    set low  [expr {[dict get $dev bottom] + 0.05}]
+    set y    [expr {[dict get $dev bottom] + 0.45}]
+    rect m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$y + 0.145}]
+    via $x $y 1 2
+    hwire m2 $y [expr {$::gx(1) + 0.51}] $x 0.26
+    via [expr {$::gx(1) + 0.51}] $y 1 2
+}
+
 # Metal3 link between an NMOS and a PMOS stripe, landing at x
 proc cross_link {x} {
     set y1 [expr {$::n_top - 0.25}]
@@ -387,6 +399,9 @@ foreach k {0 1 2 3 4 5} {
         set low  $n_rail
         set high $p_rail
     }
+    # The SO plate spans only MTN's height, so that the CN reset below it
+    # can reach CN on Metal2 without crossing SO on Metal1. MNE's own
+    # contact column carries SO down to the SO reset.
     if {$k == 2} {
         set low [dict get $n(3) y1]
     }
@@ -429,13 +444,8 @@ vwire m3 $gx(4) [expr {$b2 - 0.145}] $y_saenb
 set mcr [mos MCR $gx(3) [expr {$y_vss1 + 2.9}] bottom]
 set c_low  [expr {[dict get $mcr bottom] + 0.05}]
 set c_high [expr {[dict get $mcr bottom] + 0.25}]
-set c_mid  [expr {[dict get $mcr bottom] + 0.15}]
-set c_via  [expr {$c_high + 0.2}]
 rect m1 [expr {[lindex [dict get $mcr cols] 1] - 0.13}] $c_low [expr {$gx(5) + 0.3}] $c_high
-rect m1 [expr {[lindex [dict get $mcr cols] 0] - 0.13}] $c_low [expr {[lindex [dict get $mcr cols] 0] + 0.13}] [expr {$c_via + 0.145}]
-via [lindex [dict get $mcr cols] 0] $c_via 1 2
-hwire m2 $c_via [expr {$gx(1) + 0.51}] [lindex [dict get $mcr cols] 0] 0.26
-via [expr {$gx(1) + 0.51}] $c_via 1 2
+cn_reach $mcr
 gate_pad $mcr $gx(3) 3 down
 lassign [dict get $mcr bar] b1 b2
 via $gx(3) $y_saenb 2 3
@@ -576,16 +586,11 @@ rect m1 [expr {$gx(4) - 0.145}] [expr {$y_vss1 + 0.25}] [expr {$gx(4) + 0.145}] 
 set rcr [mos MCR $gx(3) [expr {$y_vss1 + 2.9}] bottom]
 set c_low  [expr {[dict get $rcr bottom] + 0.05}]
 set c_high [expr {[dict get $rcr bottom] + 0.25}]
-set c_mid  [expr {[dict get $rcr bottom] + 0.15}]
 lassign [dict get $rcr bar] b1 b2
 rect m1 [expr {[lindex [dict get $rcr cols] 1] - 0.13}] $c_low [expr {$gx(5) + 0.13}] $c_high
 rect m1 [expr {$gx(3) - 0.145}] [expr {$b2 - 0.29}] [expr {$gx(5) + 0.13}] $b2
 rect m1 [expr {$gx(5) - 0.13}] [expr {$y_vss1 + 0.25}] [expr {$gx(5) + 0.13}] $c_high
-set c_via  [expr {$c_high + 0.2}]
-rect m1 [expr {[lindex [dict get $rcr cols] 0] - 0.13}] $c_low [expr {[lindex [dict get $rcr cols] 0] + 0.13}] [expr {$c_via + 0.145}]
-via [lindex [dict get $rcr cols] 0] $c_via 1 2
-hwire m2 $c_via [expr {$gx(1) + 0.51}] [lindex [dict get $rcr cols] 0] 0.26
-via [expr {$gx(1) + 0.51}] $c_via 1 2
+cn_reach $rcr
 
 # RSO: the last stripes, led right to the column's SO place
 rect m1 [expr {$gx(2) + 0.125}] [expr {$n_top - 0.395}] [expr {$x_so + 0.145}] [expr {$n_top - 0.105}]

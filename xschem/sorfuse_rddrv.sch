@@ -140,7 +140,7 @@ C {lab_pin.sym} 1560 170 0 0 {name=l81 sig_type=std_logic lab=LDNB}
 C {lab_pin.sym} 1560 230 0 0 {name=l82 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1520 200 0 0 {name=l83 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 1560 200 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {eight 4u switch gates} 1580 208 0 0 0.15 0.15 {}
+T {6u: a stack of three into eight 4u switch gates; three 6u in series pull down as one 2u, as the former pair of 4u did} 1580 208 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 320 0 0 {name=MNBN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {6u: stack of three with MNAN and MNCN} 1580 328 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1560 290 0 0 {name=l85 sig_type=std_logic lab=LN}

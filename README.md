@@ -162,8 +162,10 @@ read then, and say so):
   capacitors' LDN has passed VBIAS plus a threshold (failure log 6.6).
 - The rail excursion (44.0 mV, sf_cold) is the sense output of the
   columns that read 0 passing VDD as SAEN falls, before the SO reset,
-  slow at -40 C, takes it (failure log 6.5); at tt the worst node is 29.2
-  mV.
+  slow at -40 C, takes it: SO of column 6 peaks at 1.364 V as SAEN
+  crosses mid-rail and is back under 0.2 V 0.09 ns later, with X at
+  1.359 V (scratch copy of the sf_cold read deck of the CI run, waveforms
+  printed; failure log 6.5). At tt the worst node is 29.2 mV.
 - VBIAS after a VDD ramp (889 ns, ss_cold) is the start-up lift charging
   12 pF, then the loop's approach at 1.2 MHz (failure log 6.9).
 - RWL after RST_N (1.87 ns, ss_cold) is PRE returning through seventeen
