@@ -33,7 +33,7 @@ Vclk4 c3    c4 pulse(0 {vdd} {tready+468.5n} 50p 50p 0.95n 2n 5)
 Vclk5 c4    c5 pulse(0 {vdd} {tready+624.5n} 50p 50p 0.95n 2n 4)
 Vclk6 c5    c6 pulse(0 {vdd} {tready+778.5n} 50p 50p 0.95n 2n 4)
 Vclk7 c6    c7 pulse(0 {vdd} {tready+824.5n} 50p 50p 0.95n 2n 14)
-Vclk0 c7    0  pulse(0 {vdd} {tset+0.5n}     50p 50p 0.95n 2n 12)
+Vclk0 c7    0  pulse(0 {vdd} {tset+0.5n}     50p 50p 0.95n 2n 6)
 
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+50n} 0 {tready+50.1n} {vdd} {tready+424n} {vdd} {tready+424.1n} 0 {tready+470n} 0 {tready+470.1n} {vdd})
@@ -43,7 +43,7 @@ Vpgm pgm_s   0 pwl(0 0 {tready+52.7n} 0 {tready+52.8n} {vdd} {tready+394.7n} {vd
 Va0  a0_s    0 pwl(0 0 {tready+472.7n} 0 {tready+472.8n} {vdd})
 Va1  a1_s    0 pwl(0 0 {tready+204.7n} 0 {tready+204.8n} {vdd} {tready+472.7n} {vdd} {tready+472.8n} 0 {tready+626.7n} 0 {tready+626.8n} {vdd})
 Va2  a2_s    0 pwl(0 0 {tready+472.7n} 0 {tready+472.8n} {vdd})
-Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
 + {tready+398.7n} 0 {tready+398.8n} {vdd} {tready+400.7n} {vdd} {tready+400.8n} 0
 + {tready+406.7n} 0 {tready+406.8n} {vdd} {tready+408.7n} {vdd} {tready+408.8n} 0
 + {tready+826.7n} 0 {tready+826.8n} {vdd} {tready+828.7n} {vdd} {tready+828.8n} 0
@@ -75,12 +75,12 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n
 * Samples: after the normal and the margin read of each pass, when DVALID
 * has risen. Expected 0x05 after the first pass and 0xA5 after the second.
 
-* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* The largest time step is 5 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6).
+* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
 
 .control
-tran 0.2n 2052n 0 3n
+tran 0.2n 2052n 0 5n
 
 let errors = 0
 let dv_fail = 0

@@ -39,7 +39,7 @@ sorfuse interrupts bench: RST_N, FSOURCE and EN during a read, schematic
 * before these cases. Case 6 depends on it: SAEN kicks the sense outputs
 * of the columns whose latch holds 1 (failure log 5.6).
 
-Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 6)
 Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd} {tready+39n} {vdd} {tready+39.1n} 0
@@ -49,7 +49,7 @@ Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc {vdd}
-Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
 + {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+6.7n} {vdd} {tready+6.8n} 0
 + {tready+34.6n} 0 {tready+34.7n} {vdd} {tready+36.7n} {vdd} {tready+36.8n} 0
 + {tready+64.6n} 0 {tready+64.7n} {vdd} {tready+66.7n} {vdd} {tready+66.8n} 0
@@ -89,9 +89,9 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} 
 * Every figure starts from a value that fails its row. DOUT is checked
 * against 0xA5 with a procedure repeated in each case that reads it.
 
-* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* The largest time step is 5 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6).
+* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
 
 .control
 let half = vdd / 2
@@ -102,7 +102,7 @@ let expect[2] = 1
 let expect[5] = 1
 let expect[7] = 1
 
-tran 0.05n 1.317u 0 3n
+tran 0.05n 1.317u 0 5n
 
 * ===========================================================================
 * 0 A normal read, which the FSOURCE case needs

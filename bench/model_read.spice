@@ -23,7 +23,7 @@ sorfuse model read bench: sense delay of the macro for three programmed fuse val
 * one clock, so the sequencer starts exactly one normal read, with RWLEN
 * rising on the edge at tready + 6.5 ns.
 
-Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 6)
 Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd})
@@ -32,7 +32,7 @@ Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
 + {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+6.6n} {vdd} {tready+6.7n} 0)
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0

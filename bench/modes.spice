@@ -36,7 +36,7 @@ sorfuse modes bench: RD held high, TM_EN and PGM raised during a read, schematic
 * bench, and case 7 (VDD ramped with EN high) the vdd_ramp bench, so that
 * the three run side by side (failure log 5.6).
 
-Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 6)
 Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd})
@@ -45,7 +45,7 @@ Vpgm pgm_s   0 pwl(0 0 {tready+68.5n} 0 {tready+68.6n} {vdd} {tready+80.5n} {vdd
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc {vdd}
-Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
 + {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+25n} {vdd} {tready+25.1n} 0
 + {tready+34.6n} 0 {tready+34.7n} {vdd} {tready+36.7n} {vdd} {tready+36.8n} 0
 + {tready+64.6n} 0 {tready+64.7n} {vdd} {tready+66.7n} {vdd} {tready+66.8n} 0)
@@ -84,9 +84,9 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} 
 * Every figure starts from a value that fails its row. DOUT is checked
 * against 0xA5 with a procedure repeated in each case that reads it.
 
-* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* The largest time step is 5 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6).
+* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
 
 .control
 let half = vdd / 2
@@ -97,7 +97,7 @@ let expect[2] = 1
 let expect[5] = 1
 let expect[7] = 1
 
-tran 0.05n 1.285u 0 3n
+tran 0.05n 1.285u 0 5n
 
 * ===========================================================================
 * 1 RD held high for four reads

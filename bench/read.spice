@@ -33,7 +33,7 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 * to the data, and RST_N is asserted again before the fuses change, so the
 * sequencer starts the measured reads from reset as before.
 
-Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 6)
 Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+2n} 0 {tready+2.1n} {vdd})
@@ -42,7 +42,7 @@ Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
 + {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
 Vtm  tm_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd*tmode} {tready+6.6n} {vdd*tmode} {tready+6.7n} 0)
 Vfs  fsource 0 dc 0
@@ -86,9 +86,9 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n
 * hold the data and takes the largest excursion of a read-path node of the
 * extracted row beyond VDD or VSS.
 
-* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* The largest time step is 5 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6).
+* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
 
 .control
 set ipeak = 0
@@ -100,9 +100,9 @@ foreach mode 0 1
     alterparam rhi=50k
     alterparam rdend=6.6n
     reset
-    tran 0.1n 1.22u 0 3n
+    tran 0.1n 1.22u 0 5n
   else
-    tran 0.05n 1.228u 0 3n
+    tran 0.05n 1.228u 0 5n
   end
 
   let half = vdd / 2

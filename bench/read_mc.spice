@@ -26,7 +26,7 @@ sorfuse read_mc bench: 200 ohm and 8 kOhm fuses with mismatch, normal read, sche
 * to its expected data. EN rises at 10 ns from power-down, and the read
 * waits tready for the reference to settle.
 
-Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 6)
 Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+0.3n} 0 {tready+0.4n} {vdd})
@@ -35,7 +35,7 @@ Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
 + {tready+0.6n} 0 {tready+0.7n} {vdd} {tready+2.6n} {vdd} {tready+2.7n} 0)
 Vtm  tm_s    0 dc 0
 Vfs  fsource 0 dc 0
@@ -64,12 +64,12 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} 
 * the loop holds at the replica inverter's threshold, when SAENB rises and
 * the latch holds. Positive when on the correct side.
 
-* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* The largest time step is 5 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6).
+* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
 
 .control
-tran 0.1n 1.21u 0 3n
+tran 0.1n 1.21u 0 5n
 
 let errors = 0
 let bl_margin = 1e3

@@ -25,7 +25,7 @@ sorfuse trip bench: normal and margin trip resistance from the read sequence, sc
 * leaves every latch at DOUT = 1, so a bit that reads 0 must flip it. RST_N
 * is asserted again before the fuses take their values.
 
-Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 10)
+Vclk0 clk_s   c0 pulse(0 {vdd} {tset+0.5n}   50p 50p 0.95n 2n 6)
 Vclk  c0      0  pulse(0 {vdd} {tready+0.5n} 50p 50p 0.95n 2n)
 Vrst rst_n_s 0 pwl(0 0 {tset+2n} 0 {tset+2.1n} {vdd} {tset+24n} {vdd} {tset+24.1n} 0
 + {tready+0.3n} 0 {tready+0.4n} {vdd})
@@ -34,7 +34,7 @@ Vpgm pgm_s   0 dc 0
 Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
-Vrd  rd_s    0 pwl(0 0 {tset+4.6n} 0 {tset+4.7n} {vdd} {tset+6.6n} {vdd} {tset+6.7n} 0
+Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
 + {tready+0.6n} 0 {tready+0.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
 Vtm  tm_s    0 pwl(0 0 {tready+0.6n} 0 {tready+0.7n} {vdd*tmode} {tready+2.6n} {vdd*tmode} {tready+2.7n} 0)
 Vfs  fsource 0 dc 0
@@ -70,9 +70,9 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n
 * before and after the loop has answered the load switching of the burst.
 * A trip outside that spread prints trip_shift as 1000.
 
-* The largest time step is 3 ns: the reference settles quietly for 1.2 us
+* The largest time step is 5 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6).
+* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
 
 .control
 set valid = 1
@@ -99,7 +99,7 @@ foreach mode 0 1
       let index = index + 1
     end
     reset
-    tran 0.1n $tend 0 3n
+    tran 0.1n $tend 0 5n
 
     let step = ($hi - $lo) / 9
     let tsample = $tend - 0.5e-9
@@ -154,7 +154,7 @@ foreach bit 0 1 2 3 4 5 6 7
   let index = index + 1
 end
 reset
-tran 0.1n 1.299u 0 3n
+tran 0.1n 1.299u 0 5n
 
 set burst_valid = 1
 foreach sample 1 2
