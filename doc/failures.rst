@@ -939,6 +939,18 @@ Fix
    0.925 % at tt (signoff sim model). The shift that remains is listed in
    the pending list.
 
+Remaining shift
+   With CN held, the CI run at 20aba74 shows one 2 % step at tt and
+   sf_cold and none at the other corners, while its tripref runs show
+   VBIAS 0.57 to 0.86 mV higher after their burst at tt, ss_cold, sf_cold
+   and fs_hot and 0.02 mV at ff_hot. By the square law of the 1u load
+   PMOS, some 0.4 V over its threshold, 0.7 mV is about 0.4 % of load
+   current (an estimate, not a run), far below the bench's 2 % step. The
+   step therefore shows only where the first read's trip lies just under a
+   boundary, which is the case at tt and sf_cold (both at 4.1667 kOhm).
+   The drift itself is the loop's answer to the net charge that the load
+   edges leave on VBIAS in each read, and it was not removed.
+
 6.9 VBIAS settling after a VDD ramp at ss_cold
 ----------------------------------------------
 
@@ -978,9 +990,88 @@ Cause
    fault after the other.
 
 Status
-   Not fixed in this round; listed in the pending list. The final CI run
-   of the round, at 20aba74, took 2534 s: 1904 s for the rows and 624 s
-   for the faults. The trip bench
-   is the first to change: its two search passes and the burst could
-   share one settled reference if the run stopped after each pass, set the
-   fuse sources for the next and resumed. This was not tried.
+   Not fixed in that round. The final CI run of the round, at 20aba74,
+   took 2534 s: 1904 s for the rows and 624 s for the faults.
+
+Second cause
+   A profile of one read_mc run at tt (ngspice rusage, 53 s alone) put 41
+   of its 53 s in device evaluation, for 1680 PSP transistors of which the
+   sequencer's standard cells are 924. The run's 1175 time points fell
+   into 416 for the 1.15 us of quiet settling, 488 for the set-up read and
+   270 for the measured read: each clock cycle of the sequencer costs some
+   40 time points, and the set-up read ran ten clock pulses although the
+   read ends with the seventh. The trip bench's settling is therefore not
+   its main cost, and stopping and resuming its run was dropped (ngspice
+   45 also changes its breakpoint spacing on a resume).
+
+Fix
+   The set-up read is launched one cycle earlier (RD sampled by the third
+   pulse instead of the fourth) and its clock stops after six pulses
+   instead of ten (twelve in the function bench), and the largest step of
+   the read benches is 5 ns instead of 3 ns, which failure log 5.6 had
+   found safe for four read_mc samples at tt. The read_mc run at tt went
+   from 1175 to 885 time points with the same figures (scratch copies of
+   its deck). Every row of the function, read, read_mc, trip, energy,
+   modes, interrupts, vdd_ramp and tripref benches printed the same figure
+   as the CI run at tt, to four digits, while each bench took 20 to 39 %
+   less time with all nine running side by side (signoff sim, tt, commit
+   b070c0c). The fault that halves the reference resistor is now aimed at
+   the read energy, which it lifts to 12.4 pJ against 12 pJ in one run at
+   tt (signoff sim energy on a patched copy), instead of the read bench at
+   five corners. The CI time this gives is in the README's results; make
+   stepcheck reruns the read bench with the step cut to a third.
+
+6.11 FSOURCE read at VDD 1.32 V
+-------------------------------
+
+Symptom
+   modes_fsource_read gives 1.360 V at sf_cold and 1.347 V at ff_hot
+   against 1.32 V, while tt, ss_cold and fs_hot hold (CI run at 20aba74;
+   the same figures at b070c0c, signoff sim interrupts at both corners).
+
+Cause
+   At VDD 1.32 V any read-path node that passes its rail fails the row.
+   Probes of every node of the row's spread in scratch copies of both
+   decks (b070c0c) show two. At sf_cold the sense outputs of all eight
+   columns reach 1.3597 V as SAEN falls at the end of sensing (the reads
+   return zeros while FSOURCE is up, so every SO is high and its PMOS
+   enable leaves its channel charge there), and SAEN itself reaches
+   1.3462 V. At ff_hot SAEN sets the figure, 1.3474 V, with the sense
+   outputs at 1.3373 V. SAEN passes VDD at the start of its fall, when the
+   rise of its driver's input couples through the output stage's
+   gate-drain capacitance before that stage switches, as the select does
+   on the program path (failure log 4.1).
+
+Attempts
+   Scratch copies of the sf_cold and ff_hot interrupts decks of b070c0c,
+   with the devices changed in the extracted row and in the read driver's
+   netlist; figures are v_lv_read, then the largest SAEN and SO.
+
+   1. SO reset 2u instead of 1u in every column, and SAEN's output PMOS
+      20u instead of 10u: 1.3542 V at sf_cold (SAEN 1.3465, SO 1.3538)
+      and 1.3480 V at ff_hot (SAEN 1.3480). The wider PMOS does not lower
+      SAEN's excursion, which comes before the PMOS conducts.
+   2. As 1, with a 1u/1u NMOS gate capacitor on each SO: 1.3444 V at
+      sf_cold (SAEN 1.3434, SO 1.3441) and 1.3446 V at ff_hot (SAEN
+      1.3446).
+   3. SO reset 3u, SAEN's output PMOS 40u and the capacitors of 2:
+      1.3437 V at sf_cold (SAEN 1.3428, SO 1.3434) and 1.3437 V at ff_hot
+      (SAEN 1.3437).
+
+   None was kept: each loads the sense node or the SAEN line, which the
+   access time at ss_cold (6.11 ns, near its stretch target) and the
+   phase margin would pay for, and none brings the figure to 1.32 V.
+
+Status
+   Out of reach: after three attempts the figure stays 23 to 24 mV above
+   VDD at both corners, set by SAEN at the start of its edge, and a larger
+   driver only moves the excursion from SO to SAEN. As failure log 4.1
+   found for the select, every static CMOS output that switches passes
+   its rail at the start of its edge, and a load only divides that charge;
+   a read must switch SAEN while FSOURCE may be up. A detector that holds
+   the whole read off while FSOURCE is up (SAEN, PRE and the load drivers
+   static, not only RWL and the loads) was not tried; the row would then
+   be set by whatever still couples into the held nodes. The row carries
+   out_of_reach in the project's configuration with these three records,
+   and stays printed as unmet with its figure from the CI run.
+
