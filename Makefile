@@ -10,12 +10,13 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ      := build/rtl/sorfuse_seq.spice
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RDROW    := build/rdrow/sorfuse_rdrow.spice
+MERGED   := build/extracted/sorfuse_rdrow_merged.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl flow layout picture test tests signoff mc crossings stepcheck plots clean
 
 # main job: function bench at tt
-all: netlists rtl
+all: netlists rtl layout $(MERGED)
 	signoff sim signoff/sorfuse.toml function --corner tt
 
 netlists: $(NETLISTS)
@@ -64,6 +65,14 @@ $(RDROW): spice/sorfuse_rdrow.spice build/xschem/sorfuse_rdcol.spice \
 	@mkdir -p build/rdrow
 	cat $^ | sed '/^[Xx][^ ]* .* cparasitic /d' > $@
 
+# The macro's benches simulate the row's extraction with the parallel
+# fingers of each device joined as the schematic draws them (ng), which
+# halves its device count. layout always redraws, so the extraction is
+# always renewed.
+$(MERGED): layout $(RDROW) scripts/merge_fingers.tcl
+	signoff extract signoff/sorfuse_rdrow.toml sorfuse_rdrow
+	tclsh scripts/merge_fingers.tcl build/extracted/sorfuse_rdrow.spice $@
+
 tests: netlists rtl layout
 	tclsh tests/run.tcl
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rdrow.gds sorfuse_rdrow
@@ -71,7 +80,7 @@ tests: netlists rtl layout
 
 # The configurations run side by side, each into its own log, which is
 # printed when all have ended; any that fails fails the target.
-signoff: netlists rtl layout $(RDROW)
+signoff: netlists rtl layout $(RDROW) $(MERGED)
 	@mkdir -p build/logs
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -90,11 +99,11 @@ test: tests signoff
 SWEEPS := sweeps/sorfuse_sweeps.toml
 JOBS   ?= 4
 
-mc: netlists rtl layout $(RDROW)
+mc: netlists rtl layout $(RDROW) $(MERGED)
 	signoff sim $(SWEEPS) trip_mc -j $(JOBS) --out build/mc
 	tclsh scripts/mc_stats.tcl build/mc/spec/trip_mc
 
-crossings: netlists rtl layout $(RDROW)
+crossings: netlists rtl layout $(RDROW) $(MERGED)
 	signoff sim $(SWEEPS) tripref read trip program --samples 0 \
 		--corner ss_cold_hi,ff_hot_lo,ff_wcs,ss_bcs -j $(JOBS) --out build/crossings
 
@@ -108,7 +117,7 @@ build/bench/read_fine.spice: bench/read.spice
 
 # A missed row in the first run must not keep the second from running, so
 # both are started and make fails after them if either did.
-stepcheck: netlists rtl layout $(RDROW) build/bench/read_fine.spice
+stepcheck: netlists rtl layout $(RDROW) $(MERGED) build/bench/read_fine.spice
 	@status=0; \
 	signoff sim $(SWEEPS) read --samples 0 --corner ss_cold_hi --out build/stepcheck/hi || status=1; \
 	signoff sim $(SWEEPS) read_fine --samples 0 --corner tt --out build/stepcheck/fine || status=1; \
@@ -116,7 +125,7 @@ stepcheck: netlists rtl layout $(RDROW) build/bench/read_fine.spice
 
 # Datasheet plots. The trip plot reads the trip runs of the last `make test`
 # and the histogram those of the last `make mc`; gnuplot must be installed.
-plots: netlists rtl layout $(RDROW)
+plots: netlists rtl layout $(RDROW) $(MERGED)
 	signoff sim $(SWEEPS) waves --corner tt --samples 0 --out build/plots
 	cp build/plots/spec/waves/tt/read_waves.png doc/read_waves.png
 	tclsh scripts/plot_trips.tcl build/signoff/sorfuse/spec/trip doc/trip_corners.png

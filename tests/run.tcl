@@ -285,6 +285,26 @@ foreach {case name} {mc_missing "a missing column" mc_garbled "a garbled value" 
 }
 
 # ---------------------------------------------------------------------------
+# merge_fingers.tcl
+# ---------------------------------------------------------------------------
+# X1 is X0's second finger turned round: its source area 0.4p joins X0's
+# drain side (0.5p), its drain area 0.2p X0's source side (0.3p).
+
+set merger [file join $root scripts merge_fingers.tcl]
+set merged [file join $work merge_fingers_row.spice]
+set status [catch {exec tclsh $merger [file join $cases merge_fingers_row.spice] $merged 2>@1} output]
+set text [expr {[file exists $merged] ? [slurp $merged] : ""}]
+check "merge_fingers joins a turned finger" [expr {$status == 0 && \
+    [regexp -line {^X0 A G B VDD sg13_lv_pmos ad=0.9p pd=5.5u as=0.5p ps=3u w=4u l=1u pre_layout=0 ng=2$} $text]}] $output
+check "merge_fingers keeps a single device" \
+    [regexp -line {^X2 A G VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.13u pre_layout=0$} $text]
+check "merge_fingers keeps the capacitors" [regexp -line {^C0 A VSS 1.5f$} $text]
+set status [catch {exec tclsh $merger [file join $cases merge_fingers_bad.spice] [file join $work merge_bad.spice] 2>@1} output]
+check "merge_fingers fails on an unreadable width" [expr {$status != 0}] $output
+set status [catch {exec tclsh $merger [file join $cases merge_fingers_missing.spice] [file join $work merge_missing.spice] 2>@1} output]
+check "merge_fingers fails on a missing netlist" [expr {$status != 0}] $output
+
+# ---------------------------------------------------------------------------
 # seq_bench.tcl and seq_reset.tcl
 # ---------------------------------------------------------------------------
 # Both runners take their sources from the project's root.
