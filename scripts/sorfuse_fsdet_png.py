@@ -1,0 +1,13 @@
+# ---------------------------------------------------------------------------
+# sorfuse_fsdet_png.py    picture of the FSOURCE detector layout
+# ---------------------------------------------------------------------------
+
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout("build/layout/sorfuse_fsdet.gds", 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image("doc/sorfuse_fsdet_layout.png", 960, 600)
