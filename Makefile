@@ -40,7 +40,7 @@ $(SEQ) build/rtl/sorfuse_seq.v &: rtl/sorfuse_seq.sv scripts/synth_seq.tcl
 flow:
 	tclsh scripts/seq_flow.tcl build/flow
 
-# Read row and trip reference layouts, drawn by their scripts in Magic.
+# Layouts of the drawn leaves, each drawn by its own script in Magic.
 # Magic stays at its prompt after a script error and exits 0, so the GDS
 # that each script writes last is checked. The read row's script clears
 # build/layout, so it runs first.

@@ -17,7 +17,7 @@ C {lab_pin.sym} 260 -190 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -130 0 0 {name=l3 sig_type=std_logic lab=FSD}
 C {lab_pin.sym} 260 -160 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {weak and long: under 1 uA while FSOURCE is up, none at 0 V} 280 -152 0 0 0.15 0.15 {}
+T {weak and long: 0.8 to 2.5 uA while FSOURCE is up, none at 0 V} 280 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 0 {name=MFN l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -70 0 0 {name=l5 sig_type=std_logic lab=FSD}
 C {lab_pin.sym} 220 -40 0 0 {name=l6 sig_type=std_logic lab=FSOURCE}
