@@ -68,13 +68,15 @@ $(RDROW): spice/sorfuse_rdrow.spice build/xschem/sorfuse_rdcol.spice \
 	@mkdir -p build/rdrow
 	cat $^ | sed '/^[Xx][^ ]* .* cparasitic /d' > $@
 
-# The macro's benches simulate the row's extraction with the parallel
-# fingers of each device joined as the schematic draws them (ng), which
-# halves its device count. layout always redraws, so the extraction is
-# always renewed.
-$(MERGED): layout $(RDROW) scripts/merge_fingers.tcl
-	signoff extract signoff/sorfuse_rdrow.toml sorfuse_rdrow
-	tclsh scripts/merge_fingers.tcl build/extracted/sorfuse_rdrow.spice $@
+# The macro's benches simulate the leaves' extractions with the parallel
+# fingers of each device joined as the schematics draw them (ng), which
+# halves the row's device count. layout always redraws, so the extractions
+# are always renewed.
+build/extracted/%_merged.spice: layout scripts/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
+$(MERGED): $(RDROW)
 
 tests: netlists rtl layout
 	tclsh tests/run.tcl
