@@ -66,7 +66,7 @@ let t0 = 1.2u
 foreach ones 8k 15k 50k
   alterparam rhi = $ones
   reset
-  tran 10p 1.213u 0 2n
+  tran 10p 1.213u 0 5n
 
   let trwl = -1
   let tsaen = -1
