@@ -79,8 +79,9 @@ The blocks are listed in the table below.
      - xschem leaf
      - FSOURCE-domain level shifter, buffer and 100 um program NMOS
    * - sorfuse_fsdet
-     - xschem leaf
-     - FSOURCE detector that holds reads off while FSOURCE is up
+     - xschem leaf, drawn in Magic
+     - FSOURCE detector that holds reads off while FSOURCE is up,
+       8.40 um by 5.15 um
 
 3 Ports
 =======
@@ -530,6 +531,16 @@ with no error and matches its schematic in Netgen; its loop keeps at least
 load (configuration sorfuse_tripref).
 
 .. image:: tripref_layout.png
+
+The FSOURCE detector is drawn by ``scripts/sorfuse_fsdet_layout.tcl``. Its
+thick-oxide sense NMOS lies wholly inside the thick-oxide marker, and
+FSOURCE reaches its gate on Metal3, which no thin-oxide net of the cell
+uses. The extracted detector trips at 0.678 V (fs_hot) to 0.858 V
+(sf_cold) of a rising FSOURCE and about 15 mV lower on the fall, inside
+the 0.3 V to 1.5 V that its own configuration (sorfuse_fsdet) allows. The
+cell measures 8.40 um by 5.15 um (43.3 um2) and passes DRC and LVS.
+
+.. image:: sorfuse_fsdet_layout.png
 
 8 Model
 =======

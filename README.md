@@ -54,13 +54,13 @@ The blocks are listed in the table below.
 | efuse           | hand SPICE    | two-state fuse model with a blow mode |
 | sorfuse_bit     | hand SPICE    | fuse and program driver of one bit |
 | sorfuse_pgdrv   | xschem leaf   | hv level shifter, FSOURCE-domain buffer, program gate hold, 100 um hv program NMOS |
-| sorfuse_rdcol   | xschem leaf   | hv read NMOS, precharge, switched normal and margin loads with their charge-cancel capacitors, skewed clocked sense inverter with its enables next to the output, sense output reset on PRE, latch, DOUT buffer |
+| sorfuse_rdcol   | xschem leaf   | hv read NMOS, precharge, switched normal and margin loads with their charge-cancel capacitors, skewed clocked sense inverter with its enables next to the output, sense output and enable node held at VSS by SAENB between reads, latch, DOUT buffer |
 | sorfuse_rdrep   | xschem leaf   | replica column: one finger of the load, switch and read NMOS, and the sense inverter |
 | sorfuse_rdend   | xschem leaf   | SAEN return inverter at the far end of the row |
 | sorfuse_rdrow   | hand SPICE, drawn in Magic | the eight columns, the replica between columns 3 and 4, the row end and the shared lines |
 | sorfuse_rddrv   | xschem leaf   | RWL, PRE, sense enable and load switch drivers with their interlocks, DVALID gate |
 | sorfuse_tripref | xschem leaf, drawn in Magic | reference resistor, threshold copy, error amplifier, 12 pF VBIAS capacitor, slew and start-up devices, power-down |
-| sorfuse_fsdet   | xschem leaf   | FSOURCE detector that holds RWL and the loads off while FSOURCE is up |
+| sorfuse_fsdet   | xschem leaf, drawn in Magic | FSOURCE detector that holds RWL and the loads off while FSOURCE is up |
 | sorfuse_seq     | SystemVerilog | read sequencer, program select registers, synthesised to sg13g2 cells |
 | sorfuse         | hand SPICE    | the macro |
 | sorfuse_model   | SystemVerilog | timed real-number model of the macro |
@@ -376,6 +376,22 @@ the extracted block with the extracted row on its bias line at tt, ss_cold
 and ff_hot. The block is 189.2 um by 66.7 um, 12468 um2 (signoff).
 
 ![trip reference layout](doc/tripref_layout.png)
+
+The FSOURCE detector is drawn by `scripts/sorfuse_fsdet_layout.tcl`: the
+two thin-oxide PMOS in the N-well under the VDD rail, and the thick-oxide
+sense NMOS, wholly inside the thick-oxide marker, beside the output NMOS
+over the VSS rail. FSOURCE comes in on Metal3, which no other net of the
+cell uses, to the sense NMOS's gate contact on the side away from the
+thin-oxide nets. It is judged alone by `signoff/sorfuse_fsdet.toml`: DRC,
+LVS and its trip on a 1 V/us FSOURCE ramp at the five corners, which must
+lie between 0.3 V (reads run with FSOURCE at 0 V) and 1.5 V (reads are
+held off well before FSOURCE less the read NMOS's threshold, 0.525 V at
+ff_hot, can put 1.32 V on a thin-oxide gate). The extracted detector trips
+at 0.678 V (fs_hot) to 0.858 V (sf_cold) on the rise and 15 mV lower on
+the fall (signoff run of its configuration at commit 48497fd). The cell
+is 8.40 um by 5.15 um, 43.3 um2.
+
+![FSOURCE detector layout](doc/sorfuse_fsdet_layout.png)
 
 ## 7 Use
 
