@@ -320,15 +320,17 @@ in section 2.
 No block stopped working at a crossing.
 
 `make stepcheck` ran the read bench once more outside CI on the design of
-commit f32ea9e (extracted row and trip reference, 2026-12-25). At
-ss_cold_hi, where latches set by `.ic` once flipped in the quiet settling,
-every latch was set by the read of the opposite pattern (latched_early 0),
-the access was a real 5.057 ns and the margin access 7.233 ns, with 0
-wrong bits; the rail excursion was 54.5 mV there, over its 50 mV as at
-ss_cold (section 2). At tt with the largest time step cut from 3 ns to
-1 ns the figures agreed with the normal tt run: access 5.094 ns against
-5.094 ns, peak fuse current 99.073 uA against 99.073 uA, RD to DVALID
-7.471 ns in both, and the rail excursion 47.06 against 46.71 mV (0.7 %).
+commit 9e301cf (extracted row with its fingers joined, extracted trip
+reference and FSOURCE detector, 2026-12-25), after the benches' largest
+time step went from 3 ns to 5 ns (failure log 6.10). At ss_cold_hi, where
+latches set by `.ic` once flipped in the quiet settling, every latch was
+set by the read of the opposite pattern (latched_early 0), the access was
+a real 5.162 ns and the margin access 7.150 ns, with 0 wrong bits, a peak
+fuse current of 105.4 uA and a rail excursion of 41.3 mV. At tt with the
+largest time step cut to a third (1.67 ns) the figures agreed with the
+normal tt run (`signoff sim` read, same commit): access 5.198 ns in both,
+peak fuse current 101.86 against 101.71 uA (0.15 %), RD to DVALID 7.463 ns
+and the rail excursion 29.84 mV in both.
 
 ## 5 Model and sequencer
 
