@@ -320,7 +320,7 @@ in section 2.
 No block stopped working at a crossing.
 
 `make stepcheck` ran the read bench once more outside CI on the design of
-commit 9e301cf (extracted row with its fingers joined, extracted trip
+commit e59ba9c (extracted row with its fingers joined, extracted trip
 reference and FSOURCE detector, 2026-12-25), after the benches' largest
 time step went from 3 ns to 5 ns (failure log 6.10). At ss_cold_hi, where
 latches set by `.ic` once flipped in the quiet settling, every latch was
