@@ -330,14 +330,6 @@ C {lab_pin.sym} 3320 440 0 0 {name=l321 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3360 470 0 0 {name=l322 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3360 440 0 0 {name=l323 sig_type=std_logic lab=VSS}
 T {3.5u: stiff static hold low, and RWL low within 2 ns of RST_N at ss_cold} 3380 448 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 560 0 0 {name=CRLP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3360 530 0 0 {name=l324 sig_type=std_logic lab=RWLP}
-C {lab_pin.sym} 3360 590 0 0 {name=l325 sig_type=std_logic lab=VSS}
-T {local wire} 3380 568 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3360 680 0 0 {name=CRLN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3360 650 0 0 {name=l326 sig_type=std_logic lab=RWLN}
-C {lab_pin.sym} 3360 710 0 0 {name=l327 sig_type=std_logic lab=VSS}
-T {local wire} 3380 688 0 0 0.15 0.15 {}
 T {DVALID once SAEN has fallen at the far end} 3800 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -160 0 0 {name=MVAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3860 -190 0 0 {name=l400 sig_type=std_logic lab=VDD}

@@ -1,0 +1,435 @@
+# ---------------------------------------------------------------------------
+# sorfuse_rddrv_layout.tcl    read driver layout, drawn in Magic
+# ---------------------------------------------------------------------------
+
+# The GDS of the last run goes first, so that a script error leaves none
+# for the Makefile's check.
+file delete build/layout/sorfuse_rddrv.gds
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# Total width and length (um) and fingers, as in the schematic. Each line
+# is one column of the cell: an NMOS below the channel and a PMOS above it,
+# placed on one x. Contact columns alternate source, drain, source from the
+# left. MSTP is listed with drain and source exchanged, so that both pass
+# gate devices put SAE2 on the left column and SAE on the right.
+
+#   nmos   w     l     nf  drain   gate    source   pmos   w     l     nf  drain   gate    source
+set column_table {
+    MVBN   1.0   0.13  1   DVM     SAED    VSS      MVBP   1.0   0.13  1   DVN     SAED    VDD
+    MVAN   1.0   0.13  1   DVN     DONE    DVM      MVAP   1.0   0.13  1   DVN     DONE    VDD
+    MVON   1.0   0.13  1   DVALID  DVN     VSS      MVOP   2.0   0.13  1   DVALID  DVN     VDD
+    MPIN   0.5   0.13  1   PRENB   PREN    VSS      MPIP   1.0   0.13  1   PRENB   PREN    VDD
+    MPAN   3.0   0.13  1   PRE1    PRENB   PN       MPAP   2.0   0.13  1   PRE1    PRENB   VDD
+    MPBN   3.0   0.13  1   PN      RWL     PN2      MPBP   2.0   0.13  1   PRE1    RWL     VDD
+    MPCN   3.0   0.13  1   PN2     HOLD    VSS      MPCP   2.0   0.13  1   PRE1    HOLD    VDD
+    MP1N   0.5   0.13  1   PRE2    PRE1    VSS      MP1P   1.0   0.13  1   PRE2    PRE1    VDD
+    MP2N   2.0   0.13  1   PRE     PRE2    VSS      MP2P   4.0   0.13  2   PRE     PRE2    VDD
+    MRIN   0.5   0.13  1   RWLENB  RWLEN   VSS      MRIP   1.0   0.13  1   RWLENB  RWLEN   VDD
+    MMIN   0.5   0.13  1   MRGB    MRG     VSS      MMIP   1.0   0.13  1   MRGB    MRG     VDD
+    MNAN   6.0   0.13  2   LDNB    RWLON   LN       MNAP   3.0   0.13  1   LDNB    RWLON   VDD
+    MNBN   6.0   0.13  2   LN      MRGB    LN2      MNBP   3.0   0.13  1   LDNB    MRGB    VDD
+    MNCN   6.0   0.13  2   LN2     HOLD    VSS      MNCP   3.0   0.13  1   LDNB    HOLD    VDD
+    MMAN   6.0   0.13  2   LDMB    RWLON   LM       MMAP   3.0   0.13  1   LDMB    RWLON   VDD
+    MMBN   6.0   0.13  2   LM      MRG     LM2      MMBP   3.0   0.13  1   LDMB    MRG     VDD
+    MMCN   6.0   0.13  2   LM2     HOLD    VSS      MMCP   3.0   0.13  1   LDMB    HOLD    VDD
+    MRAN   2.0   0.13  1   HOLD    RWLENB  RN       MRAP   2.0   0.13  1   HOLD    RWLENB  VDD
+    MRBN   2.0   0.13  1   RN      SAENB   VSS      MRBP   2.0   0.13  1   HOLD    SAENB   VDD
+    MRFN   1.0   0.13  1   RWLON   FSHI    VSS      MRFP   6.0   0.13  2   RVP     FSHI    VDD
+    MRCN   3.0   0.13  1   RWLON   RWLENB  RC1      MRCP   2.0   0.13  1   RWLON   RWLENB  RVP
+    MRDN   3.0   0.13  1   RC1     SAENB   RC2      MRDP   2.0   0.13  1   RWLON   SAENB   RVP
+    MREN   3.0   0.13  1   RC2     PRE     VSS      MREP   2.0   0.13  1   RWLON   PRE     RVP
+    MRPN   0.15  0.3   1   RWLP    RWLON   VSS      MRPP   1.0   0.13  1   RWLP    RWLON   VDD
+    MRNN   1.0   0.13  1   RWLN    RWLON   VSS      MRNP   0.6   0.13  1   RWLN    RWLON   VDD
+    MSTN   1.0   0.13  1   SAE     VDD     SAE2     MSTP   2.0   0.13  1   SAE     VSS     SAE2
+    MS1N   1.0   0.13  1   SAE1    SAE     VSS      MS1P   4.0   0.13  1   SAE1    SAE     VDD
+    MR2N   3.5   0.13  1   RWL     RWLN    VSS      MR2P   8.0   0.13  2   RWL     RWLP    VDD
+    MSBN   4.0   0.13  2   SAENB   SAE2    VSS      MSBP   10.0  0.13  2   SAENB   SAE2    VDD
+    MSAN   4.0   0.13  2   SAEN    SAE1    VSS      MSAP   10.0  0.13  2   SAEN    SAE1    VDD
+}
+set n_names {}
+set p_names {}
+foreach {n nw nl nnf nd ng ns p pw pl pnf pd pg ps} $column_table {
+    set device($n) [list sg13_lv_nmos $nw $nl $nnf]
+    set device($p) [list sg13_lv_pmos $pw $pl $pnf]
+    set nets($n) [list $nd $ng $ns]
+    set nets($p) [list $pd $pg $ps]
+    lappend n_names $n
+    lappend p_names $p
+}
+
+# MRPN's gate contact covers a fifth of its gate, because a full-length
+# contact bar of a 0.15 um finger lies too close to its drain and source
+# metal (M1.b).
+set generator_extra {MRPN {polycov 20 conn_gates 0}}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+# Left to right: DVALID gate, PRE logic and buffer, RWLEN and MRG
+# inverters, the two load switch NAND3s, the HOLD NAND, the RWLON gate
+# and its pre-drivers, the SAE first stages, then the RWL, SAENB and SAEN
+# output stages at the right edge, where the read row's pins are. SAENB and
+# SAEN sit side by side in the same orientation, as do their first stages
+# (MSTN, MSTP against MS1N, MS1P).
+
+set column_gap 0.7
+set row_start  2.0
+
+# Metal2 channel between the rows, one track a net, from the NMOS side up.
+# Where an NMOS and a PMOS terminal of two nets share an x, the NMOS one
+# reaches the lower track. The output tracks run on to the right edge at
+# the heights of the read row's pins, so these six are pinned.
+set tracks {
+    RN PN2 LN2 LM2 PRE RWL
+    LN LM PN RC1 RC2 DVM HOLD RWLENB PRENB MRGB SAE2 SAE1 SAEN SAENB
+    PRE1 PRE2 LDNB LDMB
+    RWLON RWLN RWLP DVN DVALID VDD VSS RWLEN PREN SAE MRG DONE SAED FSHI RVP
+}
+set track_pitch 0.5
+set pinned {PRE 8.085 RWL 8.635 SAEN 15.51 SAENB 16.01 LDNB 17.51 LDMB 18.01}
+set inputs  {RWLEN PREN SAE MRG DONE SAED FSHI DVALID}
+set outputs {RWL PRE SAEN SAENB LDNB LDMB}
+
+# Rails are 3 um of Metal1. The driver draws at most 2.3 mA from either
+# rail at an edge (2.3 mA on the schematic, 2.1 mA extracted, ff_hot), and
+# wide Metal1 is rated for 1 mA per um. The VSS rail's top and the RWL and PRE heights match the read
+# row, so the rail reaches below the cell's origin.
+set rail_height 3.0
+set y_vss       [expr {0.8 - $rail_height}]
+
+# ---------------------------------------------------------------------------
+# Procedures
+# ---------------------------------------------------------------------------
+
+# shared drawing procedures: grid, rect, hwire, vwire, via, pin
+source [file join [file dirname [file normalize [info script]]] magic_draw.tcl]
+
+# diffusion half width beside the contact columns
+proc half_width {name} {
+    lassign $::device($name) cell w l nf
+    return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+}
+set cell_margin {sg13_lv_nmos 0.0 sg13_lv_pmos 0.31}
+
+# Places one kit transistor with its diffusion starting at $bottom and its
+# gate contacts on $side (top or bottom), and returns its terminal geometry.
+proc mos {name x bottom side} {
+    lassign $::device($name) cell w l nf
+    set wf [expr {$w / $nf}]
+    if {$side eq "top"} {
+        set contacts {topc 1 botc 0}
+        set origin [expr {$bottom + $wf / 2 + 0.095}]
+        set bar [list [expr {$bottom + $wf + 0.14}] [expr {$bottom + $wf + 0.30}]]
+    } else {
+        set contacts {topc 0 botc 1}
+        set origin [expr {$bottom + $wf / 2 - 0.095}]
+        set bar [list [expr {$bottom - 0.30}] [expr {$bottom - 0.14}]]
+    }
+    set extra {}
+    if {[dict exists $::generator_extra $name]} {
+        set extra [dict get $::generator_extra $name]
+    }
+    set key "$cell $wf $l $nf $contacts $extra"
+    if {![info exists ::made($key)]} {
+        set ::made($key) [magic::gencell_makecell sg13g2::$cell w $wf l $l nf $nf \
+            {*}$contacts guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 doports 0 {*}$extra]
+    }
+    set use [getcell $::made($key) child 0 0 parent [grid $x]um [grid $origin]um]
+
+    # Columns are taken from the drawn cell, because a finger under the
+    # contact width gets a wider diffusion at its contacts.
+    set step [expr {$l + 0.38}]
+    select cell $use
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set margin [dict get $::cell_margin $cell]
+    set left  [expr {$bx1 + $margin + 0.15}]
+    set right [expr {$bx2 - $margin - 0.15}]
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend cols [expr {$left + $k * ($right - $left) / $nf}]
+    }
+    set expected [expr {$x - $nf * $step / 2.0}]
+    if {abs([lindex $cols 0] - $expected) > 0.05} {
+        error "$name: cell corner at $bx1 $by1, expected columns from $expected"
+    }
+    return [dict create cols $cols y1 [expr {$bottom + 0.07}] \
+        y2 [expr {$bottom + $wf - 0.07}] bar $bar \
+        bottom $bottom top [expr {$bottom + $wf}] x $x]
+}
+
+# extends contact column $k of a device to $y on Metal1
+proc stripe_to {dev k y} {
+    set x [lindex [dict get $dev cols] $k]
+    set y1 [expr {min($y, [dict get $dev y1])}]
+    set y2 [expr {max($y, [dict get $dev y2])}]
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc max_width {names} {
+    set most 0.0
+    foreach name $names {
+        lassign $::device($name) cell w l nf
+        set most [expr {max($most, $w / $nf)}]
+    }
+    return $most
+}
+
+# Vertical runs through the channel, kept so that two on one layer never
+# come closer than their pitch.
+set runs {}
+set clashes {}
+proc run {layer x y1 y2 net} {
+    foreach other $::runs {
+        lassign $other layer2 x2 low high net2
+        if {$layer2 ne $layer || $net2 eq $net} {
+            continue
+        }
+        set pitch [expr {$layer eq "m1" ? 0.45 : 0.5}]
+        if {abs($x - $x2) < $pitch && min($y1, $y2) < $high + 0.4 && max($y1, $y2) > $low - 0.4} {
+            lappend ::clashes "$net at x $x meets $net2 at x $x2 on $layer"
+        }
+    }
+    lappend ::runs [list $layer $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
+}
+
+# every terminal off the rails, as an x on its net's track
+proc reach {net x} {
+    lappend ::reaches($net) $x
+}
+
+# ---------------------------------------------------------------------------
+# Heights
+# ---------------------------------------------------------------------------
+
+set n_bottom  [expr {$y_vss + $rail_height + 0.65}]
+set n_pad     [expr {$n_bottom - 0.25}]
+set n_bars    [expr {$n_bottom + [max_width $n_names] + 0.30}]
+set y_track0  [expr {$n_bars + 0.75}]
+set y [expr {$y_track0 - $track_pitch}]
+foreach net $tracks {
+    set y [expr {$y + $track_pitch}]
+    if {[dict exists $pinned $net]} {
+        set want [dict get $pinned $net]
+        if {$want < $y - 0.001} {
+            error "track $net wanted at $want, next free at $y"
+        }
+        set y $want
+    }
+    set y_track($net) $y
+}
+set y_track_top $y
+set p_bottom  [expr {$y_track_top + 0.90}]
+set p_top     [expr {$p_bottom + [max_width $p_names]}]
+set y_vdd     [expr {$p_top + 0.75}]
+set well_low  [expr {$p_bottom - 0.75}]
+set well_high [expr {$y_vdd + $rail_height + 0.45}]
+set height    $well_high
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# The cells of the last run are removed first, or Magic would read them
+# back in place of the cells drawn here. The other layouts' cells stay.
+
+file mkdir build/layout
+cd build/layout
+if {[file exists rddrv_cells.txt]} {
+    set handle [open rddrv_cells.txt]
+    foreach old [read $handle] {
+        file delete $old.mag
+    }
+    close $handle
+}
+
+load sorfuse_rddrv
+
+# NMOS below with gates up into the channel, PMOS above with gates down
+set x $row_start
+set first 1
+foreach name $n_names pname $p_names {
+    set half [expr {max([half_width $name], [half_width $pname])}]
+    if {!$first} {
+        set x [expr {$x + $column_gap + $half}]
+    }
+    set first 0
+
+    lassign $nets($name) drain gate source
+    set dev($name) [mos $name $x $n_bottom top]
+    set k 0
+    foreach col [dict get $dev($name) cols] {
+        set net [expr {$k % 2 ? $drain : $source}]
+        if {$net eq "VSS"} {
+            stripe_to $dev($name) $k [expr {$y_vss + $rail_height / 2}]
+        } else {
+            stripe_to $dev($name) $k $n_pad
+            via $col $n_pad 1 3
+            vwire m3 $col $n_pad $y_track($net)
+            run m3 $col $n_pad $y_track($net) $net
+            reach $net $col
+        }
+        incr k
+    }
+    lassign [dict get $dev($name) bar] b1 b2
+    vwire m1 $x $b1 $y_track($gate) 0.16
+    run m1 $x $b1 $y_track($gate) $gate
+    reach $gate $x
+    set gate_at($name) $x
+
+    lassign $nets($pname) drain gate source
+    lassign $device($pname) cell w l nf
+    set top [expr {$p_bottom + $w / $nf}]
+    set pad [expr {$top + 0.25}]
+    set dev($pname) [mos $pname $x $p_bottom bottom]
+    set k 0
+    foreach col [dict get $dev($pname) cols] {
+        set net [expr {$k % 2 ? $drain : $source}]
+        if {$net eq "VDD"} {
+            stripe_to $dev($pname) $k [expr {$y_vdd + $rail_height / 2}]
+        } else {
+            stripe_to $dev($pname) $k $pad
+            via $col $pad 1 3 down
+            vwire m3 $col $pad $y_track($net)
+            run m3 $col $y_track($net) $pad $net
+            reach $net $col
+        }
+        incr k
+    }
+    lassign [dict get $dev($pname) bar] b1 b2
+    vwire m1 $x $b2 $y_track($gate) 0.16
+    run m1 $x $y_track($gate) $b2 $gate
+    reach $gate $x
+    set gate_at($pname) $x
+
+    set x [expr {$x + $half}]
+}
+if {[llength $clashes]} {
+    error "channel runs too close:\n[join $clashes \n]"
+}
+set width [expr {$x + 1.5}]
+
+# ---------------------------------------------------------------------------
+# Channel
+# ---------------------------------------------------------------------------
+# The gate ties of MSTN and MSTP use a VDD and a VSS track, joined to their
+# rails on Metal3 at the left edge.
+
+set x_vss_tie 0.7
+set x_vdd_tie 1.2
+reach VSS $x_vss_tie
+reach VDD $x_vdd_tie
+via $x_vss_tie [expr {$y_vss + 1.0}] 1 3
+vwire m3 $x_vss_tie [expr {$y_vss + 1.0}] $y_track(VSS)
+via $x_vss_tie $y_track(VSS) 2 3
+via $x_vdd_tie [expr {$y_vdd + 1.5}] 1 3
+vwire m3 $x_vdd_tie $y_track(VDD) [expr {$y_vdd + 1.5}]
+via $x_vdd_tie $y_track(VDD) 2 3
+
+# SAEN's track starts where SAENB's does, so that the two lines run side
+# by side over one length and carry the same wire to the row.
+lappend reaches(SAEN) [tcl::mathfunc::min {*}$reaches(SAENB)]
+
+foreach net $tracks {
+    set xs $reaches($net)
+    if {$net in $inputs} {
+        lappend xs 0
+    }
+    if {$net in $outputs} {
+        lappend xs $width
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    hwire m2 $y_track($net) [expr {max(0, $x1 - 0.145)}] [expr {min($width, $x2 + 0.145)}]
+}
+
+# track ends: a gate meets its track through Via1, a drain or source
+# through Via2
+foreach name [array names gate_at] {
+    lassign $nets($name) drain gate source
+    via $gate_at($name) $y_track($gate) 1 2
+    lappend pads($gate) [list $gate_at($name) m2]
+}
+# Two Via2 of one net closer than their space become one, and the Metal3
+# fill below joins the pads.
+foreach other [lsort -real -index 1 $runs] {
+    lassign $other layer x low high net
+    if {$layer eq "m3"} {
+        if {![info exists last_via($net)] || $x - $last_via($net) > 0.45} {
+            via $x $y_track($net) 2 3
+            set last_via($net) $x
+        } else {
+            rect m3 [expr {$x - 0.145}] [expr {$y_track($net) - 0.145}] \
+                [expr {$x + 0.145}] [expr {$y_track($net) + 0.145}]
+        }
+        lappend pads($net) [list $x m3]
+    }
+}
+
+# Pads of one net closer than a pad and a space leave a notch, so the gap
+# between them is filled.
+foreach net [array names pads] {
+    set y $y_track($net)
+    set previous {}
+    foreach pad [lsort -real -index 0 $pads($net)] {
+        lassign $pad x layer
+        if {[llength $previous]} {
+            lassign $previous x0 layer0
+            if {$x - $x0 < 0.6} {
+                rect m2 $x0 [expr {$y - 0.145}] $x [expr {$y + 0.145}]
+                if {$layer eq "m3" && $layer0 eq "m3"} {
+                    rect m3 $x0 [expr {$y - 0.145}] $x [expr {$y + 0.145}]
+                }
+            }
+        }
+        set previous $pad
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Rails and wells
+# ---------------------------------------------------------------------------
+# Each rail carries its tie strip on the edge facing the devices.
+
+foreach {y tie contact} [list [expr {$y_vss + $rail_height - 0.5}] psd psc $y_vdd nsd nsc] {
+    rect $tie 0.4 [expr {$y + 0.1}] [expr {$width - 0.4}] [expr {$y + 0.4}]
+    rect $contact 0.47 [expr {$y + 0.17}] [expr {$width - 0.47}] [expr {$y + 0.33}]
+}
+rect m1 0 $y_vss $width [expr {$y_vss + $rail_height}]
+rect m1 0 $y_vdd $width [expr {$y_vdd + $rail_height}]
+rect nwell 0 $well_low $width $well_high
+
+# ---------------------------------------------------------------------------
+# Pins, in the order of the subcircuit
+# ---------------------------------------------------------------------------
+
+foreach name {RWLEN PREN SAE MRG DONE SAED FSHI} {
+    set y $y_track($name)
+    pin $name m2 0 [expr {$y - 0.12}] 0.4 [expr {$y + 0.12}]
+}
+foreach name {RWL PRE SAEN SAENB LDNB LDMB} {
+    set y $y_track($name)
+    pin $name m2 [expr {$width - 0.4}] [expr {$y - 0.12}] $width [expr {$y + 0.12}]
+}
+set y $y_track(DVALID)
+pin DVALID m2 0 [expr {$y - 0.12}] 0.4 [expr {$y + 0.12}]
+pin VDD m1 0 $y_vdd 0.4 [expr {$y_vdd + $rail_height}]
+pin VSS m1 0 $y_vss 0.4 [expr {$y_vss + $rail_height}]
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+select top cell
+puts [format "rddrv: width %.2f um, height %.2f um" $width [expr {$height - $y_vss}]]
+set written {sorfuse_rddrv}
+foreach key [array names made] {
+    lappend written $made($key)
+}
+set handle [open rddrv_cells.txt w]
+puts $handle $written
+close $handle
+writeall force {*}$written
+gds write sorfuse_rddrv.gds
+quit -noprompt
