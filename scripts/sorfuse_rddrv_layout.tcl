@@ -26,25 +26,25 @@ set column_table {
     MPCN   3.0   0.13  1   PN2     HOLD    VSS      MPCP   2.0   0.13  1   PRE1    HOLD    VDD
     MP1N   0.5   0.13  1   PRE2    PRE1    VSS      MP1P   1.0   0.13  1   PRE2    PRE1    VDD
     MP2N   2.0   0.13  1   PRE     PRE2    VSS      MP2P   4.0   0.13  2   PRE     PRE2    VDD
-    MRIN   0.5   0.13  1   RWLENB  RWLEN   VSS      MRIP   1.0   0.13  1   RWLENB  RWLEN   VDD
     MMIN   0.5   0.13  1   MRGB    MRG     VSS      MMIP   1.0   0.13  1   MRGB    MRG     VDD
-    MNAN   6.0   0.13  2   LDNB    RWLON   LN       MNAP   3.0   0.13  1   LDNB    RWLON   VDD
-    MNBN   6.0   0.13  2   LN      MRGB    LN2      MNBP   3.0   0.13  1   LDNB    MRGB    VDD
     MNCN   6.0   0.13  2   LN2     HOLD    VSS      MNCP   3.0   0.13  1   LDNB    HOLD    VDD
-    MMAN   6.0   0.13  2   LDMB    RWLON   LM       MMAP   3.0   0.13  1   LDMB    RWLON   VDD
-    MMBN   6.0   0.13  2   LM      MRG     LM2      MMBP   3.0   0.13  1   LDMB    MRG     VDD
+    MNBN   6.0   0.13  2   LN      MRGB    LN2      MNBP   3.0   0.13  1   LDNB    MRGB    VDD
     MMCN   6.0   0.13  2   LM2     HOLD    VSS      MMCP   3.0   0.13  1   LDMB    HOLD    VDD
-    MRAN   2.0   0.13  1   HOLD    RWLENB  RN       MRAP   2.0   0.13  1   HOLD    RWLENB  VDD
+    MMBN   6.0   0.13  2   LM      MRG     LM2      MMBP   3.0   0.13  1   LDMB    MRG     VDD
     MRBN   2.0   0.13  1   RN      SAENB   VSS      MRBP   2.0   0.13  1   HOLD    SAENB   VDD
-    MRFN   1.0   0.13  1   RWLON   FSHI    VSS      MRFP   6.0   0.13  2   RVP     FSHI    VDD
+    MRAN   2.0   0.13  1   HOLD    RWLENB  RN       MRAP   2.0   0.13  1   HOLD    RWLENB  VDD
+    MRIN   0.5   0.13  1   RWLENB  RWLEN   VSS      MRIP   1.0   0.13  1   RWLENB  RWLEN   VDD
     MRCN   3.0   0.13  1   RWLON   RWLENB  RC1      MRCP   2.0   0.13  1   RWLON   RWLENB  RVP
     MRDN   3.0   0.13  1   RC1     SAENB   RC2      MRDP   2.0   0.13  1   RWLON   SAENB   RVP
     MREN   3.0   0.13  1   RC2     PRE     VSS      MREP   2.0   0.13  1   RWLON   PRE     RVP
-    MRPN   0.15  0.3   1   RWLP    RWLON   VSS      MRPP   1.0   0.13  1   RWLP    RWLON   VDD
+    MRFN   1.0   0.13  1   RWLON   FSHI    VSS      MRFP   6.0   0.13  2   RVP     FSHI    VDD
+    MNAN   6.0   0.13  2   LDNB    RWLON   LN       MNAP   3.0   0.13  1   LDNB    RWLON   VDD
+    MMAN   6.0   0.13  2   LDMB    RWLON   LM       MMAP   3.0   0.13  1   LDMB    RWLON   VDD
     MRNN   1.0   0.13  1   RWLN    RWLON   VSS      MRNP   0.6   0.13  1   RWLN    RWLON   VDD
+    MRPN   0.15  0.3   1   RWLP    RWLON   VSS      MRPP   1.0   0.13  1   RWLP    RWLON   VDD
+    MR2N   3.5   0.13  1   RWL     RWLN    VSS      MR2P   8.0   0.13  2   RWL     RWLP    VDD
     MSTN   1.0   0.13  1   SAE     VDD     SAE2     MSTP   2.0   0.13  1   SAE     VSS     SAE2
     MS1N   1.0   0.13  1   SAE1    SAE     VSS      MS1P   4.0   0.13  1   SAE1    SAE     VDD
-    MR2N   3.5   0.13  1   RWL     RWLN    VSS      MR2P   8.0   0.13  2   RWL     RWLP    VDD
     MSBN   4.0   0.13  2   SAENB   SAE2    VSS      MSBP   10.0  0.13  2   SAENB   SAE2    VDD
     MSAN   4.0   0.13  2   SAEN    SAE1    VSS      MSAP   10.0  0.13  2   SAEN    SAE1    VDD
 }
@@ -67,10 +67,13 @@ set generator_extra {MRPN {polycov 20 conn_gates 0}}
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
-# Left to right: DVALID gate, PRE logic and buffer, RWLEN and MRG
-# inverters, the two load switch NAND3s, the HOLD NAND, the RWLON gate
-# and its pre-drivers, the SAE first stages, then the RWL, SAENB and SAEN
-# output stages at the right edge, where the read row's pins are. SAENB and
+# Left to right: DVALID gate, PRE logic and buffer, MRG inverter, the
+# lower devices of the load switch NAND3s, then the RWL path closely
+# packed (HOLD NAND, RWLEN inverter, RWLON gate and its loads, RWLN and
+# RWLP pre-drivers, RWL output stage), and the SAE stages at the right
+# edge, where the read row's pins are. RWLENB, RWLON and RWLP span as few
+# columns as their devices allow, because their wire delays RWL: MRIN is
+# small, and MRPN pulls RWLP down slowly on purpose. SAENB and
 # SAEN sit side by side in the same orientation, as do their first stages
 # (MSTN, MSTP against MS1N, MS1P).
 
@@ -85,11 +88,11 @@ set tracks {
     RN PN2 LN2 LM2 PRE RWL
     LN LM PN RC1 RC2 DVM HOLD RWLENB PRENB MRGB SAE2 SAE1 SAEN SAENB
     PRE1 PRE2 LDNB LDMB
-    RWLON RWLN RWLP DVN DVALID VDD VSS RWLEN PREN SAE MRG DONE SAED FSHI RVP
+    RWLON RWLN DVN DVALID VDD VSS RWLEN PREN SAE MRG DONE SAED FSHI RWLP RVP
 }
 set track_pitch 0.5
 set pinned {PRE 8.085 RWL 8.635 SAEN 15.51 SAENB 16.01 LDNB 17.51 LDMB 18.01}
-set inputs  {RWLEN PREN SAE MRG DONE SAED FSHI DVALID}
+set inputs  {RWLEN PREN MRG DONE SAED FSHI DVALID}
 set outputs {RWL PRE SAEN SAENB LDNB LDMB}
 
 # Rails are 3 um of Metal1. The driver draws at most 2.3 mA from either
@@ -305,6 +308,13 @@ foreach name $n_names pname $p_names {
 
     set x [expr {$x + $half}]
 }
+# SAE enters from the top edge on MSTP's SAE column, which saves the
+# sense enable a track across the whole cell.
+set x_sae [lindex [dict get $dev(MSTP) cols] 1]
+set y_sae [expr {[dict get $dev(MSTP) top] + 0.25}]
+vwire m3 $x_sae $y_sae $height
+run m3 $x_sae $y_sae $height SAE
+
 if {[llength $clashes]} {
     error "channel runs too close:\n[join $clashes \n]"
 }
@@ -326,10 +336,6 @@ via $x_vss_tie $y_track(VSS) 2 3
 via $x_vdd_tie [expr {$y_vdd + 1.5}] 1 3
 vwire m3 $x_vdd_tie $y_track(VDD) [expr {$y_vdd + 1.5}]
 via $x_vdd_tie $y_track(VDD) 2 3
-
-# SAEN's track starts where SAENB's does, so that the two lines run side
-# by side over one length and carry the same wire to the row.
-lappend reaches(SAEN) [tcl::mathfunc::min {*}$reaches(SAENB)]
 
 foreach net $tracks {
     set xs $reaches($net)
@@ -405,6 +411,10 @@ rect nwell 0 $well_low $width $well_high
 # ---------------------------------------------------------------------------
 
 foreach name {RWLEN PREN SAE MRG DONE SAED FSHI} {
+    if {$name eq "SAE"} {
+        pin SAE m3 [expr {$x_sae - 0.1}] [expr {$height - 0.3}] [expr {$x_sae + 0.1}] $height
+        continue
+    }
     set y $y_track($name)
     pin $name m2 0 [expr {$y - 0.12}] 0.4 [expr {$y + 0.12}]
 }
