@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ      := build/rtl/sorfuse_seq.spice
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RDROW    := build/rdrow/sorfuse_rdrow.spice
-MERGED   := build/extracted/sorfuse_rdrow_merged.spice
+MERGED   := build/extracted/sorfuse_rdrow_merged.spice build/extracted/sorfuse_rddrv_merged.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl flow layout picture test tests signoff mc crossings stepcheck plots clean
@@ -46,19 +46,22 @@ flow:
 # build/layout, so it runs first.
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/sorfuse_rdrow.gds build/layout/sorfuse_tripref.gds build/layout/sorfuse_fsdet.gds
+	rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/rdrow_layout.tcl </dev/null
 	test -s build/layout/sorfuse_rdrow.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/tripref_layout.tcl </dev/null
 	test -s build/layout/sorfuse_tripref.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/sorfuse_fsdet_layout.tcl </dev/null
 	test -s build/layout/sorfuse_fsdet.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/sorfuse_rddrv_layout.tcl </dev/null
+	test -s build/layout/sorfuse_rddrv.gds
 
-# pictures of the read row and the trip reference
+# pictures of the drawn leaves
 picture: layout
 	klayout -zz -r scripts/rdrow_png.py
 	klayout -zz -r scripts/tripref_png.py
 	klayout -zz -r scripts/sorfuse_fsdet_png.py
+	klayout -zz -r scripts/sorfuse_rddrv_png.py
 
 # Read row schematic with the leaves inside it, for the layout checks. Its
 # cparasitic wire loads are dropped, because LVS refuses ideal elements and
@@ -72,17 +75,18 @@ $(RDROW): spice/sorfuse_rdrow.spice build/xschem/sorfuse_rdcol.spice \
 # fingers of each device joined as the schematics draw them (ng), which
 # halves the row's device count. layout always redraws, so the extractions
 # are always renewed.
-build/extracted/%_merged.spice: layout scripts/merge_fingers.tcl
+build/extracted/%_merged.spice: netlists layout scripts/merge_fingers.tcl
 	signoff extract signoff/$*.toml $*
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
-$(MERGED): $(RDROW)
+build/extracted/sorfuse_rdrow_merged.spice: $(RDROW)
 
 tests: netlists rtl layout
 	tclsh tests/run.tcl
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rdrow.gds sorfuse_rdrow
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_tripref.gds sorfuse_tripref
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_fsdet.gds sorfuse_fsdet
+	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rddrv.gds sorfuse_rddrv
 
 # The configurations run side by side, each into its own log, which is
 # printed when all have ended; any that fails fails the target.
