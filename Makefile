@@ -50,11 +50,14 @@ layout:
 	test -s build/layout/sorfuse_rdrow.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/tripref_layout.tcl </dev/null
 	test -s build/layout/sorfuse_tripref.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/sorfuse_pgdrv_layout.tcl </dev/null
+	test -s build/layout/sorfuse_pgdrv.gds
 
 # pictures of the read row and the trip reference
 picture: layout
 	klayout -zz -r scripts/rdrow_png.py
 	klayout -zz -r scripts/tripref_png.py
+	klayout -zz -r scripts/sorfuse_pgdrv_png.py
 
 # Read row schematic with the leaves inside it, for the layout checks. Its
 # cparasitic wire loads are dropped, because LVS refuses ideal elements and
@@ -68,6 +71,7 @@ tests: netlists rtl layout
 	tclsh tests/run.tcl
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rdrow.gds sorfuse_rdrow
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_tripref.gds sorfuse_tripref
+	tclsh scripts/layout_rules.tcl build/layout/sorfuse_pgdrv.gds sorfuse_pgdrv
 
 # The configurations run side by side, each into its own log, which is
 # printed when all have ended; any that fails fails the target.

@@ -41,6 +41,9 @@ Va2  a2_s    0 dc 0
 Vfs fsource_s 0 pwl(0 0 10n 0 210n {vfs})
 Rfs fsource_s fsource 2
 
+* AC probe on bit 0's fuse node, idle in the transient
+Icfn 0 xdut.fn0 dc 0 ac 1
+
 * Select registers power up selecting. Their slave latches are set through
 * the instance names that synthesis gives each register.
 .ic v(xdut.xseq.pgm_reg)={vdd}    v(xdut.xseq.xpgm_reg.net5)={vdd} v(xdut.xseq.xpgm_reg.net2)=0
@@ -63,7 +66,7 @@ Rfs fsource_s fsource 2
 * Saved nodes
 * ---------------------------------------------------------------------------
 
-.save v(fsource) v(vdd) v(vss) v(xdut.sel3)
+.save v(fsource) v(vdd) v(vss) v(xdut.sel3) v(xdut.fn0)
 + i(v.xdut.xbit0.xfuse.vsense) i(v.xdut.xbit1.xfuse.vsense)
 + i(v.xdut.xbit2.xfuse.vsense) i(v.xdut.xbit3.xfuse.vsense)
 + i(v.xdut.xbit4.xfuse.vsense) i(v.xdut.xbit5.xfuse.vsense)
@@ -201,6 +204,16 @@ print i_startup
 print v_lv_max
 print v_hv_short_vds
 print v_hv_short_vdg
+
+* Fuse node capacitance of bit 0, from the imaginary part of the admittance
+* that the probe sees. The operating point is the bench's start, with
+* FSOURCE at 0 V and the driver off, where FN sits at the read's bias. It
+* holds the program NMOS, the read NMOS, every wire on FN and the fuse
+* model's own nodes; the fuse's conductance stays in the real part, so
+* 1 GHz keeps the two within a decade.
+ac lin 1 1g 1g
+let c_fn = imag(1 / v(xdut.fn0)) / (2 * pi * 1e9) * 1e15
+print c_fn
 .endc
 
 .end

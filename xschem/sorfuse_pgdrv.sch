@@ -89,14 +89,6 @@ C {lab_pin.sym} 2160 -70 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -100 0 0 {name=l47 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2160 -100 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {100u in 20 fingers: 21 mA at 3.0 V, ss, 85 C, and 46 fF on FN} 2180 -92 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 -100 0 0 {name=CFN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 -130 0 0 {name=l49 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 2400 -70 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {10f, program NMOS to fuse wire} 2420 -92 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 60 0 0 {name=CPG model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 30 0 0 {name=l51 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 2400 90 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {5f, program gate wire} 2420 68 0 0 0.15 0.15 {}
 T {select load} 200 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=MCN l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 170 0 0 {name=l53 sig_type=std_logic lab=VSS}
