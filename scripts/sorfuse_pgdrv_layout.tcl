@@ -46,8 +46,8 @@ set rows {
     PA    {MLP1 0.0 MLP2 0.6}            bottom  FSOURCE   A
     PB    {MB1P 0.0 MB2P 0.7}            top     FSOURCE   B
     B     {MB1N 0.0 MB2N 0.7 MH 0.7}     bottom  VSS       B
-    C     {MIN 0.0 MCN 1.0}              top     VSS       C
-    D     {MIP 0.0 MCP 1.0}              bottom  VDD       C
+    C     {MIN 0.0 MCN 0.7}              top     VSS       C
+    D     {MIP 0.0 MCP 0.7}              bottom  VDD       C
 }
 
 # Metal2 tracks of each channel, from the bottom up
@@ -60,8 +60,8 @@ set track_pitch 0.5
 
 # Every row starts at this diffusion edge, right of the Metal3 jumpers that
 # carry SEL, SELB, LS and PG between the channels.
-set row_left 2.45
-set jumper_x {SEL 0.45 SELB 0.97 LS 1.49 PG 2.01}
+set row_left 2.36
+set jumper_x {SEL 0.4 SELB 0.905 LS 1.41 PG 1.915}
 
 # Cell width is the read row's column pitch, so every driver sits under its
 # own column, and FN leaves the top edge where the row's FN pin enters.
@@ -215,7 +215,7 @@ proc place_tracks {channel y0} {
 }
 
 # level shifter: VSS rail, NMOS, channel A, PMOS, FSOURCE rail
-set y_rail(R0) 0.3
+set y_rail(R0) 0.0
 set y_row(A)   [expr {$y_rail(R0) + $rail_height + 0.6}]
 set top_a      [place_tracks A [expr {$y_row(A) + [max_width $row_names(A)] + 0.30 + 0.75}]]
 set y_row(PA)  [expr {$top_a + 0.9}]
