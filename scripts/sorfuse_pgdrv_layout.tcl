@@ -69,17 +69,17 @@ set width    9.6
 set fn_x     3.0
 
 # Program NMOS, 20 fingers of 5 um turned on their side, so the fingers
-# stack up the cell. X is the centre of the diffusion across the fingers.
+# stack up the cell. mp_x is the centre of the diffusion across them.
 set mp_w      5.0
 set mp_l      0.6
 set mp_nf     20
 set mp_x      6.3
 
-# FN spine on Metal2. The pulse is one event of some hundred ns in a
-# bit's life, so the electromigration limits of the SG13G2 Process
-# Specification (section 2.15, 11 years at 105 C) do not bind it. The spine
-# is sized so that its resistance stays under 1 ohm against the 100 ohm
-# fuse, and every added fF on FN adds unselected-cell current.
+# FN spine on Metal2. FN carries program current only in its own bit's
+# single program pulse, so the electromigration limits of the SG13G2
+# Process Specification (section 2.15, 11 years at 105 C) do not bind it.
+# The spine is 1 um wide, about 1 ohm in series with the 100 ohm fuse, and
+# no wider, because every fF on FN adds unselected-cell current.
 set fn_width  1.0
 
 # ---------------------------------------------------------------------------
@@ -431,7 +431,7 @@ set mp_high  [expr {$mp_y + $mp_half}]
 # Source stripes take Via2 to Via4 along their whole length, so that no
 # metal up to Metal5 carries more than the current of a short piece of
 # stripe. Each stripe holds twelve cuts a level, 4.8 mA against the 3 mA
-# of two fingers at the fast corner (0.4 mA a cut in the SG13G2 Process
+# of two fingers at 30 mA (0.4 mA a cut in the SG13G2 Process
 # Specification, section 2.15).
 set fn_stripes {}
 for {set k 0} {$k <= $mp_nf} {incr k} {
@@ -461,7 +461,7 @@ rect m3 [expr {$x_turn - 0.1}] [expr {$y_pg - 0.12}] $gate_x [expr {$y_pg + 0.12
 rect m1 [expr {$gate_x - 0.08}] $y_pg [expr {$gate_x + 0.08}] [expr {$mp_low + 0.5}]
 via $gate_x $y_pg 1 3
 
-# substrate ties left of the spine, within 6 um of every finger
+# substrate ties left of the spine, within 8 um of every finger
 set tie_x1 0.5
 set tie_x2 1.4
 rect psd $tie_x1 $mp_low [expr {$tie_x2}] $mp_high
