@@ -16,7 +16,7 @@ set device_table {
     MLP2    hv_pmos    0.3    2.0    1    LSB     {LS FSOURCE}
     MB1P    hv_pmos    1.0    0.5    1    LS      {FSOURCE PGB}
     MB2P    hv_pmos    1.0    0.5    1    PGB     {PG FSOURCE}
-    MB1N    hv_nmos    1.0    0.6    1    LS      {PGB VSS}
+    MB1N    hv_nmos    1.0    0.6    1    LS      {VSS PGB}
     MB2N    hv_nmos    2.0    0.6    1    PGB     {VSS PG}
     MH      hv_nmos    2.0    0.6    1    SELB    {PG VSS}
     MIN     lv_nmos    0.15   0.13   1    SEL     {VSS SELB}
@@ -50,18 +50,21 @@ set rows {
     D     {MIP 0.0 MCP 0.7}              bottom  VDD       C
 }
 
-# Metal2 tracks of each channel, from the bottom up
+# Metal2 tracks of each channel, from the bottom up. SEL never runs beside
+# SELB, and SELB never beside LSB or PGB: those edges would drive the thin
+# oxide nodes past their rails (C's middle track stays empty).
 set channel_tracks {
-    A {SEL SELB LSB LS}
+    A {SEL LSB LS SELB}
     B {LS PGB PG SELB}
-    C {SEL SELB}
+    C {SEL none SELB}
 }
 set track_pitch 0.5
 
 # Every row starts at this diffusion edge, right of the Metal3 jumpers that
-# carry SEL, SELB, LS and PG between the channels.
+# carry SEL, SELB, LS and PG between the channels. SEL and SELB lie at
+# either end, and next to SELB only PG, which moves against it.
 set row_left 2.36
-set jumper_x {SEL 0.4 SELB 0.905 LS 1.41 PG 1.915}
+set jumper_x {SEL 0.4 LS 0.905 PG 1.41 SELB 1.915}
 
 # Cell width is the read row's column pitch, so every driver sits under its
 # own column, and FN leaves the top edge where the row's FN pin enters.
