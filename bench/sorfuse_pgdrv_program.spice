@@ -123,12 +123,12 @@ print i_off
 print i_unsel
 print i_startup
 
-* Fuse node capacitance of bit 0, from the imaginary part of the admittance
-* that the probe sees. The operating point is the bench's start, with
-* FSOURCE at 0 V and the driver off, where FN sits at the read's bias. It
-* holds the program NMOS, the read NMOS, every wire on FN and the fuse
-* model's own nodes; the fuse's conductance stays in the real part, so
-* 1 GHz keeps the two within a decade.
+* Fuse node capacitance of bit 0 in fF, from the imaginary part of the
+* admittance that the probe sees at 1 GHz, the scale of FSOURCE's step.
+* The operating point is the bench's start: FSOURCE at 0 V, every driver
+* off and FN at 0 V, as in a read. It counts the program NMOS, the read
+* NMOS and every wire on FN. The bench fuse has no capacitance, and its
+* conductance stays in the real part.
 ac lin 1 1g 1g
 let c_fn = imag(1 / v(xdut.fn0)) / (2 * pi * 1e9) * 1e15
 print c_fn
