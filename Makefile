@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SEQ      := build/rtl/sorfuse_seq.spice
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RDROW    := build/rdrow/sorfuse_rdrow.spice
-MERGED   := build/extracted/sorfuse_rdrow_merged.spice build/extracted/sorfuse_rddrv_merged.spice
+MERGED   := $(patsubst %,build/extracted/%_merged.spice,sorfuse_rdrow sorfuse_rddrv sorfuse_pgdrv)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl flow layout picture test tests signoff mc crossings stepcheck plots clean
@@ -55,6 +55,8 @@ layout:
 	test -s build/layout/sorfuse_fsdet.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/sorfuse_rddrv_layout.tcl </dev/null
 	test -s build/layout/sorfuse_rddrv.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/sorfuse_pgdrv_layout.tcl </dev/null
+	test -s build/layout/sorfuse_pgdrv.gds
 
 # pictures of the drawn leaves
 picture: layout
@@ -62,6 +64,7 @@ picture: layout
 	klayout -zz -r scripts/tripref_png.py
 	klayout -zz -r scripts/sorfuse_fsdet_png.py
 	klayout -zz -r scripts/sorfuse_rddrv_png.py
+	klayout -zz -r scripts/sorfuse_pgdrv_png.py
 
 # Read row schematic with the leaves inside it, for the layout checks. Its
 # cparasitic wire loads are dropped, because LVS refuses ideal elements and
@@ -87,6 +90,7 @@ tests: netlists rtl layout
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_tripref.gds sorfuse_tripref
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_fsdet.gds sorfuse_fsdet
 	tclsh scripts/layout_rules.tcl build/layout/sorfuse_rddrv.gds sorfuse_rddrv
+	tclsh scripts/layout_rules.tcl build/layout/sorfuse_pgdrv.gds sorfuse_pgdrv
 
 # The configurations run side by side, each into its own log, which is
 # printed when all have ended; any that fails fails the target.
