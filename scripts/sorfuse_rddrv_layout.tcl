@@ -17,8 +17,8 @@ file delete build/layout/sorfuse_rddrv.gds
 
 #   nmos   w     l     nf  drain   gate    source   pmos   w     l     nf  drain   gate    source
 set column_table {
-    MVBN   1.0   0.13  1   DVM     SAED    VSS      MVBP   1.0   0.13  1   DVN     SAED    VDD
-    MVAN   1.0   0.13  1   DVN     DONE    DVM      MVAP   1.0   0.13  1   DVN     DONE    VDD
+    MVBN   2.0   0.13  1   DVM     SAED    VSS      MVBP   1.0   0.13  1   DVN     SAED    VDD
+    MVAN   2.0   0.13  1   DVN     DONE    DVM      MVAP   1.0   0.13  1   DVN     DONE    VDD
     MVON   1.0   0.13  1   DVALID  DVN     VSS      MVOP   2.0   0.13  1   DVALID  DVN     VDD
     MPIN   0.5   0.13  1   PRENB   PREN    VSS      MPIP   1.0   0.13  1   PRENB   PREN    VDD
     MPAN   3.0   0.13  1   PRE1    PRENB   PN       MPAP   2.0   0.13  1   PRE1    PRENB   VDD
@@ -33,7 +33,7 @@ set column_table {
     MMBN   6.0   0.13  2   LM      MRG     LM2      MMBP   3.0   0.13  1   LDMB    MRG     VDD
     MRBN   2.0   0.13  1   RN      SAENB   VSS      MRBP   2.0   0.13  1   HOLD    SAENB   VDD
     MRAN   2.0   0.13  1   HOLD    RWLENB  RN       MRAP   2.0   0.13  1   HOLD    RWLENB  VDD
-    MRIN   0.5   0.13  1   RWLENB  RWLEN   VSS      MRIP   1.0   0.13  1   RWLENB  RWLEN   VDD
+    MRIN   1.5   0.13  1   RWLENB  RWLEN   VSS      MRIP   2.0   0.13  1   RWLENB  RWLEN   VDD
     MRCN   3.0   0.13  1   RWLON   RWLENB  RC1      MRCP   2.0   0.13  1   RWLON   RWLENB  RVP
     MRDN   3.0   0.13  1   RC1     SAENB   RC2      MRDP   2.0   0.13  1   RWLON   SAENB   RVP
     MREN   3.0   0.13  1   RC2     PRE     VSS      MREP   2.0   0.13  1   RWLON   PRE     RVP
@@ -72,8 +72,8 @@ set generator_extra {MRPN {polycov 20 conn_gates 0}}
 # packed (HOLD NAND, RWLEN inverter, RWLON gate and its loads, RWLN and
 # RWLP pre-drivers, RWL output stage), and the SAE stages at the right
 # edge, where the read row's pins are. RWLENB, RWLON and RWLP span as few
-# columns as their devices allow, because their wire delays RWL: MRIN is
-# small, and MRPN pulls RWLP down slowly on purpose. SAENB and
+# columns as their devices allow, because their wire delays RWL, and MRPN
+# pulls RWLP down slowly on purpose. SAENB and
 # SAEN sit side by side in the same orientation, as do their first stages
 # (MSTN, MSTP against MS1N, MS1P).
 

@@ -74,14 +74,14 @@ C {lab_pin.sym} -420 440 0 0 {name=l907 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 440 0 0 {name=l908 sig_type=std_logic lab=VDD}
 T {one stage delay, as MS1P} -360 448 0 0 0.15 0.15 {}
 T {read hold: RWLEN high or SAENB low} 700 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1u: RWLEN inverter, light load} 780 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -160 0 0 {name=MRIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u: RWLENB ends the read, about 9u of gates and the channel wire} 780 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 -130 0 0 {name=l25 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 -190 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -160 0 0 {name=l27 sig_type=std_logic lab=RWLEN}
 C {lab_pin.sym} 760 -160 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5u: half of MRIP} 780 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -40 0 0 {name=MRIN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5u: RWLENB falls first on the way to RWL, 0.2 ns slower at ss_cold with 0.5u once drawn} 780 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 -70 0 0 {name=l29 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 -10 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -40 0 0 {name=l31 sig_type=std_logic lab=RWLEN}
@@ -343,18 +343,18 @@ C {lab_pin.sym} 3820 -40 0 0 {name=l405 sig_type=std_logic lab=SAED}
 C {lab_pin.sym} 3860 -10 0 0 {name=l406 sig_type=std_logic lab=DVN}
 C {lab_pin.sym} 3860 -40 0 0 {name=l407 sig_type=std_logic lab=VDD}
 T {1u: on the DVALID path} 3880 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 80 0 0 {name=MVAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 80 0 0 {name=MVAN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 50 0 0 {name=l408 sig_type=std_logic lab=DVN}
 C {lab_pin.sym} 3820 80 0 0 {name=l409 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 3860 110 0 0 {name=l410 sig_type=std_logic lab=DVM}
 C {lab_pin.sym} 3860 80 0 0 {name=l411 sig_type=std_logic lab=VSS}
-T {1u: on the DVALID path} 3880 88 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 200 0 0 {name=MVBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: series pair pulls DVN down, DVALID rises on it} 3880 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 200 0 0 {name=MVBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 170 0 0 {name=l412 sig_type=std_logic lab=DVM}
 C {lab_pin.sym} 3820 200 0 0 {name=l413 sig_type=std_logic lab=SAED}
 C {lab_pin.sym} 3860 230 0 0 {name=l414 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3860 200 0 0 {name=l415 sig_type=std_logic lab=VSS}
-T {1u: on the DVALID path} 3880 208 0 0 0.15 0.15 {}
+T {2u: as MVAN} 3880 208 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3840 320 0 0 {name=MVOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3860 290 0 0 {name=l416 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3820 320 0 0 {name=l417 sig_type=std_logic lab=DVN}
