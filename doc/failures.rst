@@ -1075,3 +1075,95 @@ Status
    out_of_reach in the project's configuration with these three records,
    and stays printed as unmet with its figure from the CI run.
 
+
+7 Every leaf drawn
+==================
+
+7.1 Read driver vias too close on one track
+-------------------------------------------
+
+Symptom
+   The first drawing of the read driver failed V2.b at four places, one
+   of them at (47.40, 8.635) on RWL (signoff run of its configuration).
+
+Cause
+   Where an NMOS column and a PMOS column of the same net have different
+   finger counts, their Via2 landed 0.255 um apart on one channel track.
+
+Fix
+   A second Via2 within 0.45 um of another on the same net is left out,
+   and Metal3 joins the two pads.
+
+7.2 DVALID late at ss_cold through the drawn read driver
+--------------------------------------------------------
+
+Symptom
+   With the drawn read driver in the macro, dvalid_access was 8.025 ns at
+   ss_cold against 8 ns, where the schematic driver gave 7.829 ns
+   (signoff sim read, ss_cold, first drawing).
+
+Cause
+   Wire on the RWL chain and on SAE: the SAE input track ran 45 um from
+   the left edge (19 fF), the SAEN track was stretched to SAENB's length,
+   and RWLENB, driven by the 0.5u MRIN, crossed several columns. The DVALID
+   gate was 73 ps slower from SAED at ss_cold.
+
+Fix
+   The RWL path is packed into adjacent columns, the SAE pin sits on the
+   top edge over its first stage (9.8 fF) and the SAEN track is no longer
+   stretched: 7.940 ns. The RWLEN inverter went to 1.5u/2u, which brought
+   access at ss_cold from 6.206 to 6.118 ns but left DVALID unchanged
+   (7.924 ns), since DVALID waits for the sequencer's DONE and the SAEN
+   return. The DVALID NAND's series NMOS went from 1u to 2u: 7.873 ns at
+   ss_cold and 7.311 ns at ff_hot, with DVALID still 0.093 ns after SAEN's
+   fall at the far end at ff_hot (signoff sim read, ss_cold and ff_hot,
+   commit of this change, with every leaf drawn).
+
+7.3 FSOURCE detector Metal1 area and a missed measure
+-----------------------------------------------------
+
+Symptom
+   DRC M1.d at (7.455, 1.39), and the measure of the falling trip found
+   nothing at every corner (signoff run of the detector's configuration).
+
+Cause
+   The Metal1 pad of the via on the output NMOS's drain was 0.084 um2,
+   below 0.09 um2. The transient ended at 9.2 us, before the falling ramp
+   ended at 10.2 us.
+
+Fix
+   The pad extends 0.21 um away from the gate, and the transient runs to
+   11.2 us.
+
+7.4 Select inverter output past VDD in the drawn program driver
+---------------------------------------------------------------
+
+Symptom
+   On the extracted program driver the selected bit's SELB passed VDD by
+   33 mV, and the thin-oxide stress rose to 1.2334 V at tt and 1.3584 V
+   at sf_cold (signoff sim program, first drawing).
+
+Cause
+   The SEL and SELB jumpers ran side by side on Metal3 with 4.6 fF between
+   them, so each SEL edge drove SELB outward.
+
+Fix
+   The jumpers and tracks are reordered so that SEL never runs beside
+   SELB, and SELB never beside LSB or PGB: 0.5 fF, and 1.2043 V at tt and
+   1.3246 V at sf_cold, where the schematic gave 1.2019 and 1.3222 V. The
+   stress at sf_cold and ff_hot stays out of reach for the reason of 4.1.
+
+7.5 Program driver wider than the column pitch
+----------------------------------------------
+
+Symptom
+   The first drawing of the program driver was 9.94 um wide against the
+   read row's 9.6 um pitch.
+
+Cause
+   The N-well margin of the select-load PMOS reached past the cell edge.
+
+Fix
+   Jumpers and device rows moved left and their gaps narrowed; the cell is
+   9.6 um wide, with FN on Metal2 at the x of the row's FN pin.
+
