@@ -876,6 +876,13 @@ Fix
    recover over nanoseconds. The tripref bench reads in normal mode only,
    so the kick row does not see it; it is listed in the README.
 
+   With every leaf drawn, a scratch copy of the tt tripref deck with MRG
+   high, so that every read of its burst is a margin read, showed VBIAS
+   16.7 mV below its settled value as the margin loads switch on in the
+   first read, and 3.1 mV above it after the burst; the same deck in
+   normal mode gave 2.9 and 3.1 mV (commit 676a2d4). The margin stacks
+   have no cancel capacitor yet.
+
 6.7 Phase margin at sf_cold after the replica's sense stage changed
 --------------------------------------------------------------------
 
