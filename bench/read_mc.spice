@@ -64,12 +64,12 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {rlow/1e3} {tset+26n} {rlow/1e3} {tset+27n} 
 * the loop holds at the replica inverter's threshold, when SAENB rises and
 * the latch holds. Positive when on the correct side.
 
-* The largest time step is 5 ns: the reference settles quietly for 1.2 us
-* before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
+* The largest time step is 3 ns, not the 5 ns of the other read benches:
+* with 5 ns one mismatch sample at fs_hot stopped on a time step too small
+* in its set-up read (failure log 7.6).
 
 .control
-tran 0.1n 1.21u 0 5n
+tran 0.1n 1.21u 0 3n
 
 let errors = 0
 let bl_margin = 1e3

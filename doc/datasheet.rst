@@ -65,8 +65,9 @@ The blocks are listed in the table below.
      - SystemVerilog
      - read sequencer and program select registers
    * - sorfuse_rddrv
-     - xschem leaf
-     - RWL, PRE, sense enable and load switch drivers, DVALID gate
+     - xschem leaf, drawn in Magic
+     - RWL, PRE, sense enable and load switch drivers, DVALID gate,
+       53.48 um by 37.81 um
    * - sorfuse_tripref
      - xschem leaf, drawn in Magic
      - reference resistor, threshold copy, error amplifier, 12 pF VBIAS
@@ -76,8 +77,9 @@ The blocks are listed in the table below.
      - eight sorfuse_rdcol columns, the sorfuse_rdrep replica and the
        sorfuse_rdend SAEN return, 115.2 um by 47.2 um
    * - sorfuse_pgdrv
-     - xschem leaf
-     - FSOURCE-domain level shifter, buffer and 100 um program NMOS
+     - xschem leaf, drawn in Magic
+     - FSOURCE-domain level shifter, buffer and 100 um program NMOS,
+       9.6 um by 64.9 um
    * - sorfuse_fsdet
      - xschem leaf, drawn in Magic
      - FSOURCE detector that holds reads off while FSOURCE is up,
@@ -541,6 +543,34 @@ the 0.3 V to 1.5 V that its own configuration (sorfuse_fsdet) allows. The
 cell measures 8.40 um by 5.15 um (43.3 um2) and passes DRC and LVS.
 
 .. image:: sorfuse_fsdet_layout.png
+
+The read driver is drawn by ``scripts/sorfuse_rddrv_layout.tcl`` with its
+RWL and sense-enable output stages at the edge that faces the read row,
+whose control lines leave on Metal2 at the heights of the row's pins. Its
+3 um rails carry its largest edge current (2.2 mA) within the process
+specification's 1 mA per um of wide Metal1. Its configuration
+(sorfuse_rddrv) reads 200 ohm and 8 kOhm fuses through the extracted
+driver, row and trip reference with 0 wrong bits at tt, ss_cold and
+ff_hot, and RWLEN reaches the last DOUT in 2.86, 3.50 and 2.57 ns (CI run
+at c31381f). The cell measures 53.48 um by 37.81 um (2022 um2).
+
+.. image:: sorfuse_rddrv_layout.png
+
+The program driver is drawn by ``scripts/sorfuse_pgdrv_layout.tcl`` at the
+row's 9.6 um pitch, with the 100 um program NMOS folded in 20 fingers with
+shared drains. The program current, 30 mA with FSOURCE at 3.6 V, enters on
+a TopMetal1 bus and leaves through stacked vias and a TopMetal1 plate,
+inside the current densities of the SG13G2 Process Specification
+(section 2.15). FN is a 1 um Metal2 spine, kept narrow because every fF on
+FN adds unselected-cell current. On the extracted leaf (configuration
+sorfuse_pgdrv) the program current into a 100 ohm fuse is 21.3 to 25.3 mA
+with FSOURCE at 3.0 V (at least 15 mA, lowest at ss_cold and 85 C), the
+unselected-cell current 5.30 to 8.86 uA with FSOURCE at 3.6 V (at most
+10 uA, highest at sf_cold), and FN holds 71.1 to 74.1 fF against the
+plan's 80 fF (CI run at c31381f). The cell measures 9.6 um by 64.9 um
+(623 um2).
+
+.. image:: sorfuse_pgdrv_layout.png
 
 8 Model
 =======

@@ -1174,3 +1174,48 @@ Fix
    Jumpers and device rows moved left and their gaps narrowed; the cell is
    9.6 um wide, with FN on Metal2 at the x of the row's FN pin.
 
+7.6 A mismatch sample stopped with the 5 ns step
+------------------------------------------------
+
+Symptom
+   In the CI run at c31381f, mismatch sample 10 of read_mc at fs_hot
+   stopped on a time step too small at 1.169 us, in its set-up read, with
+   trouble at the clock buffer's inner node.
+
+Cause
+   The largest step of 5 ns (6.10) lets the integrator enter the set-up
+   read's clock edges in a way from which that sample does not recover;
+   the same deck with 3 ns reads 0 wrong bits with a bitline margin of
+   324 mV (ngspice on a copy of the CI run's deck, both steps).
+
+Fix
+   read_mc alone keeps the 3 ns step. Its 50 runs cost some 10 % more.
+
+7.7 Reset and model timings through the drawn read driver
+---------------------------------------------------------
+
+Symptom
+   In the CI run at c31381f, modes_reset_wordline gave 2.148 ns at
+   ss_cold against 2 ns (1.87 ns with the schematic driver), PRE after
+   RST_N 1.366 ns, and the model bench stopped at every corner because the
+   load switch opened 0.015 ns before PRE rose at tt, a delay that the
+   model needs to be positive.
+
+Cause
+   Wire on PRENB, PRE1 and PRE2 of the drawn driver, driven by 0.5u NMOS,
+   delayed PRE's rise by about 0.2 ns, and RWL falls after PRE on a reset
+   through RWLON's three-high NMOS stack.
+
+Fix
+   The PREN inverter and the first PRE buffer went to 1.5u/2u, and the
+   RWLON stack to 4.5u in two fingers. At ss_cold PRE now follows RST_N in
+   1.201 ns and RWL in 1.913 ns (signoff sim interrupts, ss_cold); the
+   model bench passes at the five corners with the load switch opening
+   0.031 to 0.079 ns after PRE and a sense delay error of at most 3.87 %
+   (signoff sim model, five corners). The peak fuse current at ff_hot rose
+   from 120.1 to 125.8 uA with the faster RWL fall, inside the 135 uA
+   budget (signoff sim read, ff_hot). In the transistor driver the load
+   switch opens on HOLD, which follows RWLEN and SAEN rather than PRE, so
+   the model's delay from PRE is a small difference of two paths; it is
+   noted in the design review.
+

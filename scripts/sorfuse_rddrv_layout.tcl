@@ -20,11 +20,11 @@ set column_table {
     MVBN   2.0   0.13  1   DVM     SAED    VSS      MVBP   1.0   0.13  1   DVN     SAED    VDD
     MVAN   2.0   0.13  1   DVN     DONE    DVM      MVAP   1.0   0.13  1   DVN     DONE    VDD
     MVON   1.0   0.13  1   DVALID  DVN     VSS      MVOP   2.0   0.13  1   DVALID  DVN     VDD
-    MPIN   0.5   0.13  1   PRENB   PREN    VSS      MPIP   1.0   0.13  1   PRENB   PREN    VDD
+    MPIN   1.5   0.13  1   PRENB   PREN    VSS      MPIP   2.0   0.13  1   PRENB   PREN    VDD
     MPAN   3.0   0.13  1   PRE1    PRENB   PN       MPAP   2.0   0.13  1   PRE1    PRENB   VDD
     MPBN   3.0   0.13  1   PN      RWL     PN2      MPBP   2.0   0.13  1   PRE1    RWL     VDD
     MPCN   3.0   0.13  1   PN2     HOLD    VSS      MPCP   2.0   0.13  1   PRE1    HOLD    VDD
-    MP1N   0.5   0.13  1   PRE2    PRE1    VSS      MP1P   1.0   0.13  1   PRE2    PRE1    VDD
+    MP1N   1.5   0.13  1   PRE2    PRE1    VSS      MP1P   2.0   0.13  1   PRE2    PRE1    VDD
     MP2N   2.0   0.13  1   PRE     PRE2    VSS      MP2P   4.0   0.13  2   PRE     PRE2    VDD
     MMIN   0.5   0.13  1   MRGB    MRG     VSS      MMIP   1.0   0.13  1   MRGB    MRG     VDD
     MNCN   6.0   0.13  2   LN2     HOLD    VSS      MNCP   3.0   0.13  1   LDNB    HOLD    VDD
@@ -34,9 +34,9 @@ set column_table {
     MRBN   2.0   0.13  1   RN      SAENB   VSS      MRBP   2.0   0.13  1   HOLD    SAENB   VDD
     MRAN   2.0   0.13  1   HOLD    RWLENB  RN       MRAP   2.0   0.13  1   HOLD    RWLENB  VDD
     MRIN   1.5   0.13  1   RWLENB  RWLEN   VSS      MRIP   2.0   0.13  1   RWLENB  RWLEN   VDD
-    MRCN   3.0   0.13  1   RWLON   RWLENB  RC1      MRCP   2.0   0.13  1   RWLON   RWLENB  RVP
-    MRDN   3.0   0.13  1   RC1     SAENB   RC2      MRDP   2.0   0.13  1   RWLON   SAENB   RVP
-    MREN   3.0   0.13  1   RC2     PRE     VSS      MREP   2.0   0.13  1   RWLON   PRE     RVP
+    MRCN   4.5   0.13  2   RWLON   RWLENB  RC1      MRCP   2.0   0.13  1   RWLON   RWLENB  RVP
+    MRDN   4.5   0.13  2   RC1     SAENB   RC2      MRDP   2.0   0.13  1   RWLON   SAENB   RVP
+    MREN   4.5   0.13  2   RC2     PRE     VSS      MREP   2.0   0.13  1   RWLON   PRE     RVP
     MRFN   1.0   0.13  1   RWLON   FSHI    VSS      MRFP   6.0   0.13  2   RVP     FSHI    VDD
     MNAN   6.0   0.13  2   LDNB    RWLON   LN       MNAP   3.0   0.13  1   LDNB    RWLON   VDD
     MMAN   6.0   0.13  2   LDMB    RWLON   LM       MMAP   3.0   0.13  1   LDMB    RWLON   VDD

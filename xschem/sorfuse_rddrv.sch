@@ -172,14 +172,14 @@ C {lab_pin.sym} 1960 350 0 0 {name=l102 sig_type=std_logic lab=LM2}
 C {lab_pin.sym} 1920 320 0 0 {name=l103 sig_type=std_logic lab=MRG}
 C {lab_pin.sym} 1960 320 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {PRE held on until RWL is up} 2400 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -160 0 0 {name=MPIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1u: PREN inverter, light load} 2480 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -160 0 0 {name=MPIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u: PRENB crosses the channel to three NAND gates} 2480 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2460 -130 0 0 {name=l105 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 -190 0 0 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -160 0 0 {name=l107 sig_type=std_logic lab=PREN}
 C {lab_pin.sym} 2460 -160 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -40 0 0 {name=MPIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5u: half of MPIP} 2480 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -40 0 0 {name=MPIN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5u: PRE rises on this edge, and RWL falls after PRE on a reset} 2480 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2460 -70 0 0 {name=l109 sig_type=std_logic lab=PRENB}
 C {lab_pin.sym} 2460 -10 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -40 0 0 {name=l111 sig_type=std_logic lab=PREN}
@@ -208,14 +208,14 @@ C {lab_pin.sym} 2460 290 0 0 {name=l125 sig_type=std_logic lab=PN}
 C {lab_pin.sym} 2460 350 0 0 {name=l126 sig_type=std_logic lab=PN2}
 C {lab_pin.sym} 2420 320 0 0 {name=l127 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 2460 320 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -160 0 0 {name=MP1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1u: first PRE buffer stage, taper of 4} 2880 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -160 0 0 {name=MP1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u: first PRE buffer stage, drives MP2 and the channel wire} 2880 -152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2860 -130 0 0 {name=l129 sig_type=std_logic lab=PRE2}
 C {lab_pin.sym} 2860 -190 0 0 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 -160 0 0 {name=l131 sig_type=std_logic lab=PRE1}
 C {lab_pin.sym} 2860 -160 0 0 {name=l132 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -40 0 0 {name=MP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5u: half of MP1P} 2880 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -40 0 0 {name=MP1N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5u: as MPIN, on the PRE rise} 2880 -32 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2860 -70 0 0 {name=l133 sig_type=std_logic lab=PRE2}
 C {lab_pin.sym} 2860 -10 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -40 0 0 {name=l135 sig_type=std_logic lab=PRE1}
@@ -263,19 +263,19 @@ C {lab_pin.sym} 1360 650 0 0 {name=l1106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 620 0 0 {name=l1107 sig_type=std_logic lab=FSHI}
 C {lab_pin.sym} 1360 620 0 0 {name=l1108 sig_type=std_logic lab=VSS}
 T {holds RWL and the load switches off} 1380 628 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 620 0 0 {name=MRCN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 620 0 0 {name=MRCN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 590 0 0 {name=l1013 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 760 650 0 0 {name=l1014 sig_type=std_logic lab=RC1}
 C {lab_pin.sym} 720 620 0 0 {name=l1015 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 620 0 0 {name=l1016 sig_type=std_logic lab=VSS}
-T {3u: three in series} 780 628 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 740 0 0 {name=MRDN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.5u in two fingers: three in series, RWL falls after PRE on a reset} 780 628 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 740 0 0 {name=MRDN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as MRCN} 780 748 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 710 0 0 {name=l1017 sig_type=std_logic lab=RC1}
 C {lab_pin.sym} 760 770 0 0 {name=l1018 sig_type=std_logic lab=RC2}
 C {lab_pin.sym} 720 740 0 0 {name=l1019 sig_type=std_logic lab=SAENB}
 C {lab_pin.sym} 760 740 0 0 {name=l1020 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MREN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MREN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as MRCN} 780 868 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 830 0 0 {name=l1021 sig_type=std_logic lab=RC2}
 C {lab_pin.sym} 760 890 0 0 {name=l1022 sig_type=std_logic lab=VSS}

@@ -53,12 +53,12 @@ The blocks are listed in the table below.
 |-----------------|---------------|----------|
 | efuse           | hand SPICE    | two-state fuse model with a blow mode |
 | sorfuse_bit     | hand SPICE    | fuse and program driver of one bit |
-| sorfuse_pgdrv   | xschem leaf   | hv level shifter, FSOURCE-domain buffer, program gate hold, 100 um hv program NMOS |
+| sorfuse_pgdrv   | xschem leaf, drawn in Magic | hv level shifter, FSOURCE-domain buffer, program gate hold, select load, 100 um hv program NMOS |
 | sorfuse_rdcol   | xschem leaf   | hv read NMOS, precharge, switched normal and margin loads with their charge-cancel capacitors, skewed clocked sense inverter with its enables next to the output, sense output and enable node held at VSS by SAENB between reads, latch, DOUT buffer |
 | sorfuse_rdrep   | xschem leaf   | replica column: one finger of the load, switch and read NMOS, and the sense inverter |
 | sorfuse_rdend   | xschem leaf   | SAEN return inverter at the far end of the row |
 | sorfuse_rdrow   | hand SPICE, drawn in Magic | the eight columns, the replica between columns 3 and 4, the row end and the shared lines |
-| sorfuse_rddrv   | xschem leaf   | RWL, PRE, sense enable and load switch drivers with their interlocks, DVALID gate |
+| sorfuse_rddrv   | xschem leaf, drawn in Magic | RWL, PRE, sense enable and load switch drivers with their interlocks, DVALID gate |
 | sorfuse_tripref | xschem leaf, drawn in Magic | reference resistor, threshold copy, error amplifier, 12 pF VBIAS capacitor, slew and start-up devices, power-down |
 | sorfuse_fsdet   | xschem leaf, drawn in Magic | FSOURCE detector that holds RWL and the loads off while FSOURCE is up |
 | sorfuse_seq     | SystemVerilog | read sequencer, program select registers, synthesised to sg13g2 cells |
@@ -394,6 +394,46 @@ the fall (signoff run of its configuration at commit 48497fd). The cell
 is 8.40 um by 5.15 um, 43.3 um2.
 
 ![FSOURCE detector layout](doc/sorfuse_fsdet_layout.png)
+
+The read driver is drawn by `scripts/sorfuse_rddrv_layout.tcl` as one row
+of NMOS and one row of PMOS on a shared Metal2 channel, each column
+holding one NMOS and one PMOS on the same x. The RWL and sense-enable
+output stages sit at the right edge, where the read row's pins are, and
+RWL, PRE, SAEN, SAENB, LDNB and LDMB leave on Metal2 at the heights of
+those pins. The SAEN and SAENB stages and their first stages stand side by
+side in one orientation. The 3 um Metal1 rails carry the driver's largest
+edge current, 2.2 mA at ff_hot, at the process specification's 1 mA per
+um for wide Metal1. Its configuration, `signoff/sorfuse_rddrv.toml`, reads 200 ohm and 8 kOhm
+fuses through the extracted driver, row and trip reference with 0 wrong
+bits at tt, ss_cold and ff_hot, and RWLEN reaches the last DOUT in 2.86,
+3.50 and 2.57 ns (CI run at c31381f). The cell is 53.48 um by 37.81 um,
+2022 um2.
+
+![read driver layout](doc/sorfuse_rddrv_layout.png)
+
+The program driver is drawn by `scripts/sorfuse_pgdrv_layout.tcl` at the
+read row's 9.6 um pitch, so that the eight drivers stand under their
+columns with FN on Metal2 at the x of the row's FN pin. The 100 um
+program NMOS is folded in 20 fingers of 5 um with shared drains, stacked
+up the cell. The program current leaves the sources through Via2 to Via4
+along every source stripe, a Metal5 plate, 138 TopVia1 cuts and a
+TopMetal1 plate across the cell, and enters through a 2.5 um TopMetal1
+FSOURCE bus, inside the current densities of the SG13G2 Process
+Specification (section 2.15, 15 mA per um of TopMetal1, 1.4 mA a TopVia1,
+0.4 mA a via) at the 30 mA of FSOURCE at 3.6 V. FN is a 1 um Metal2
+spine, about 1 ohm in series with the fuse. Its single program pulse is
+15 times the specification's 11-year average for Metal2, which is not a
+pulse rating; the width was kept because every fF on FN adds
+unselected-cell current. SEL never runs beside SELB, whose coupling pushed
+the thin-oxide nodes past VDD in the first drawing (failure log 7.4). On the extracted
+leaf its configuration, `signoff/sorfuse_pgdrv.toml`, gives a program
+current of 21.3 to 25.3 mA into a 100 ohm fuse with FSOURCE at 3.0 V (at
+least 15 mA, lowest at ss_cold and 85 C) and an unselected-cell current of
+5.30 to 8.86 uA with FSOURCE at 3.6 V (at most 10 uA, highest at sf_cold),
+and FN holds 71.1 to 74.1 fF against the plan's 80 fF (CI run at
+c31381f). The cell is 9.6 um by 64.9 um, 623 um2.
+
+![program driver layout](doc/sorfuse_pgdrv_layout.png)
 
 ## 7 Use
 
