@@ -196,7 +196,7 @@ The behaviour outside the normal sequences is as follows.
 - EN taken low during a read lets that read finish with the right data,
   since VBIAS moves only slowly on its 12 pF. The next read is invalid
   until EN has been high for 1 us.
-- While FSOURCE is above 0.67 to 0.85 V, the detector holds RWL and the
+- While FSOURCE is above 0.68 to 0.86 V, the detector holds RWL and the
   loads off, so a read returns zeros. Reads need FSOURCE at 0 V.
 
 5 Electrical characteristics
@@ -205,10 +205,10 @@ The behaviour outside the normal sequences is as follows.
 The table below gives every row of the specification and the project's
 own rows with its limit, the figure at tt and the worst figure over tt,
 ss_cold, ff_hot, sf_cold and fs_hot. The corners are listed in section 5.1.
-All figures come from the CI run listed in section 9. The read row and
-the trip reference are extracted layouts (capacitance only), the program
-drivers and every other analog block are schematic (marked S), and the logic rows come from the
-model, Icarus or the stock flow.
+All figures come from the CI run listed in section 9. Every analog leaf
+is an extracted layout (capacitance only), with the kit's standard cells
+and the fuse model aside, and the logic rows come from the model, Icarus
+or the stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -222,14 +222,14 @@ model, Icarus or the stock flow.
      - Status
    * - Read access, RD to all DOUT (access_time)
      - at most 8 ns
-     - 5.20 ns
-     - 6.11 ns, ss_cold
+     - 5.19 ns
+     - 6.10 ns, ss_cold
      - extracted
      - met; the 6 ns stretch missed by 0.11 ns
    * - Peak current through a 100 ohm fuse (read_peak_current)
      - at most 150 uA
-     - 99.6 uA
-     - 126.6 uA, ff_hot
+     - 97.9 uA
+     - 125.8 uA, ff_hot
      - extracted
      - met
    * - Normal read with mismatch, 10 samples (normal_read)
@@ -240,13 +240,13 @@ model, Icarus or the stock flow.
      - met
    * - Margin trip less normal trip (margin_trip_gap)
      - at least 4 kOhm
-     - 11.83 kOhm
-     - 8.72 kOhm, ff_hot
+     - 12.17 kOhm
+     - 9.17 kOhm, ff_hot
      - extracted
      - met
    * - Energy of one 8-bit read (read_energy)
      - at most 12 pJ
-     - 9.68 pJ
+     - 9.82 pJ
      - tt only
      - extracted
      - met
@@ -254,42 +254,42 @@ model, Icarus or the stock flow.
      - at least 15 mA
      - 22.1 mA (85 C)
      - 21.3 mA, ss_cold 85 C
-     - S
+     - extracted
      - met
    * - Unselected cell current, FSOURCE 3.6 V (program_unselected)
      - at most 10 uA
-     - 6.47 uA
-     - 8.13 uA, sf_cold
-     - S
+     - 6.97 uA
+     - 8.79 uA, sf_cold
+     - extracted
      - met
    * - Thin-oxide stress, FSOURCE 3.6 V (program_lv_stress)
      - at most 1.32 V
-     - 1.202 V
-     - 1.3222 V, sf_cold
-     - S
+     - 1.204 V
+     - 1.3246 V, sf_cold
+     - extracted
      - unmet, out of reach
    * - Cell current while FSOURCE ramps (program_startup)
      - at most 10 uA
-     - 1.29 uA
-     - 1.31 uA, ss_cold
-     - S
+     - 1.37 uA
+     - 1.37 uA, ss_cold
+     - extracted
      - met
    * - Reference start-up (tripref_startup)
      - at most 1000 ns
-     - 174 ns
-     - 841 ns, fs_hot
+     - 173 ns
+     - 836 ns, fs_hot
      - extracted
      - met
    * - Reference loop phase margin (tripref_stability)
      - at least 60 deg
      - 84.3 deg
-     - 63.0 deg, sf_cold
+     - 62.8 deg, sf_cold
      - extracted
      - met
    * - Model against transistors, sense delay (model_sense_delay)
      - at most 15 %
-     - 1.05 %
-     - 3.65 %, ss_cold
+     - 1.31 %
+     - 3.87 %, ss_cold
      - model
      - met
    * - Sequencer testbench failures (sequencer_bench)
@@ -318,38 +318,38 @@ model, Icarus or the stock flow.
      - met
    * - RD to DVALID (dvalid_access)
      - at most 8 ns
-     - 7.46 ns
-     - 7.82 ns, ss_cold
+     - 7.49 ns
+     - 7.88 ns, ss_cold
      - extracted
      - met
    * - DVALID after SAEN at the far end (dvalid_after_hold)
      - at least 0 ns
-     - 0.121 ns
-     - 0.085 ns, ff_hot
+     - 0.139 ns
+     - 0.093 ns, ff_hot
      - extracted
      - met
    * - DVALID high between reads, RD held (dvalid_burst)
      - at least 2 ns
-     - 2.85 ns
-     - 2.77 ns, ss_cold
+     - 2.91 ns
+     - 2.85 ns, ss_cold
      - extracted
      - met
    * - Peak fuse current in a burst and a margin read (read_peak_budget)
      - at most 135 uA
-     - 99.6 uA
-     - 126.6 uA, ff_hot
+     - 97.9 uA
+     - 125.8 uA, ff_hot
      - extracted
      - met
    * - RST_N in a read: PRE on, RWL low (modes_reset_*)
      - at most 2 ns
-     - 0.70 and 1.21 ns
-     - 1.15 and 1.87 ns, ss_cold
+     - 0.73 and 1.21 ns
+     - 1.20 and 1.91 ns, ss_cold
      - extracted
      - met
    * - VBIAS after a VDD ramp with EN high (modes_vdd_ramp)
      - at most 1000 ns
-     - 269 ns
-     - 889 ns, ss_cold
+     - 267 ns
+     - 875 ns, ss_cold
      - extracted
      - met
    * - Latches already at the data when the measured reads start (read_latched_early)
@@ -360,14 +360,14 @@ model, Icarus or the stock flow.
      - met
    * - Read-path node past VDD or VSS in reads of both modes (read_rail_excursion)
      - at most 50 mV
-     - 29.2 mV
-     - 44.0 mV, sf_cold
+     - 34.8 mV
+     - 41.9 mV, sf_cold
      - extracted
      - met
    * - VBIAS moved by a burst of eight reads (vbias_kick)
      - at most 5 mV
-     - 2.93 mV
-     - 4.17 mV, ff_hot
+     - 2.84 mV
+     - 4.12 mV, ff_hot
      - extracted
      - met
    * - Thin-oxide stress in a read with FSOURCE at 3.6 V (modes_fsource_read)
@@ -375,7 +375,7 @@ model, Icarus or the stock flow.
      - 1.22 V
      - 1.36 V, sf_cold
      - extracted
-     - unmet at sf_cold and ff_hot, listed
+     - unmet at sf_cold and ff_hot, out of reach after three attempts
 
 The bursts, the TM_EN change, PGM during a read and the data at each
 DVALID rise show no wrong bit at any corner. Other figures of the same run
@@ -551,8 +551,8 @@ whose control lines leave on Metal2 at the heights of the row's pins. Its
 specification's 1 mA per um of wide Metal1. Its configuration
 (sorfuse_rddrv) reads 200 ohm and 8 kOhm fuses through the extracted
 driver, row and trip reference with 0 wrong bits at tt, ss_cold and
-ff_hot, and RWLEN reaches the last DOUT in 2.86, 3.50 and 2.57 ns (CI run
-at c31381f). The cell measures 53.48 um by 37.81 um (2022 um2).
+ff_hot, and RWLEN reaches the last DOUT in 2.85, 3.51 and 2.58 ns (CI run
+at 836e666). The cell measures 53.48 um by 37.81 um (2022 um2).
 
 .. image:: sorfuse_rddrv_layout.png
 
@@ -567,7 +567,7 @@ sorfuse_pgdrv) the program current into a 100 ohm fuse is 21.3 to 25.3 mA
 with FSOURCE at 3.0 V (at least 15 mA, lowest at ss_cold and 85 C), the
 unselected-cell current 5.30 to 8.86 uA with FSOURCE at 3.6 V (at most
 10 uA, highest at sf_cold), and FN holds 71.1 to 74.1 fF against the
-plan's 80 fF (CI run at c31381f). The cell measures 9.6 um by 64.9 um
+plan's 80 fF (CI run at 836e666). The cell measures 9.6 um by 64.9 um
 (623 um2).
 
 .. image:: sorfuse_pgdrv_layout.png
@@ -600,13 +600,16 @@ mainly by the 8 kOhm case at ss_cold.
 9 Sign-off status
 =================
 
-All figures above come from the CI script run in a fresh clone
-(``signoff run`` on ``signoff/sorfuse.toml``, ``signoff/sorfuse_rdrow.toml``
-and ``signoff/sorfuse_tripref.toml``), on 2026-12-25 at commit 20aba74
-(2534 s for the whole script on 8 cores), with the read row and the
-trip reference extracted. Two rows stay unmet and listed in
-``signoff/pending``. The thin-oxide stress while programming misses by
-2 mV at the corners with VDD at 1.32 V, where every switching CMOS output
-overshoots its rail. The stress in a read with FSOURCE at 3.6 V is met at
-tt, ss_cold and fs_hot and misses at sf_cold and ff_hot, where VDD is
-1.32 V and the sense outputs still pass VDD by up to 44 mV.
+All figures above come from the CI script run in a fresh clone with an
+empty HOME (``signoff run`` on ``signoff/sorfuse.toml`` and on the five
+leaf configurations, ``sorfuse_rdrow``, ``sorfuse_tripref``,
+``sorfuse_rddrv``, ``sorfuse_fsdet`` and ``sorfuse_pgdrv``), on 2026-12-25
+at commit 836e666 (1503 s for the whole script on 8 cores), with every
+leaf drawn and extracted. Every leaf configuration ended SIGNOFF PASS, and
+the macro's ended SIGNOFF OPEN with two rows unmet, both out of reach and
+listed in ``signoff/pending``. The thin-oxide stress while programming
+misses by 5 mV at the corners with VDD at 1.32 V, where every switching
+CMOS output overshoots its rail. The stress in a read with FSOURCE at
+3.6 V is met at tt, ss_cold and fs_hot and misses by 37 mV at sf_cold and
+25 mV at ff_hot, where VDD is 1.32 V and SAEN and the sense outputs pass
+VDD at the start of SAEN's fall.

@@ -276,8 +276,9 @@ table gives each item with the fix and the run that covers it. Figures
 come from the CI script in a fresh clone at commit 20aba74 (README,
 section 2), on the extracted read row and trip reference and every other
 block as schematic, unless another run is named; failure log section 6
-gives the way there. S9-4 belongs to the drawing of the program driver,
-which is not done yet.
+gives the way there. S9-4 belonged to the drawing of the program driver;
+its row, R9-5 and S9-2 give the figures of the CI run at 836e666, with
+every leaf drawn (README, section 2).
 
 .. list-table::
    :header-rows: 1
@@ -343,11 +344,15 @@ which is not done yet.
    * - R9-5
      - CI took 1979 s in a fresh clone.
      - medium
-     - The configurations run side by side. Not enough: the benches grew
-       with the set-up read, and the trip bench runs five transients a
-       corner.
+     - The configurations run side by side. The set-up read ends after
+       six clock pulses instead of ten, the read benches take a 5 ns
+       largest step (read_mc 3 ns, failure log 7.6), the macro's benches
+       simulate the extractions with parallel fingers joined, and each
+       planted fault is aimed at the shortest bench that catches it
+       (failure log 6.10).
      - the CI script's own time
-     - Not met: 2534 (failure log 6.10); listed.
+     - Fixed: 1503 s in a fresh clone with an empty HOME, with every
+       leaf drawn and six configurations.
    * - S9-1
      - A keeper strong enough to hold SO within 50 mV would hold a latched
        1 against the clocked inverter.
@@ -361,8 +366,10 @@ which is not done yet.
        minutes of CI.
      - high
      - Real set-up read through the bench fuse source (R9-4); no step cap.
-     - read bench at every corner and at ss_cold_hi; CI time
-     - Largest step stays 3 ns in CI; the 1 ns run agrees within 1 %.
+     - read bench at every corner and at ss_cold_hi; ``make stepcheck``;
+       CI time
+     - The largest step is 5 ns in CI (3 ns in read_mc); the run with the
+       step cut to 1.67 ns agrees within 0.15 % (README, section 4).
    * - S9-3
      - An access measure that skips a DOUT already at its level passes a
        failed set-up.
@@ -375,9 +382,17 @@ which is not done yet.
      - Sizing FN's metal to DC current density would add 20 to 40 fF to
        the fuse node.
      - medium
-     - Belongs to the drawing of the program driver.
-     - not run
-     - Open; the program driver is still a schematic.
+     - FN is a 1 um Metal2 spine, sized to its own program pulse and not
+       to the 11-year current densities of the SG13G2 Process
+       Specification (section 2.15), which bind the FSOURCE and VSS paths
+       on TopMetal1 and stacked vias. The program bench prints FN's
+       capacitance, read NMOS wire included.
+     - program bench (c_fn), rows program_unselected and the program
+       driver's own configuration
+     - Fixed: 71.1 to 74.1 fF on FN against 80 fF, so the program gate
+       was not slowed; program_unselected 8.79 uA at sf_cold, against
+       8.13 uA on the schematic. The pulse density on FN (30 mA per um) has
+       no rating in the process specification and was judged, not checked.
 
 Rows that the issue asked to hold within 5 % of their limits, before (CI
 run at 7d3d5b8) and after (CI run at 20aba74), worst corner each:
@@ -414,3 +429,71 @@ run at 7d3d5b8) and after (CI run at 20aba74), worst corner each:
 The 6 ns stretch target of access_time_stretch, met before at 5.87 ns, is
 now missed by 0.11 ns at ss_cold (failure log 6.5); a stretch row gates
 nothing.
+
+5 Review of the drawn leaves
+============================
+
+The three leaves drawn last were read from their layout scripts, their
+extractions and their configurations' runs. The items below are what the
+drawings leave for the macro's assembly or for a later revision. Figures
+come from the CI run at 836e666 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Finding
+     - Severity
+     - Disposition
+     - Covered by
+   * - L-1
+     - The read driver's VDD rail (32.16 to 35.16 um) does not line up
+       with the read row's (25.22 to 25.72 um), and SAED leaves the row at
+       its far end, 115 um from the DVALID gate.
+     - medium
+     - Left to the assembly, which must add a VDD strap and route SAED
+       back; its wire adds to RD to DVALID, which has 0.12 ns of slack
+       at ss_cold.
+     - not run; the macro's benches join the leaves by netlist
+   * - L-2
+     - The read driver's 0.26 um Metal1 contact stripes carry edge peaks
+       of up to 2.0 mA (MR2N, ff_hot), above IMAXM1 (0.36 mA), a
+       lifetime-average rating.
+     - low
+     - Kept: the peaks last about 0.3 ns a read, and the average current
+       is far below the rating.
+     - leaf runs of the read driver (scratch, per-device currents)
+   * - L-3
+     - FN carries the program pulse at about 30 mA per um of Metal2, where
+       the process specification gives only 11-year averages (2 mA per
+       um).
+     - medium
+     - Kept at 1 um, because every fF on FN adds unselected-cell current
+       (S9-4); each fuse is programmed once. The fuse must land on the
+       1 um spine, not on the 0.24 um neck at the cell edge.
+     - judged, not checked; no pulse rating exists in the kit
+   * - L-4
+     - The extraction is capacitance only, so the FN metal (about 1 ohm)
+       and the VSS path of the program current carry no resistance in any
+       figure.
+     - low
+     - Listed; the program current has 6 mA of margin at its worst corner.
+     - program rows on the extracted driver
+   * - L-5
+     - In the transistor driver the load switch opens on HOLD, which
+       follows RWLEN and SAEN, while the model opens it a delay after PRE.
+       Through the drawn driver that delay fell to 0.031 to 0.079 ns and
+       was once negative (failure log 7.7).
+     - low
+     - The model's load-off event should follow HOLD; not changed yet. The
+       model bench stops when the delay is not positive, so a change that
+       reverses the order cannot pass unseen.
+     - model bench, row model_sense_delay
+   * - L-6
+     - A margin read pulls VBIAS 16.7 mV below its settled value at tt as
+       the margin loads switch on, against 2.9 mV for a normal read.
+     - medium
+     - Listed as margin_load_kick; the margin stacks have no cancel
+       capacitor yet (failure log 6.6).
+     - scratch copy of the tripref deck with MRG high

@@ -958,6 +958,11 @@ Remaining shift
    The drift itself is the loop's answer to the net charge that the load
    edges leave on VBIAS in each read, and it was not removed.
 
+   With every leaf drawn (CI run at 836e666) the step shows at tt,
+   ff_hot, sf_cold and fs_hot and not at ss_cold. At ff_hot VBIAS after
+   the burst is within 0.02 mV of its value before, so the drift does not
+   explain that corner, and the cause of the shift is not established.
+
 6.9 VBIAS settling after a VDD ramp at ss_cold
 ----------------------------------------------
 
@@ -1025,8 +1030,18 @@ Fix
    b070c0c). The fault that halves the reference resistor is now aimed at
    the read energy, which it lifts to 12.4 pJ against 12 pJ in one run at
    tt (signoff sim energy on a patched copy), instead of the read bench at
-   five corners. The CI time this gives is in the README's results; make
+   five corners, and the fault that doubles it is planted in the read
+   row's configuration, whose bench reads 8 kOhm fuses wrong under it.
+   The macro's benches simulate the row's and the two drivers' extractions
+   with their parallel fingers joined as the schematics draw them (495 to
+   252 devices in the row), which made the read bench at tt 17 % faster
+   with its figures within 2 % (scratch runs of the same deck). make
    stepcheck reruns the read bench with the step cut to a third.
+
+Status
+   Met. The CI script took 1538 s in a fresh clone at c31381f, with every
+   leaf drawn and six configurations, and 1503 s at 836e666 (spec check
+   1393 s, planted faults 101 s).
 
 6.11 FSOURCE read at VDD 1.32 V
 -------------------------------

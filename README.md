@@ -69,12 +69,15 @@ The blocks are listed in the table below.
 
 The table below gives every row with its limit, its figure at tt and its
 worst figure over tt, ss_cold, ff_hot, sf_cold and fs_hot. All figures
-come from the CI script in a fresh clone, on 2026-12-25 at commit 20aba74 (2534 s for the whole script on 8 cores, over the 30
-minutes aimed at; failure log 6.10). The read row and the trip reference
-are extracted layouts (C only), and every other analog block is its
-schematic.
-The program rows, marked so in the specification, are schematic. Rows
-below the line are the project's own. Note that signoff's own table calls
+come from the CI script in a fresh clone with an empty HOME, on
+2026-12-25 at commit 836e666 (1503 s for the whole script on 8 cores,
+inside the 30 minutes aimed at; failure log 6.10). Every leaf is drawn,
+and every bench simulates the extracted leaves (C only), with the kit's
+standard cells and the fuse model aside. The row and the two drivers are
+simulated with the parallel fingers of their extractions joined
+(`scripts/merge_fingers.tcl`). The program rows, which the specification
+marks as schematic, now run on the extracted program driver. Rows below
+the line are the project's own. Note that signoff's own table calls
 every row of this configuration "on the schematic", although each run's
 netlist holds the extracted row (`cells/sorfuse_rdrow/flat.spice` of the
 run folder).
@@ -82,19 +85,19 @@ run folder).
 | Row | Limit | tt | Worst, corner | Status |
 |-----|-------|----|---------------|--------|
 | function_tt, function | 0 wrong bits | 0 | 0 | met |
-| access_time | at most 8 ns | 5.20 ns | 6.11 ns, ss_cold | met |
-| access_time_stretch | at most 6 ns | 5.20 ns | 6.11 ns, ss_cold | missed (stretch, gates nothing; failure log 6.5) |
-| read_peak_current | at most 150 uA | 99.6 uA | 126.6 uA, ff_hot | met |
+| access_time | at most 8 ns | 5.19 ns | 6.10 ns, ss_cold | met |
+| access_time_stretch | at most 6 ns | 5.19 ns | 6.10 ns, ss_cold | missed (stretch, gates nothing; failure log 6.5) |
+| read_peak_current | at most 150 uA | 97.9 uA | 125.8 uA, ff_hot | met |
 | normal_read | 0 wrong bits, 10 samples | 0 | 0 | met |
-| margin_trip_gap | at least 4 kOhm | 11.83 kOhm | 8.72 kOhm, ff_hot | met |
-| read_energy | at most 12 pJ | 9.68 pJ | tt only | met |
+| margin_trip_gap | at least 4 kOhm | 12.17 kOhm | 9.17 kOhm, ff_hot | met |
+| read_energy | at most 12 pJ | 9.82 pJ | tt only | met |
 | program_current | at least 15 mA | 24.9 mA (-40 C), 22.1 mA (85 C) | 21.3 mA, ss_cold 85 C | met |
-| program_unselected | at most 10 uA | 6.47 uA | 8.13 uA, sf_cold | met |
-| program_lv_stress | at most 1.32 V | 1.202 V | 1.3222 V, sf_cold | **unmet**, out of reach after three attempts |
-| program_startup | at most 10 uA | 1.29 uA | 1.31 uA, ss_cold | met |
-| tripref_startup | at most 1000 ns | 174 ns | 841 ns, fs_hot | met |
-| tripref_stability | at least 60 deg | 84.3 deg | 63.0 deg, sf_cold | met |
-| model_sense_delay (model against extracted transistors) | at most 15 % | 1.05 % | 3.65 %, ss_cold | met |
+| program_unselected | at most 10 uA | 6.97 uA | 8.79 uA, sf_cold | met |
+| program_lv_stress | at most 1.32 V | 1.204 V | 1.3246 V, sf_cold | **unmet**, out of reach after three attempts |
+| program_startup | at most 10 uA | 1.37 uA | 1.37 uA, ss_cold | met |
+| tripref_startup | at most 1000 ns | 173 ns | 836 ns, fs_hot | met |
+| tripref_stability | at least 60 deg | 84.3 deg | 62.8 deg, sf_cold | met |
+| model_sense_delay (model against extracted transistors) | at most 15 % | 1.31 % | 3.87 %, ss_cold | met |
 | sequencer_bench (failed checks, model and RTL) | 0 | 0 | tt only | met |
 | sequencer_reset (unknown outputs, RTL and gates) | 0 | 0 | tt only | met |
 | sequencer_routing (stock flow) | 0 | 0 | one run | met |
@@ -102,81 +105,95 @@ run folder).
 | sequencer hold slack, slow and fast | at least 0 ns | 0.099 and 0.044 ns | 0.044 ns, fast | met |
 | program_select_high_fsource | at least 15 mA | 29.0 mA | 27.9 mA, fs_hot | met |
 | program_release_high_fsource | at most 10 uA | 0.0036 uA | 0.0040 uA, ff_hot | met |
-| dvalid_access (RD to DVALID) | at most 8 ns | 7.46 ns | 7.82 ns, ss_cold | met |
-| dvalid_after_hold (DVALID after SAEN falls at the far end) | at least 0 ns | 0.121 ns | 0.085 ns, ff_hot | met |
-| dvalid_burst (DVALID high between reads) | at least 2 ns | 2.85 ns | 2.77 ns, ss_cold | met |
+| dvalid_access (RD to DVALID) | at most 8 ns | 7.49 ns | 7.88 ns, ss_cold | met |
+| dvalid_after_hold (DVALID after SAEN falls at the far end) | at least 0 ns | 0.139 ns | 0.093 ns, ff_hot | met |
+| dvalid_burst (DVALID high between reads) | at least 2 ns | 2.91 ns | 2.85 ns, ss_cold | met |
 | dvalid_data (DOUT at each DVALID rise) | 0 wrong bits | 0 | 0 | met |
-| read_peak_budget | at most 135 uA | 99.6 uA | 126.6 uA, ff_hot | met |
+| read_peak_budget | at most 135 uA | 97.9 uA | 125.8 uA, ff_hot | met |
 | read_latched_early (latches already at the data when the measured reads start) | 0 | 0 | 0 | met |
-| read_rail_excursion (any read-path node past VDD or VSS, both modes) | at most 50 mV | 29.2 mV | 44.0 mV, sf_cold | met |
-| vbias_kick (VBIAS moved by a burst of eight reads) | at most 5 mV | 2.93 mV | 4.17 mV, ff_hot | met |
+| read_rail_excursion (any read-path node past VDD or VSS, both modes) | at most 50 mV | 34.8 mV | 41.9 mV, sf_cold | met |
+| vbias_kick (VBIAS moved by a burst of eight reads) | at most 5 mV | 2.84 mV | 4.12 mV, ff_hot | met |
 | modes_burst (four reads, RD held high) | 0 | 0 | 0 | met |
 | modes_test_mode_change (TM_EN mid-read) | 0 | 0 | 0 | met |
 | modes_program_during_read (PGM mid-read) | 0 | 0 | 0 | met |
-| modes_program_wait_current | at most 10 uA | 2.88 uA | 3.66 uA, sf_cold | met |
-| modes_reset_precharge (RST_N mid-read) | at most 2 ns | 0.70 ns | 1.15 ns, ss_cold | met |
-| modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.21 ns | 1.87 ns, ss_cold | met |
-| modes_reset_current (RST_N mid-read) | at most 135 uA | 97.7 uA | 123.8 uA, ff_hot | met |
-| modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.22 V | 1.36 V, sf_cold | **unmet** at sf_cold and ff_hot (VDD 1.32 V), listed (failure log 5.2, 6.5) |
-| modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 269 ns | 889 ns, ss_cold | met |
+| modes_program_wait_current | at most 10 uA | 2.21 uA | 3.27 uA, sf_cold | met |
+| modes_reset_precharge (RST_N mid-read) | at most 2 ns | 0.73 ns | 1.20 ns, ss_cold | met |
+| modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.21 ns | 1.91 ns, ss_cold | met |
+| modes_reset_current (RST_N mid-read) | at most 135 uA | 95.6 uA | 126.1 uA, ff_hot | met |
+| modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.22 V | 1.36 V, sf_cold | **unmet** at sf_cold and ff_hot (VDD 1.32 V), out of reach after three attempts (failure log 6.11) |
+| modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 267 ns | 875 ns, ss_cold | met |
 
-The drawn row is judged alone by `signoff/sorfuse_rdrow.toml`: zero DRC
-errors in the kit's KLayout deck, an LVS match, and a normal read of
+Each drawn leaf is judged alone by its own configuration, and all five
+ended SIGNOFF PASS in the same run (section 6). The read row's gives zero
+DRC errors in the kit's KLayout deck, an LVS match, and a normal read of
 200 ohm and 8 kOhm fuses with 0 wrong bits at tt, ss_cold and ff_hot on
-its extraction (same CI run). The project's own measurement gives LU.b at
+its extraction. The project's own measurement gives LU.b at
 most 4.5 um from a substrate tie and no wide-metal spacing violation
-(`scripts/layout_rules.tcl`, same run). The four planted faults
-(`fault_circuit_1`, `fault_circuit_2`, `fault_layout`, `fault_logic`) are
-caught in the same run.
+(`scripts/layout_rules.tcl`, same run, on every drawn leaf). The four
+planted faults are caught in the same run: `fault_circuit_2` (reference
+resistor at half its value) by the read energy and `fault_logic` by the
+sequencer testbench in the macro's configuration, `fault_circuit_1`
+(reference resistor at twice its value) by the read row's own read and
+`fault_layout` by its LVS.
 
 What sets each worst figure, from the waveforms (the reasons given for
 figures that moved little since the last review come from the waveforms
-read then, and say so):
+read then and were not read again for this run):
 
-- Access (6.11 ns, ss_cold) is set by the 8 kOhm bitlines, which rise
+- Access (6.10 ns, ss_cold) is set by the 8 kOhm bitlines, which rise
   slowly because the hv read NMOS sits close to its threshold with RWL at
-  1.08 V. It rose from 5.97 ns with the 1u SO reset, which fights the
-  clocked inverter at the start of each sense window, and the wider
-  cancel inverters on LDNB (failure log 6.5), past the 6 ns stretch target
-  and within 5 % of the 8 ns limit.
-- The peak fuse current (126.6 uA, ff_hot) comes at the end of each read,
+  1.08 V. The 1u SO reset fights the clocked inverter at the start of each
+  sense window (failure log 6.5), and the drawn driver's wiring delays RWL;
+  its RWLEN inverter was widened to win that back (failure log 7.2). The
+  6 ns stretch target stays missed, within 5 % of the 8 ns limit.
+- The peak fuse current (125.8 uA, ff_hot) comes at the end of each read,
   as PRE's return couples into the bitline while the steady current still
-  flows (read in the waveforms of the earlier review).
-- The smallest trip gap (8.72 kOhm, ff_hot) is at the lowest normal trip,
-  3.72 kOhm, against a margin trip of 12.44 kOhm.
-- RD to DVALID (7.82 ns, ss_cold) is the wait for the sampling edge, the
+  flows (read in the waveforms of the earlier review); the faster RWL fall
+  of the widened RWLON stack raised it from 120.1 uA (failure log 7.7).
+- The smallest trip gap (9.17 kOhm, ff_hot) is at the lowest normal trip,
+  3.72 kOhm, against a margin trip of 12.89 kOhm.
+- RD to DVALID (7.88 ns, ss_cold) is the wait for the sampling edge, the
   5 ns read window, and the fall of SAEN through the sense enable
-  drivers, the return inverter and the DVALID gate; SAEN's fall to DVALID
-  (0.085 ns, ff_hot) is the delay of that gate.
-- The unselected-cell current (8.1 uA, sf_cold) is set by the select
-  edges, which move FSOURCE through the bench's 2 ohm supply resistance.
-- The thin-oxide stress while programming (1.3222 V, sf_cold) is the
+  drivers, the return inverter and the DVALID gate, whose series NMOS
+  were widened for the drawn driver (failure log 7.2); SAEN's fall to
+  DVALID (0.093 ns, ff_hot) is the delay of that gate.
+- The unselected-cell current (8.79 uA, sf_cold) is set by the select
+  edges, which move FSOURCE through the bench's 2 ohm supply resistance,
+  and the fuse node's capacitance, 71.4 to 73.9 fF on the extracted
+  program driver (c_fn of the program bench) against 67.8 fF on the
+  schematic.
+- The thin-oxide stress while programming (1.3246 V, sf_cold) is the
   select's own overshoot from its kit AND cell as it starts to fall
-  (failure log 4.1).
-- Start-up (841 ns, fs_hot) is the loop's last approach at its lowest
-  crossover, 0.84 MHz. The phase margin is lowest at sf_cold (63.0 deg),
+  (failure log 4.1, 7.4).
+- Start-up (836 ns, fs_hot) is the loop's last approach at its lowest
+  crossover, 0.84 MHz. The phase margin is lowest at sf_cold (62.8 deg),
   where the crossover is highest, 10.6 MHz, and the replica bitline's
   pole near 18 MHz takes most of it (failure log 6.7).
-- The VBIAS kick (4.17 mV, ff_hot) is VBIAS pulled down at the start of
+- The VBIAS kick (4.12 mV, ff_hot) is VBIAS pulled down at the start of
   each read, when the load drains fall from VDD before the cancel
   capacitors' LDN has passed VBIAS plus a threshold (failure log 6.6).
-- The rail excursion (44.0 mV, sf_cold) is the sense output of the
-  columns that read 0 passing VDD as SAEN falls, before the SO reset,
-  slow at -40 C, takes it: SO of column 6 peaks at 1.364 V as SAEN
-  crosses mid-rail and is back under 0.2 V 0.09 ns later, with X at
-  1.359 V (scratch copy of the sf_cold read deck of the CI run, waveforms
-  printed; failure log 6.5). At tt the worst node is 29.2 mV.
-- VBIAS after a VDD ramp (889 ns, ss_cold) is the start-up lift charging
+- The rail excursion (41.9 mV, sf_cold) was, in the CI run at 20aba74
+  (44.0 mV), the sense output of the columns that read 0 passing VDD as
+  SAEN falls, before the SO reset, slow at -40 C, takes it: SO of column 6
+  peaked at 1.364 V as SAEN crossed mid-rail (scratch copy of that run's
+  sf_cold deck, waveforms printed; failure log 6.5). The waveforms of this
+  run were not read again. At tt the worst node is 34.8 mV, up from
+  29.2 mV with the drawn driver.
+- VBIAS after a VDD ramp (875 ns, ss_cold) is the start-up lift charging
   12 pF, then the loop's approach at 1.2 MHz (failure log 6.9).
-- RWL after RST_N (1.87 ns, ss_cold) is PRE returning through seventeen
-  registers and the PRE drivers, then the shaped RWL fall.
-- The thin-oxide stress of a read with FSOURCE at 3.6 V (1.36 V, sf_cold)
-  is no longer set by FSOURCE, which the detector keeps off the bitlines,
-  nor by a floating sense output; at VDD 1.32 V any node of the read path
-  that passes its rail by 40 mV fails it, and the sense outputs pass VDD
-  by up to 44 mV (failure log 6.5). At tt, ss_cold and fs_hot it is met
+- RWL after RST_N (1.91 ns, ss_cold) is PRE returning through seventeen
+  registers and the PRE drivers, then RWLON's three-high stack and the
+  shaped RWL fall; the drawn driver's wiring had pushed it to 2.15 ns
+  before its PRE buffers and the RWLON stack were widened (failure log
+  7.7).
+- The thin-oxide stress of a read with FSOURCE at 3.6 V (1.357 V,
+  sf_cold; 1.345 V at ff_hot) is set by the sense outputs and SAEN itself
+  passing VDD at the start of SAEN's fall (probes at b070c0c, before the
+  driver was drawn). At VDD 1.32 V the row allows no
+  excursion, and three recorded attempts left it 23 mV over (failure log
+  6.11), so it carries out_of_reach. At tt, ss_cold and fs_hot it is met
   (1.22, 1.11 and 1.10 V).
-- The model's largest error (3.65 %, ss_cold) is the 8 kOhm bit near its
+- The model's largest error (3.87 %, ss_cold) is the 8 kOhm bit near its
   trip.
 - The sequencer's worst slack (0.026 ns, setup at the slow corner) is the
   path from the sense register through its output gate to SAE, against
@@ -188,20 +205,22 @@ trip the loop aims at; the loop error is the rest of the normal trip.
 
 | Corner | Normal trip | r_ref | Loop error | Margin trip | Gap | Shift after 16 reads |
 |--------|-------------|-------|------------|-------------|-----|----------------------|
-| tt      | 4.17 kOhm | 3.95 kOhm | +5.5 % | 16.00 kOhm | 11.83 kOhm | +2 % |
-| ss_cold | 4.28 kOhm | 4.30 kOhm | -0.6 % | 22.22 kOhm | 17.94 kOhm | 0 |
-| ff_hot  | 3.72 kOhm | 3.60 kOhm | +3.5 % | 12.44 kOhm | 8.72 kOhm | 0 |
-| sf_cold | 4.17 kOhm | 3.91 kOhm | +6.5 % | 15.56 kOhm | 11.39 kOhm | +2 % |
-| fs_hot  | 4.06 kOhm | 3.99 kOhm | +1.6 % | 16.00 kOhm | 11.94 kOhm | 0 |
+| tt      | 4.28 kOhm | 3.95 kOhm | +8.3 % | 16.44 kOhm | 12.17 kOhm | +2 % |
+| ss_cold | 4.39 kOhm | 4.30 kOhm | +2.0 % | 22.67 kOhm | 18.28 kOhm | 0 |
+| ff_hot  | 3.72 kOhm | 3.60 kOhm | +3.5 % | 12.89 kOhm | 9.17 kOhm | +2 % |
+| sf_cold | 4.17 kOhm | 3.91 kOhm | +6.5 % | 16.00 kOhm | 11.83 kOhm | +2 % |
+| fs_hot  | 4.06 kOhm | 3.99 kOhm | +1.6 % | 16.44 kOhm | 12.39 kOhm | +2 % |
 
-The shift after sixteen reads is one 2 % step at tt and sf_cold, where
-the first read's trip sits near a step; it was three steps at ss_cold
-before CN was held between reads (failure log 6.8), and what is left is
-listed in the pending list.
+The shift after sixteen reads is one 2 % step at every corner but
+ss_cold. In the CI run at 20aba74, with the schematic driver, it was one
+step at tt and sf_cold only; it was three steps at ss_cold before CN was
+held between reads (failure log 6.8). What is left is listed in the
+pending list with its cause not found.
 
 The trip search steps in 111 ohm, the burst in 2 % steps. The highest
-normal trip is 4.28 kOhm (ss_cold), 47 % below the 8 kOhm that must read
-1; it was 4.83 kOhm at the last review. The plot below shows the trips
+normal trip is 4.39 kOhm (ss_cold), 45 % below the 8 kOhm that must read
+1; it was 4.28 kOhm with the schematic driver and 4.83 kOhm at the last
+review. The plot below shows the trips
 over the corners of the earlier CI run at 7d3d5b8 (`make plots`, not
 rerun for this one).
 
@@ -211,13 +230,15 @@ Other figures of the same run, with no row:
 
 | Figure | tt | Range over the corners |
 |--------|----|------------------------|
-| Margin read access | 6.81 ns | 6.08 to 8.16 ns |
-| Supply current, EN high and idle (reference, replica and row) | 48.6 uA | 17.9 to 104.3 uA |
-| Supply current, EN low (tripref bench) | 0.22 uA | 0.20 to 0.28 uA |
+| Margin read access | 6.94 ns | 6.16 to 8.36 ns |
+| Supply current, EN high and idle (reference, replica and row) | 48.4 uA | 17.7 to 104.1 uA |
+| Supply current, EN low (tripref bench) | 0.094 uA | 0.083 to 0.142 uA |
+| Capacitance on FN (program bench, c_fn) | 72.2 to 73.0 fF | 71.4 to 73.9 fF |
 | EN taken low mid-read: DVALID and DOUT | DVALID rises, DOUT right | the same at all corners |
 
-The idle supply current rose at ff_hot from the 79.8 uA of the last
-review. Its share by device was not measured; the start-up lift MAUR,
+The margin read access, which has no row, reaches 8.36 ns at ss_cold
+with the drawn driver (8.16 ns before). The idle supply current rose at
+ff_hot from the 79.8 uA of the last review. Its share by device was not measured; the start-up lift MAUR,
 now 1.2u (failure log 6.9), and RSH at 50 kOhm (6.7) are the changes in
 the reference since. No row covers the idle current.
 
@@ -228,8 +249,8 @@ starts with EN low returns no valid data; reads need EN high for 1 us.
 The simulator options add a 1 GOhm shunt from every node to ground
 (`rshunt`), which fixes the voltage of the level-shifter nodes that float
 while FSOURCE is at 0 V. At 3.6 V it carries 3.6 nA, which is part of the
-unselected-cell current (8.1 uA), the release current (0.004 uA, where
-the shunt sets the figure) and the start-up current (1.3 uA). Every bench
+unselected-cell current (8.79 uA), the release current (0.004 uA, where
+the shunt sets the figure) and the start-up current (1.37 uA). Every bench
 starts from power-down with EN low and raises EN at 10 ns, because with
 EN high the operating point of the reference loop failed or fell back on
 ngspice's transient solution (failure log 1.8). No bench log of the run
@@ -390,7 +411,7 @@ lie between 0.3 V (reads run with FSOURCE at 0 V) and 1.5 V (reads are
 held off well before FSOURCE less the read NMOS's threshold, 0.525 V at
 ff_hot, can put 1.32 V on a thin-oxide gate). The extracted detector trips
 at 0.678 V (fs_hot) to 0.858 V (sf_cold) on the rise and 15 mV lower on
-the fall (signoff run of its configuration at commit 48497fd). The cell
+the fall (CI run at 836e666). The cell
 is 8.40 um by 5.15 um, 43.3 um2.
 
 ![FSOURCE detector layout](doc/sorfuse_fsdet_layout.png)
@@ -405,8 +426,8 @@ side in one orientation. The 3 um Metal1 rails carry the driver's largest
 edge current, 2.2 mA at ff_hot, at the process specification's 1 mA per
 um for wide Metal1. Its configuration, `signoff/sorfuse_rddrv.toml`, reads 200 ohm and 8 kOhm
 fuses through the extracted driver, row and trip reference with 0 wrong
-bits at tt, ss_cold and ff_hot, and RWLEN reaches the last DOUT in 2.86,
-3.50 and 2.57 ns (CI run at c31381f). The cell is 53.48 um by 37.81 um,
+bits at tt, ss_cold and ff_hot, and RWLEN reaches the last DOUT in 2.85,
+3.51 and 2.58 ns (CI run at 836e666). The cell is 53.48 um by 37.81 um,
 2022 um2.
 
 ![read driver layout](doc/sorfuse_rddrv_layout.png)
@@ -431,7 +452,7 @@ current of 21.3 to 25.3 mA into a 100 ohm fuse with FSOURCE at 3.0 V (at
 least 15 mA, lowest at ss_cold and 85 C) and an unselected-cell current of
 5.30 to 8.86 uA with FSOURCE at 3.6 V (at most 10 uA, highest at sf_cold),
 and FN holds 71.1 to 74.1 fF against the plan's 80 fF (CI run at
-c31381f). The cell is 9.6 um by 64.9 um, 623 um2.
+836e666). The cell is 9.6 um by 64.9 um, 623 um2.
 
 ![program driver layout](doc/sorfuse_pgdrv_layout.png)
 
@@ -445,10 +466,10 @@ whose last line is SIGNOFF PASS is signed off.
 
 | Command          | Does |
 |------------------|------|
-| `make`           | builds the leaf netlists and the sequencer netlist, and runs the function bench at tt |
+| `make`           | builds the leaf netlists, the sequencer netlist, the layouts and their merged extractions, and runs the function bench at tt |
 | `make test`      | runs the project's own tests and the layout rule measurement, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout`    | draws the read row and the trip reference into `build/layout/` |
-| `make picture`   | renders `doc/rdrow_layout.png` and `doc/tripref_layout.png` from the drawn blocks |
+| `make layout`    | draws every leaf (read row, trip reference, read driver, FSOURCE detector, program driver) into `build/layout/` |
+| `make picture`   | renders the layout pictures in `doc/` from the drawn leaves |
 | `make mc`        | the mismatch sweep of section 3, outside CI |
 | `make crossings` | the corner crossings of section 4, outside CI |
 | `make stepcheck` | the read bench at ss_cold_hi, and at tt with its largest time step cut to a third (section 4), outside CI |
