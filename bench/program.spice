@@ -1,4 +1,4 @@
-sorfuse program bench: start-up, program bit 3, release, runs the schematic
+sorfuse program bench: start-up, program bit 3, release, through the program drivers
 * ---------------------------------------------------------------------------
 * program.spice    program current, leakage and stress of the macro
 * ---------------------------------------------------------------------------

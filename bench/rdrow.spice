@@ -1,6 +1,6 @@
-sorfuse rdrow bench: one normal read of the drawn read row with its driver and trip reference
+sorfuse rdrow bench: one normal read of the read row with its driver and trip reference
 * ---------------------------------------------------------------------------
-* rdrow.spice    normal read of 200 ohm and 8 kOhm fuses
+* rdrow.spice    normal read of 200 ohm and 8 kOhm fuses, and access
 * ---------------------------------------------------------------------------
 
 .param vdd=1.2
@@ -29,6 +29,10 @@ sorfuse rdrow bench: one normal read of the drawn read row with its driver and t
 Vvdd vdd     0 {vdd}
 Vfs  fsource 0 0
 
+* driver supply, measured apart from the row's
+Vdrvp vdd  vddd 0
+Vdrvn vssd 0    0
+
 * ---------------------------------------------------------------------------
 * Drivers
 * ---------------------------------------------------------------------------
@@ -49,7 +53,7 @@ Xbmrg  mrg     0       vdd 0 sg13g2_buf_1
 * VFB is tied to VBIAS, as in the macro.
 
 Xref en rbl rso rfn vbias enb enh vdd 0 sorfuse_tripref
-Xdrv rwlen pren sae mrg 0 saed 0 rwl pre saen saenb ldnb ldmb dvalid vdd 0 sorfuse_rddrv
+Xdrv rwlen pren sae mrg 0 saed 0 rwl pre saen saenb ldnb ldmb dvalid vddd vssd sorfuse_rddrv
 Xrow fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 rwl pre ldnb ldmb saen saenb vbias
 + vbias enb enh rfn rbl rso saed dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sorfuse_rdrow
 
@@ -86,7 +90,7 @@ Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 * The trip reference starts near its balance, as in its own bench.
 .nodeset v(vbias)=0.45 v(rbl)=0.5 v(xref.vm)=0.5 v(rso)=0.5
 
-.save v(vbias) v(en) v(saenb) v(dout0) v(dout1) v(dout2) v(dout3)
+.save v(vbias) v(en) v(rwlen) v(rwl) v(saen) v(saenb) i(vdrvp) i(vdrvn) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7)
 
 * ---------------------------------------------------------------------------
@@ -94,7 +98,8 @@ Xld7 load7 dout7 vdd 0 sg13g2_inv_1
 * ---------------------------------------------------------------------------
 * DOUT is sampled twice after the sense enable has fallen. A bit counts as
 * wrong unless both samples lie in the right fifth of the supply, so a
-* DOUT that never settles is wrong too.
+* DOUT that never settles is wrong too. Access runs from the RWLEN edge at
+* tread to the last DOUT crossing half the supply.
 
 .control
 set num_threads=1
@@ -102,8 +107,11 @@ tran 10p 1.012u 0 1n
 
 let errors = 0
 let vsupply = @vvdd[dc]
+let half = 0.5 * vsupply
 let low  = 0.2 * vsupply
 let high = 0.8 * vsupply
+let last = 0
+meas tran tstart when v(rwlen)=half rise=1 from=0.999u
 let index = 0
 foreach bit 0 1 2 3 4 5 6 7
   let expected = index % 2
@@ -114,17 +122,46 @@ foreach bit 0 1 2 3 4 5 6 7
   let good = 0
   if expected eq 1
     let good = (first gt high) * (second gt high)
+    meas tran tbit when v(dout$bit)=half rise=1 from=0.999u
   else
     let good = (first lt low) * (second lt low) * (first gt -0.5) * (second gt -0.5)
+    meas tran tbit when v(dout$bit)=half fall=1 from=0.999u
   end
   if good eq 0
     let errors = errors + 1
   end
+  if tbit gt last
+    let last = tbit
+  end
   let index = index + 1
-  unlet first second good expected
+  unlet first second good expected tbit
 end
 
+* SAENB rise against SAEN fall at the driver's outputs, in ns
+meas tran tsaen  when v(saen)=half fall=1 from=0.999u
+meas tran tsaenb when v(saenb)=half rise=1 from=0.999u
+let saen_skew = (tsaenb - tsaen) * 1e9
+
+* peak supply currents of the driver over the read, in mA
+meas tran ivdd_max max i(vdrvp) from=0.999u to=1.012u
+meas tran ivdd_min min i(vdrvp) from=0.999u to=1.012u
+meas tran ivss_max max i(vdrvn) from=0.999u to=1.012u
+meas tran ivss_min min i(vdrvn) from=0.999u to=1.012u
+
+let t_access = (last - tstart) * 1e9
+let i_vdd_peak = abs(ivdd_max) * 1e3
+if abs(ivdd_min) gt abs(ivdd_max)
+  let i_vdd_peak = abs(ivdd_min) * 1e3
+end
+let i_vss_peak = abs(ivss_max) * 1e3
+if abs(ivss_min) gt abs(ivss_max)
+  let i_vss_peak = abs(ivss_min) * 1e3
+end
 print errors
+print t_access
+print saen_skew
+print i_vdd_peak
+print i_vss_peak
 .endc
 
 .end

@@ -316,6 +316,12 @@ or the stock flow.
      - 0.026 ns, setup slow
      - flow
      - met
+   * - Capacitance on the fuse node, plan's budget (program_fuse_node)
+     - at most 80 fF
+     - 72.4 fF
+     - 73.9 fF, ss_cold 85 C
+     - extracted
+     - met; c_fn of the same run, row added after it
    * - RD to DVALID (dvalid_access)
      - at most 8 ns
      - 7.49 ns
@@ -547,7 +553,7 @@ cell measures 8.40 um by 5.15 um (43.3 um2) and passes DRC and LVS.
 The read driver is drawn by ``scripts/sorfuse_rddrv_layout.tcl`` with its
 RWL and sense-enable output stages at the edge that faces the read row,
 whose control lines leave on Metal2 at the heights of the row's pins. Its
-3 um rails carry its largest edge current (2.2 mA) within the process
+3 um rails carry its largest edge current (2.3 mA) within the process
 specification's 1 mA per um of wide Metal1. Its configuration
 (sorfuse_rddrv) reads 200 ohm and 8 kOhm fuses through the extracted
 driver, row and trip reference with 0 wrong bits at tt, ss_cold and

@@ -486,10 +486,10 @@ come from the CI run at 836e666 unless another run is named.
        Through the drawn driver that delay fell to 0.031 to 0.079 ns and
        was once negative (failure log 7.7).
      - low
-     - The model's load-off event should follow HOLD; not changed yet. The
-       model bench stops when the delay is not positive, so a change that
-       reverses the order cannot pass unseen.
-     - model bench, row model_sense_delay
+     - Mended after the CI run: the model opens its load switches on its
+       own hold (RWLEN or SAE), and the bench fits the delay from SAE's
+       fall, 0.437 to 0.946 ns (failure log 7.7).
+     - model bench, row model_sense_delay (signoff sim, five corners)
    * - L-6
      - A margin read pulls VBIAS 16.7 mV below its settled value at tt as
        the margin loads switch on, against 2.9 mV for a normal read.

@@ -1231,6 +1231,10 @@ Fix
    from 120.1 to 125.8 uA with the faster RWL fall, inside the 135 uA
    budget (signoff sim read, ff_hot). In the transistor driver the load
    switch opens on HOLD, which follows RWLEN and SAEN rather than PRE, so
-   the model's delay from PRE is a small difference of two paths; it is
-   noted in the design review.
+   the model's delay from PRE was a small difference of two paths. The
+   model now opens its load switches on its own hold (RWLEN or SAE), as the
+   driver does, and the bench measures that delay from SAE's fall: 0.437
+   to 0.946 ns over the five corners, with model_sense_delay unchanged at
+   3.87 % worst (signoff sim model, five corners, after the CI run at
+   836e666).
 

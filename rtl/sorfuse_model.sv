@@ -67,7 +67,7 @@ module sorfuse_model #(
   parameter real T_RWL_FALL      = 0.409,      // PRE to RWL
   parameter real T_LOAD_ON       = 0.337,      // RWLEN to LDNB
   parameter real T_MARGIN_ON     = 0.328,      // RWLEN to LDMB
-  parameter real T_LOAD_OFF      = 0.277,      // PRE to LDNB and LDMB
+  parameter real T_LOAD_OFF      = 0.437,      // hold's fall to LDNB and LDMB
   parameter real T_PRE_FALL      = 0.2036,     // PREN to the bitline release
   parameter real T_PRE_RISE      = 0.413,      // SAE to PRE
   parameter real T_SAEN_RISE     = 0.186,      // SAE to SAEN
@@ -171,8 +171,9 @@ module sorfuse_model #(
 
   assign #(T_RWL_RISE, T_RWL_FALL)       RWL    = wordline_on;
   assign #(T_PRE_RISE, T_PRE_FALL)       PRE    = PREN || !RWL || !hold;
-  assign #(T_LOAD_OFF, T_LOAD_ON)        LDNB   = !(wordline_on && !MRG);
-  assign #(T_LOAD_OFF, T_MARGIN_ON)      LDMB   = !(wordline_on && MRG);
+  // The load switches open on hold, ahead of PRE, as the driver's HOLD does.
+  assign #(T_LOAD_OFF, T_LOAD_ON)        LDNB   = !(hold && !inhibit && !MRG);
+  assign #(T_LOAD_OFF, T_MARGIN_ON)      LDMB   = !(hold && !inhibit && MRG);
   assign #(T_SAEN_RISE, T_SAEN_FALL)     SAEN   = SAE;
   assign #(T_SAED_RISE, T_SAED_FALL)     SAED   = !SAEN;
   assign #(T_DVALID_RISE, T_DVALID_FALL) DVALID = DONE && SAED;

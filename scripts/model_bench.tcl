@@ -511,7 +511,7 @@ delay T_RWL_RISE       row_b_rwlen_rise row_b_rwl_rise
 delay T_RWL_FALL       row_b_pre_rise   row_b_rwl_fall
 delay T_LOAD_ON        row_b_rwlen_rise row_b_ldnb_fall
 delay T_MARGIN_ON      row_m_rwlen      row_m_ldmb
-delay T_LOAD_OFF       row_b_pre_rise   row_b_ldnb_rise
+delay T_LOAD_OFF       row_b_sae_fall   row_b_ldnb_rise
 delay T_PRE_RISE       row_b_sae_fall   row_b_pre_rise
 delay T_SAEN_RISE      row_b_sae_rise   row_b_saen_rise
 delay T_SAEN_FALL      row_b_sae_fall   row_b_saen_fall

@@ -96,7 +96,7 @@ set inputs  {RWLEN PREN MRG DONE SAED FSHI DVALID}
 set outputs {RWL PRE SAEN SAENB LDNB LDMB}
 
 # Rails are 3 um of Metal1. The driver draws at most 2.3 mA from either
-# rail at an edge (2.3 mA on the schematic, 2.2 mA extracted, ff_hot), and
+# rail at an edge (2.3 mA on the schematic and extracted, ff_hot), and
 # wide Metal1 is rated for 1 mA per um. The VSS rail's top and the RWL and PRE heights match the read
 # row, so the rail reaches below the cell's origin.
 set rail_height 3.0

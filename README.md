@@ -105,6 +105,7 @@ run folder).
 | sequencer hold slack, slow and fast | at least 0 ns | 0.099 and 0.044 ns | 0.044 ns, fast | met |
 | program_select_high_fsource | at least 15 mA | 29.0 mA | 27.9 mA, fs_hot | met |
 | program_release_high_fsource | at most 10 uA | 0.0036 uA | 0.0040 uA, ff_hot | met |
+| program_fuse_node (capacitance on FN, added after the CI run) | at most 80 fF | 72.4 fF | 73.9 fF, ss_cold 85 C (c_fn of the same run) | met |
 | dvalid_access (RD to DVALID) | at most 8 ns | 7.49 ns | 7.88 ns, ss_cold | met |
 | dvalid_after_hold (DVALID after SAEN falls at the far end) | at least 0 ns | 0.139 ns | 0.093 ns, ff_hot | met |
 | dvalid_burst (DVALID high between reads) | at least 2 ns | 2.91 ns | 2.85 ns, ss_cold | met |
@@ -423,7 +424,7 @@ output stages sit at the right edge, where the read row's pins are, and
 RWL, PRE, SAEN, SAENB, LDNB and LDMB leave on Metal2 at the heights of
 those pins. The SAEN and SAENB stages and their first stages stand side by
 side in one orientation. The 3 um Metal1 rails carry the driver's largest
-edge current, 2.2 mA at ff_hot, at the process specification's 1 mA per
+edge current, 2.3 mA at ff_hot (same CI run), at the process specification's 1 mA per
 um for wide Metal1. Its configuration, `signoff/sorfuse_rddrv.toml`, reads 200 ohm and 8 kOhm
 fuses through the extracted driver, row and trip reference with 0 wrong
 bits at tt, ss_cold and ff_hot, and RWLEN reaches the last DOUT in 2.85,
