@@ -98,7 +98,7 @@ set x_stack    7.1
 # Procedures
 # ---------------------------------------------------------------------------
 
-# shared drawing procedures: grid, rect, hwire, vwire, via, pin
+# shared drawing procedures and kit transistors
 source [file join [file dirname [file normalize [info script]]] magic_draw.tcl]
 
 
@@ -112,9 +112,10 @@ proc finger {name} {
 
 
 
-# Places one kit transistor with its diffusion starting at $bottom and its
-# gate contacts on $side (top or bottom), and returns its terminal geometry:
-# contact columns, stripe span, gate bar and the edges of its diffusion.
+# The row's own mos replaces the shared one: it places one kit transistor
+# with its diffusion starting at $bottom and its gate contacts on $side (top
+# or bottom), and returns its terminal geometry: contact columns, stripe
+# span, gate bar and the edges of its diffusion.
 proc mos {name x bottom side} {
     lassign $::device($name) cell w l nf
     set wf [expr {$w / $nf}]
@@ -158,13 +159,6 @@ proc mos {name x bottom side} {
         bottom $bottom top [expr {$bottom + $wf}] x $x]
 }
 
-# extends contact column $k of a device to $y on Metal1
-proc stripe_to {dev k y} {
-    set x [lindex [dict get $dev cols] $k]
-    set y1 [expr {min($y, [dict get $dev y1])}]
-    set y2 [expr {max($y, [dict get $dev y2])}]
-    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
 
 # joins the last column of $left to the first of $right over y1..y2
 proc plate {left right y1 y2} {

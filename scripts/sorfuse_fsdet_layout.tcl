@@ -37,7 +37,7 @@ set y_fshi     2.3
 # Procedures
 # ---------------------------------------------------------------------------
 
-# shared drawing procedures: grid, rect, hwire, vwire, via, pin
+# shared drawing procedures and kit transistors
 source [file join [file dirname [file normalize [info script]]] magic_draw.tcl]
 
 # cell margin between the generator's bounding box and its diffusion
