@@ -319,7 +319,7 @@ or the stock flow.
    * - Capacitance on the fuse node, plan's budget (program_fuse_node)
      - at most 80 fF
      - 72.4 fF
-     - 73.9 fF, ss_cold 85 C
+     - 73.0 fF, sf_cold
      - extracted
      - met; c_fn of the same run, row added after it
    * - RD to DVALID (dvalid_access)

@@ -497,3 +497,24 @@ come from the CI run at 836e666 unless another run is named.
      - Listed as margin_load_kick; the margin stacks have no cancel
        capacitor yet (failure log 6.6).
      - scratch copy of the tripref deck with MRG high
+
+After the CI run at 836e666 the change since c209429 was read once more:
+the new and changed benches (read, read_mc, program, rdrow, the two leaf
+decks that were then separate, the FSOURCE detector's deck), the three
+leaf configurations, the read driver and FSOURCE detector schematics, the
+model's load-switch timing with its bench, scripts/merge_fingers.tcl and
+the layout scripts' procedures. What was mended (commits 560ee69, 631481f
+and f47fe65): the read driver's and program driver's configurations had
+decks that copied the row and program benches line for line, and now use
+those benches; FN's capacitance was printed but gated by nothing, and now
+has its row at the plan's 80 fF; the model opened its load switches a
+delay after PRE, which the drawn driver had made a difference of two
+paths near zero, and now opens them on hold as the driver does (L-5); the
+detector's output inverter had no reason beside its sizes; and the kit
+transistor, stripe and channel-run procedures, written out in three and
+four layout scripts, are written once in magic_draw.tcl, with every
+drawn layout compared equal. Not mended: the NMOS and PMOS placement
+loops of the read driver's script stay two similar loops; merge_fingers
+joins parallel devices of one length whatever their finger widths, which
+the drawn leaves do not have but a later leaf could.
+

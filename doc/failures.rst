@@ -1238,3 +1238,22 @@ Fix
    3.87 % worst (signoff sim model, five corners, after the CI run at
    836e666).
 
+7.8 CI past its 30 minutes again after the review mends
+-------------------------------------------------------
+
+Symptom
+   The CI script took 1924 s in a fresh clone at 631481f (spec check
+   1781 s), against 1503 s at 836e666 (1393 s).
+
+Cause
+   Not fully established. The program driver's configuration now runs the
+   macro's program bench, with its larger saved set, at fifteen settings,
+   and the new FN row added five program runs of its own. Single runs were
+   also slower than in the run before (the function bench's longest run
+   397 s), so part of it is the spread of this machine.
+
+Fix
+   Partly: the FN row now reads the 3.6 V runs that program_unselected
+   makes (f47fe65). The CI run of that commit was still past 1800 s when
+   the stop came. Listed in the pending list.
+

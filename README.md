@@ -105,7 +105,7 @@ run folder).
 | sequencer hold slack, slow and fast | at least 0 ns | 0.099 and 0.044 ns | 0.044 ns, fast | met |
 | program_select_high_fsource | at least 15 mA | 29.0 mA | 27.9 mA, fs_hot | met |
 | program_release_high_fsource | at most 10 uA | 0.0036 uA | 0.0040 uA, ff_hot | met |
-| program_fuse_node (capacitance on FN, added after the CI run) | at most 80 fF | 72.4 fF | 73.9 fF, ss_cold 85 C (c_fn of the same run) | met |
+| program_fuse_node (capacitance on FN, row added after this run) | at most 80 fF | 72.4 fF | 73.0 fF, sf_cold (c_fn of the same run, FSOURCE 3.6 V runs) | met |
 | dvalid_access (RD to DVALID) | at most 8 ns | 7.49 ns | 7.88 ns, ss_cold | met |
 | dvalid_after_hold (DVALID after SAEN falls at the far end) | at least 0 ns | 0.139 ns | 0.093 ns, ff_hot | met |
 | dvalid_burst (DVALID high between reads) | at least 2 ns | 2.91 ns | 2.85 ns, ss_cold | met |
