@@ -1254,6 +1254,7 @@ Cause
 
 Fix
    Partly: the FN row now reads the 3.6 V runs that program_unselected
-   makes (f47fe65). The CI run of that commit was still past 1800 s when
-   the stop came. Listed in the pending list.
+   makes (f47fe65). The CI run of that commit was green but took 2124 s,
+   slower still, so the spread of this machine dominates and the cause is
+   not established. Listed in the pending list.
 
