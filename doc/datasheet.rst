@@ -142,8 +142,11 @@ VDD-level CMOS inputs, sampled on the rising edge of CLK unless noted.
 VDD must be up with FSOURCE at 0 V and RST_N low. EN then starts the trip
 reference, which settles within 1 us (start-up row below, 831 ns at worst).
 A read started earlier returns no valid data. With EN already high while
-VDD ramps, the reference starts by itself and settles 379 ns after VDD is
-up at worst. With EN low the macro draws 0.18 to 0.26 uA.
+VDD ramps over 1 us, the reference starts by itself and settles within
+875 ns of VDD being up (ss_cold). After a faster VDD ramp it takes longer,
+more than 1 us at ss_cold. With EN low the trip reference alone draws
+0.083 to 0.142 uA (tripref bench). The whole macro draws more, several
+times that at the fast hot corner.
 
 4.2 Normal read
 ---------------
@@ -352,7 +355,7 @@ or the stock flow.
      - 1.20 and 1.91 ns, ss_cold
      - extracted
      - met
-   * - VBIAS after a VDD ramp with EN high (modes_vdd_ramp)
+   * - VDD ramped over 1 us, EN high (modes_vdd_ramp)
      - at most 1000 ns
      - 267 ns
      - 875 ns, ss_cold
@@ -400,9 +403,9 @@ are given below.
    * - Supply current, EN high and idle (reference, replica and row)
      - 48.6 uA
      - 17.9 to 104.3 uA
-   * - Supply current, EN low
-     - 0.22 uA
-     - 0.20 to 0.28 uA
+   * - Supply current, EN low (trip reference alone)
+     - 0.094 uA
+     - 0.083 to 0.142 uA
    * - Normal trip resistance
      - 4.17 kOhm
      - 3.72 to 4.28 kOhm

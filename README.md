@@ -122,7 +122,7 @@ run folder).
 | modes_reset_wordline (RST_N mid-read) | at most 2 ns | 1.21 ns | 1.91 ns, ss_cold | met |
 | modes_reset_current (RST_N mid-read) | at most 135 uA | 95.6 uA | 126.1 uA, ff_hot | met |
 | modes_fsource_read (FSOURCE at 3.6 V in a read) | at most 1.32 V | 1.22 V | 1.36 V, sf_cold | **unmet** at sf_cold and ff_hot (VDD 1.32 V), out of reach after three attempts (failure log 6.11) |
-| modes_vdd_ramp (VDD ramped, EN high) | at most 1000 ns | 267 ns | 875 ns, ss_cold | met |
+| VDD ramped over 1 us, EN high (modes_vdd_ramp) | at most 1000 ns | 267 ns | 875 ns, ss_cold | met |
 
 Each drawn leaf is judged alone by its own configuration, and all five
 ended SIGNOFF PASS in the same run (section 6). The read row's gives zero
@@ -233,7 +233,7 @@ Other figures of the same run, with no row:
 |--------|----|------------------------|
 | Margin read access | 6.94 ns | 6.16 to 8.36 ns |
 | Supply current, EN high and idle (reference, replica and row) | 48.4 uA | 17.7 to 104.1 uA |
-| Supply current, EN low (tripref bench) | 0.094 uA | 0.083 to 0.142 uA |
+| Supply current, EN low (trip reference alone) | 0.094 uA | 0.083 to 0.142 uA |
 | Capacitance on FN (program bench, c_fn) | 72.2 to 73.0 fF | 71.4 to 73.9 fF |
 | EN taken low mid-read: DVALID and DOUT | DVALID rises, DOUT right | the same at all corners |
 
