@@ -6,7 +6,7 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 .param vdd=1.2 vfs=3.3
 .param rhi=8k tmode=0 rdend=19.7n
 .param tready=1.2u tset={tready-40n}
-.param rlow=100 ropen=20k
+.param rlow=100 ropen=20k rword=8k tword={tready+30n}
 .param rf0={rhi} rf1={rhi} rf2={rhi} rf3={rhi} rf4={rlow} rf5={rlow} rf6={rlow} rf7={rlow}
 .param bl0=0 bl1=0 bl2=0 bl3=0 bl4=0 bl5=0 bl6=0 bl7=0
 .param rblown=10k qblow=1.5n
@@ -29,6 +29,11 @@ sorfuse read bench: access, DVALID and peak fuse current in a burst and a margin
 * back-to-back reads, 6 ns apart. Bits 0 to 3 hold
 * high fuses, 4 to 7 hold 100 ohm fuses.
 
+* One more read follows with bit 4 alone at 100 ohm and the seven others
+* programmed (rword). When PRE returns, the most programmed bitlines
+* discharge through their read NMOS at once and pull RWL down, which
+* couples into bit 4's fuse node, so this word sets the peak current.
+
 * A normal read of the opposite pattern at tset leaves every latch opposite
 * to the data, and RST_N is asserted again before the fuses change, so the
 * sequencer starts the measured reads from reset as before.
@@ -43,19 +48,39 @@ Va0  a0_s    0 dc 0
 Va1  a1_s    0 dc 0
 Va2  a2_s    0 dc 0
 Vrd  rd_s    0 pwl(0 0 {tset+2.6n} 0 {tset+2.7n} {vdd} {tset+4.6n} {vdd} {tset+4.7n} 0
-+ {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0)
-Vtm  tm_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd*tmode} {tready+6.6n} {vdd*tmode} {tready+6.7n} 0)
++ {tready+4.6n} 0 {tready+4.7n} {vdd} {tready+rdend} {vdd} {tready+rdend+0.1n} 0
++ {tword+4.6n} 0 {tword+4.7n} {vdd} {tword+6.6n} {vdd} {tword+6.7n} 0)
+Vtm  tm_s    0 pwl(0 0 {tready+4.6n} 0 {tready+4.7n} {vdd*tmode} {tready+6.6n} {vdd*tmode} {tready+6.7n} 0
++ {tword+4.6n} 0 {tword+4.7n} {vdd*tmode} {tword+6.6n} {vdd*tmode} {tword+6.7n} 0)
 Vfs  fsource 0 dc 0
 
 * fuse resistances in kOhm, opposite pattern first
-Vset0 xdut.xbit0.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
-Vset1 xdut.xbit1.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
-Vset2 xdut.xbit2.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
-Vset3 xdut.xbit3.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3})
+Vset0 xdut.xbit0.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3}
++ {tword} {rhi/1e3} {tword+1n} {rword/1e3})
+Vset1 xdut.xbit1.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3}
++ {tword} {rhi/1e3} {tword+1n} {rword/1e3})
+Vset2 xdut.xbit2.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3}
++ {tword} {rhi/1e3} {tword+1n} {rword/1e3})
+Vset3 xdut.xbit3.xfuse.rset 0 pwl(0 {rlow/1e3}  {tset+26n} {rlow/1e3}  {tset+27n} {rhi/1e3}
++ {tword} {rhi/1e3} {tword+1n} {rword/1e3})
 Vset4 xdut.xbit4.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
-Vset5 xdut.xbit5.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
-Vset6 xdut.xbit6.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
-Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3})
+Vset5 xdut.xbit5.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3}
++ {tword} {rlow/1e3} {tword+1n} {rword/1e3})
+Vset6 xdut.xbit6.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3}
++ {tword} {rlow/1e3} {tword+1n} {rword/1e3})
+Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n} {rlow/1e3}
++ {tword} {rlow/1e3} {tword+1n} {rword/1e3})
+
+* Time step pacer
+* A sine on its own RC node, on while RWL and PRE are both above 30 mV
+* (the RWL rise before PRE falls, and PRE's return before RWL is down),
+* holds the step near 4.5 ps there, so the 40 ps fuse current spikes of
+* those edges are resolved. It is not connected to the macro.
+.param tpace=50p
+Bpace pace 0 V = min(max((v(xdut.rwl) - 0.03) * 20, 0), 1) * min(max((v(xdut.pre) - 0.03) * 20, 0), 1)
++ * sin(6.283185307 * time / tpace)
+Rpace pace pace_c 1
+Cpace pace_c 0 1p
 
 .save v(rd) v(clk) v(dvalid) v(xdut.saen) v(xdut.sae) v(xdut.done) v(xdut.saed) v(xdut.saenb) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.vbias)
@@ -74,7 +99,8 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n
 * ---------------------------------------------------------------------------
 * Runs
 * ---------------------------------------------------------------------------
-* The margin read uses 50 kOhm for the high fuses, above its trip. Every
+* The margin read uses 50 kOhm for the high fuses, above its trip, and its
+* second word 1 MOhm, an open fuse that lets the bitlines rise highest. Every
 * measure starts from a value that fails its row, so a measure that finds
 * nothing cannot pass. DVALID is judged on the three reads of the burst:
 * its delay from RD, how long after the fall of SAEN at the row's far end
@@ -88,7 +114,8 @@ Vset7 xdut.xbit7.xfuse.rset 0 pwl(0 {ropen/1e3} {tset+26n} {ropen/1e3} {tset+27n
 
 * The largest time step is 5 ns: the reference settles quietly for 1.2 us
 * before the first read, and every edge after it is placed by the sources'
-* breakpoints and the truncation-error control (failure log 5.6 and 6.10).
+* breakpoints and the truncation-error control (failure log 5.6 and 6.10),
+* with the pacer above on the RWL and PRE edges.
 
 .control
 set ipeak = 0
@@ -99,10 +126,11 @@ foreach mode 0 1
     alterparam tmode=1
     alterparam rhi=50k
     alterparam rdend=6.6n
+    alterparam rword=1Meg
     reset
-    tran 0.1n 1.22u 0 5n
+    tran 0.1n 1.25u 0 5n
   else
-    tran 0.05n 1.228u 0 5n
+    tran 0.05n 1.25u 0 5n
   end
 
   let half = vdd / 2
@@ -159,11 +187,17 @@ foreach mode 0 1
   end
   let access = (tlast - trd) * 1e9
 
+  * peak current of each 100 ohm fuse, bit 4 also through the last word
   foreach bit 4 5 6 7
     let ihigh = 1
     let ilow = -1
-    meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u
-    meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u
+    if $bit eq 4
+      meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u
+      meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u
+    else
+      meas tran ihigh max i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u to=1.23u
+      meas tran ilow min i(v.xdut.xbit{$bit}.xfuse.vsense) from=1.2045u to=1.23u
+    end
     let largest = ihigh * 1e6
     if -ilow * 1e6 gt largest
       let largest = -ilow * 1e6
@@ -173,6 +207,16 @@ foreach mode 0 1
     end
     unlet ihigh ilow
   end
+  let ihigh = 1
+  let ilow = -1
+  meas tran ihigh max i(v.xdut.xbit4.xfuse.vsense) from=1.23u
+  meas tran ilow min i(v.xdut.xbit4.xfuse.vsense) from=1.23u
+  let i_peak_word = ihigh * 1e6
+  if -ilow * 1e6 gt i_peak_word
+    let i_peak_word = -ilow * 1e6
+  end
+  print i_peak_word
+  unlet ihigh ilow i_peak_word
 
   if $mode eq 0
     let t_access = access

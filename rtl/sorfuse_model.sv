@@ -35,52 +35,52 @@ module sorfuse_model #(
   parameter real VDD             = 1.2,        // corner supply
 
   // column loads: I0 * tanh((VDD - V) / knee)
-  parameter real I_NORMAL        = 75.60e-6,   // normal load, static points below the threshold
-  parameter real V_KNEE_NORMAL   = 0.234,      // normal load, static points near VDD
-  parameter real I_MARGIN        = 25.71e-6,   // margin load, static points below the threshold
-  parameter real V_KNEE_MARGIN   = 0.1886,     // margin load, static points near VDD
+  parameter real I_NORMAL        = 75.72e-6,   // normal load, static points below the threshold
+  parameter real V_KNEE_NORMAL   = 0.2342,     // normal load, static points near VDD
+  parameter real I_MARGIN        = 25.60e-6,   // margin load, static points below the threshold
+  parameter real V_KNEE_MARGIN   = 0.1898,     // margin load, static points near VDD
 
   // read NMOS, fitted to the static points of both loads
   parameter real R_READ          = 255.3,      // on-resistance with FN at VSS
   parameter real V_PINCH         = 0.4248,     // FN level where the channel pinches off
-  parameter real V_SLOPE         = 0.0312,     // slope of the weak-inversion tail
-  parameter real K_LENGTH        = 0.72,       // channel-length modulation, 1/V
+  parameter real V_SLOPE         = 0.0314,     // slope of the weak-inversion tail
+  parameter real K_LENGTH        = 0.696,      // channel-length modulation, 1/V
 
   // bitline
-  parameter real C_BITLINE       = 54.71e-15,  // bitline, from the bitline rise of a 100 kOhm column
-  parameter real C_FUSE_NODE     = 96.11e-15,  // FN, same rise above the read NMOS pinch-off
-  parameter real V_SENSE         = 0.4319,     // replica bitline, held at the sense threshold
+  parameter real C_BITLINE       = 49.92e-15,  // bitline, from the bitline rise of a 100 kOhm column
+  parameter real C_FUSE_NODE     = 93.71e-15,  // FN, same rise above the read NMOS pinch-off
+  parameter real V_SENSE         = 0.4422,     // replica bitline, held at the sense threshold
 
   // sequencer cells, clock edge to output, bench/model_logic.spice
-  parameter real T_RWLEN_RISE    = 0.3232,     // rising clock edge
-  parameter real T_RWLEN_FALL    = 0.3478,     // falling clock edge
-  parameter real T_PREN_FALL     = 0.2847,     // falling clock edge
-  parameter real T_PREN_RISE     = 0.2974,     // rising clock edge
-  parameter real T_SAE_RISE      = 0.3714,     // rising clock edge
-  parameter real T_SAE_FALL      = 0.2023,     // falling clock edge
-  parameter real T_DONE_RISE     = 0.3319,     // falling clock edge
-  parameter real T_DONE_FALL     = 0.2795,     // rising clock edge
-  parameter real T_MRG           = 0.2958,     // rising clock edge
+  parameter real T_RWLEN_RISE    = 0.3588,     // rising clock edge
+  parameter real T_RWLEN_FALL    = 0.3848,     // falling clock edge
+  parameter real T_PREN_FALL     = 0.3529,     // falling clock edge
+  parameter real T_PREN_RISE     = 0.3813,     // rising clock edge
+  parameter real T_SAE_RISE      = 0.4051,     // rising clock edge
+  parameter real T_SAE_FALL      = 0.2315,     // falling clock edge
+  parameter real T_DONE_RISE     = 0.3621,     // falling clock edge
+  parameter real T_DONE_FALL     = 0.3005,     // rising clock edge
+  parameter real T_MRG           = 0.3071,     // rising clock edge
 
   // read drivers, 50 % to 50 %, bench/model_row.spice
-  parameter real T_RWL_RISE      = 0.706,      // RWLEN to RWL
-  parameter real T_RWL_FALL      = 0.409,      // PRE to RWL
-  parameter real T_LOAD_ON       = 0.337,      // RWLEN to LDNB
-  parameter real T_MARGIN_ON     = 0.328,      // RWLEN to LDMB
-  parameter real T_LOAD_OFF      = 0.437,      // hold's fall to LDNB and LDMB
-  parameter real T_PRE_FALL      = 0.2036,     // PREN to the bitline release
-  parameter real T_PRE_RISE      = 0.413,      // SAE to PRE
-  parameter real T_SAEN_RISE     = 0.186,      // SAE to SAEN
-  parameter real T_SAEN_FALL     = 0.182,      // SAE to SAEN
-  parameter real T_SAED_RISE     = 0.041,      // SAEN to SAED
-  parameter real T_SAED_FALL     = 0.057,      // SAEN to SAED
-  parameter real T_DVALID_RISE   = 0.08,       // SAED to DVALID
-  parameter real T_DVALID_FALL   = 0.075,      // DONE to DVALID
+  parameter real T_RWL_RISE      = 0.709,      // RWLEN to RWL
+  parameter real T_RWL_FALL      = 0.557,      // PRE to RWL
+  parameter real T_LOAD_ON       = 0.437,      // RWLEN to LDNB
+  parameter real T_MARGIN_ON     = 0.403,      // RWLEN to LDMB
+  parameter real T_LOAD_OFF      = 0.614,      // hold's fall to LDNB and LDMB
+  parameter real T_PRE_FALL      = 0.2636,     // PREN to the bitline release
+  parameter real T_PRE_RISE      = 0.566,      // SAE to PRE
+  parameter real T_SAEN_RISE     = 0.233,      // SAE to SAEN
+  parameter real T_SAEN_FALL     = 0.176,      // SAE to SAEN
+  parameter real T_SAED_RISE     = 0.059,      // SAEN to SAED
+  parameter real T_SAED_FALL     = 0.065,      // SAEN to SAED
+  parameter real T_DVALID_RISE   = 0.089,      // SAED to DVALID
+  parameter real T_DVALID_FALL   = 0.140,      // DONE to DVALID
 
   // sense, latch and DOUT buffer
-  parameter real T_SENSE_ONE     = 0.176,      // SAEN to DOUT, bitline already high
-  parameter real T_SENSE_ZERO    = 0.49,       // SAEN to DOUT, bitline low
-  parameter real T_CROSS         = 0.287,      // threshold crossing to DOUT, sense open
+  parameter real T_SENSE_ONE     = 0.148,      // SAEN to DOUT, bitline already high
+  parameter real T_SENSE_ZERO    = 0.550,      // SAEN to DOUT, bitline low
+  parameter real T_CROSS         = 0.332,      // threshold crossing to DOUT, sense open
 
   // trip reference
   parameter real T_BIAS          = 1000.0,     // EN to a valid read, the limit of row tripref_startup
@@ -167,7 +167,7 @@ module sorfuse_model #(
   // a read returns zeros.
   assign inhibit     = FSOURCE >= V_INHIBIT;
   assign hold        = RWLEN || SAE;
-  assign wordline_on = (RWLEN || SAE || !PRE) && !inhibit;
+  assign wordline_on = (RWLEN || !PRE) && !inhibit;
 
   assign #(T_RWL_RISE, T_RWL_FALL)       RWL    = wordline_on;
   assign #(T_PRE_RISE, T_PRE_FALL)       PRE    = PREN || !RWL || !hold;

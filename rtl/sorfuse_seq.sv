@@ -128,7 +128,9 @@ module sorfuse_seq (
   // behind it, which takes a clock-to-output delay out of DVALID. At the
   // rising edge before, the AND term rises before sense_rise falls.
   assign SAE   = sense_rise || (sense_fall && CLK);
-  assign PREN  = !(wordline_fall || release_rise);
+  // RST_N raises PREN itself, ahead of the registers' reset, so that a
+  // reset mid-read returns the precharge and drops RWL sooner.
+  assign PREN  = !((wordline_fall || release_rise) && RST_N);
 
   // A read that starts on the last step of the one before keeps DONE high
   // until its own latch opens, so RD held high still shows every result.

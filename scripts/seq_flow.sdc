@@ -48,6 +48,13 @@ set_max_delay $clk_period -ignore_clock_latency \
   -from [get_ports RST_N] -to [get_ports SEL*]
 set_false_path -hold -from [get_ports RST_N] -to [get_ports SEL*]
 
+# RST_N also raises PREN through its output gate without a clock, and its
+# release lets PREN follow the registers, which are still clear. The same
+# bound of one period applies.
+set_max_delay $clk_period -ignore_clock_latency \
+  -from [get_ports RST_N] -to [get_ports PREN]
+set_false_path -hold -from [get_ports RST_N] -to [get_ports PREN]
+
 # At the first falling edge after RST_N rises, the falling-edge registers
 # load their reset value again, because every register feeding them is
 # still clear. Their recovery is checked one period later.

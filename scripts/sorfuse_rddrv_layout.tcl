@@ -11,9 +11,11 @@ file delete build/layout/sorfuse_rddrv.gds
 # ---------------------------------------------------------------------------
 # Total width and length (um) and fingers, as in the schematic. Each line
 # is one column of the cell: an NMOS below the channel and a PMOS above it,
-# placed on one x. Contact columns alternate source, drain, source from the
-# left. MSTP is listed with drain and source exchanged, so that both pass
-# gate devices put SAE2 on the left column and SAE on the right.
+# placed on one x, and a dash leaves the NMOS side empty. Contact columns
+# alternate source, drain, source from the left. MSTP is listed with drain
+# and source exchanged, so that both pass gate devices put SAE2 on the left
+# column and SAE on the right, and MHBN so that HD, on a high track, stays
+# clear of MHBP's RWLH column.
 
 #   nmos   w     l     nf  drain   gate    source   pmos   w     l     nf  drain   gate    source
 set column_table {
@@ -35,14 +37,18 @@ set column_table {
     MRAN   2.0   0.13  1   HOLD    RWLENB  RN       MRAP   2.0   0.13  1   HOLD    RWLENB  VDD
     MRIN   1.5   0.13  1   RWLENB  RWLEN   VSS      MRIP   2.0   0.13  1   RWLENB  RWLEN   VDD
     MRCN   4.5   0.13  2   RWLON   RWLENB  RC1      MRCP   2.0   0.13  1   RWLON   RWLENB  RVP
-    MRDN   4.5   0.13  2   RC1     SAENB   RC2      MRDP   2.0   0.13  1   RWLON   SAENB   RVP
-    MREN   4.5   0.13  2   RC2     PRE     VSS      MREP   2.0   0.13  1   RWLON   PRE     RVP
+    MREN   4.5   0.13  2   RC1     PRE     VSS      MREP   2.0   0.13  1   RWLON   PRE     RVP
     MRFN   1.0   0.13  1   RWLON   FSHI    VSS      MRFP   6.0   0.13  2   RVP     FSHI    VDD
     MNAN   6.0   0.13  2   LDNB    RWLON   LN       MNAP   3.0   0.13  1   LDNB    RWLON   VDD
     MMAN   6.0   0.13  2   LDMB    RWLON   LM       MMAP   3.0   0.13  1   LDMB    RWLON   VDD
-    MRNN   1.0   0.13  1   RWLN    RWLON   VSS      MRNP   0.6   0.13  1   RWLN    RWLON   VDD
+    MRNN   1.0   0.13  1   RWLN    RWLON   VSS      MRNP   0.35  0.13  1   RWLN    RWLON   VDD
     MRPN   0.15  0.3   1   RWLP    RWLON   VSS      MRPP   1.0   0.13  1   RWLP    RWLON   VDD
     MR2N   3.5   0.13  1   RWL     RWLN    VSS      MR2P   8.0   0.13  2   RWL     RWLP    VDD
+    -      -     -     -   -       -       -        MRHP   48.0  0.13  12  RWL     RWLH    VDD
+    MHAN   0.5   0.5   1   RWLH    RWLON   HD       MHAP   2.0   0.13  1   RWLH    RWLON   VDD
+    MHBN   0.5   0.5   1   VSS     RWLD    HD       MHBP   2.0   0.13  1   RWLH    RWLD    VDD
+    MDIN   0.15  0.5   1   RWLDB   RWL     VSS      MDIP   1.0   0.13  1   RWLDB   RWL     VDD
+    MDON   0.3   0.13  1   RWLD    RWLDB   VSS      MDOP   0.5   0.13  1   RWLD    RWLDB   VDD
     MSTN   1.0   0.13  1   SAE     VDD     SAE2     MSTP   2.0   0.13  1   SAE     VSS     SAE2
     MS1N   1.0   0.13  1   SAE1    SAE     VSS      MS1P   4.0   0.13  1   SAE1    SAE     VDD
     MSBN   4.0   0.13  2   SAENB   SAE2    VSS      MSBP   10.0  0.13  2   SAENB   SAE2    VDD
@@ -51,18 +57,21 @@ set column_table {
 set n_names {}
 set p_names {}
 foreach {n nw nl nnf nd ng ns p pw pl pnf pd pg ps} $column_table {
-    set device($n) [list sg13_lv_nmos $nw $nl $nnf]
+    if {$n ne "-"} {
+        set device($n) [list sg13_lv_nmos $nw $nl $nnf]
+        set nets($n) [list $nd $ng $ns]
+    }
     set device($p) [list sg13_lv_pmos $pw $pl $pnf]
-    set nets($n) [list $nd $ng $ns]
     set nets($p) [list $pd $pg $ps]
     lappend n_names $n
     lappend p_names $p
 }
+set n_drawn [lsearch -all -inline -not -exact $n_names -]
 
-# MRPN's gate contact covers a fifth of its gate, because a full-length
-# contact bar of a 0.15 um finger lies too close to its drain and source
-# metal (M1.b).
-set generator_extra {MRPN {polycov 20 conn_gates 0}}
+# The gate contacts of MRPN and MDIN cover a fifth of their gates, because
+# a full-length contact bar of a 0.15 um finger lies too close to its drain
+# and source metal (M1.b).
+set generator_extra {MRPN {polycov 20 conn_gates 0} MDIN {polycov 20 conn_gates 0}}
 
 # ---------------------------------------------------------------------------
 # Floorplan
@@ -70,7 +79,8 @@ set generator_extra {MRPN {polycov 20 conn_gates 0}}
 # Left to right: DVALID gate, PRE logic and buffer, MRG inverter, the
 # lower devices of the load switch NAND3s, then the RWL path closely
 # packed (HOLD NAND, RWLEN inverter, RWLON gate and its loads, RWLN and
-# RWLP pre-drivers, RWL output stage), and the SAE stages at the right
+# RWLP pre-drivers, RWL output stage, RWL hold and its gate logic), and
+# the SAE stages at the right
 # edge, where the read row's pins are. RWLENB, RWLON and RWLP span as few
 # columns as their devices allow, because their wire delays RWL, and MRPN
 # pulls RWLP down slowly on purpose. SAENB and
@@ -86,9 +96,9 @@ set row_start  2.0
 # the heights of the read row's pins, so these six are pinned.
 set tracks {
     RN PN2 LN2 LM2 PRE RWL
-    LN LM PN RC1 RC2 DVM HOLD RWLENB PRENB MRGB SAE2 SAE1 SAEN SAENB
+    LN LM PN RC1 RWLH DVM HOLD RWLENB PRENB MRGB SAE2 SAE1 SAEN SAENB
     PRE1 PRE2 LDNB LDMB
-    RWLON RWLN DVN DVALID VDD VSS RWLEN PREN SAE MRG DONE SAED FSHI RWLP RVP
+    RWLON RWLN DVN DVALID VDD VSS RWLEN PREN SAE MRG DONE SAED FSHI RWLP RVP RWLD RWLDB HD
 }
 set track_pitch 0.5
 set pinned {PRE 8.085 RWL 8.635 SAEN 15.51 SAENB 16.01 LDNB 17.51 LDMB 18.01}
@@ -126,7 +136,7 @@ proc reach {net x} {
 
 set n_bottom  [expr {$y_vss + $rail_height + 0.65}]
 set n_pad     [expr {$n_bottom - 0.25}]
-set n_bars    [expr {$n_bottom + [max_width $n_names] + 0.30}]
+set n_bars    [expr {$n_bottom + [max_width $n_drawn] + 0.30}]
 set y_track0  [expr {$n_bars + 0.75}]
 set y [expr {$y_track0 - $track_pitch}]
 foreach net $tracks {
@@ -170,33 +180,39 @@ load sorfuse_rddrv
 set x $row_start
 set first 1
 foreach name $n_names pname $p_names {
-    set half [expr {max([half_width $name], [half_width $pname])}]
+    set half [half_width $pname]
+    if {$name ne "-"} {
+        set half [expr {max([half_width $name], $half)}]
+    }
     if {!$first} {
         set x [expr {$x + $column_gap + $half}]
     }
     set first 0
 
-    lassign $nets($name) drain gate source
-    set dev($name) [mos $name $x $n_bottom top]
-    set k 0
-    foreach col [dict get $dev($name) cols] {
-        set net [expr {$k % 2 ? $drain : $source}]
-        if {$net eq "VSS"} {
-            stripe_to $dev($name) $k [expr {$y_vss + $rail_height / 2}]
-        } else {
-            stripe_to $dev($name) $k $n_pad
-            via $col $n_pad 1 3
-            vwire m3 $col $n_pad $y_track($net)
-            run m3 $col $n_pad $y_track($net) $net
-            reach $net $col
+    # a column may hold a PMOS alone
+    if {$name ne "-"} {
+        lassign $nets($name) drain gate source
+        set dev($name) [mos $name $x $n_bottom top]
+        set k 0
+        foreach col [dict get $dev($name) cols] {
+            set net [expr {$k % 2 ? $drain : $source}]
+            if {$net eq "VSS"} {
+                stripe_to $dev($name) $k [expr {$y_vss + $rail_height / 2}]
+            } else {
+                stripe_to $dev($name) $k $n_pad
+                via $col $n_pad 1 3
+                vwire m3 $col $n_pad $y_track($net)
+                run m3 $col $n_pad $y_track($net) $net
+                reach $net $col
+            }
+            incr k
         }
-        incr k
+        lassign [dict get $dev($name) bar] b1 b2
+        vwire m1 $x $b1 $y_track($gate) 0.16
+        run m1 $x $b1 $y_track($gate) $gate
+        reach $gate $x
+        set gate_at($name) $x
     }
-    lassign [dict get $dev($name) bar] b1 b2
-    vwire m1 $x $b1 $y_track($gate) 0.16
-    run m1 $x $b1 $y_track($gate) $gate
-    reach $gate $x
-    set gate_at($name) $x
 
     lassign $nets($pname) drain gate source
     lassign $device($pname) cell w l nf

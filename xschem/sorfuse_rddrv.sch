@@ -238,13 +238,7 @@ C {lab_pin.sym} 760 470 0 0 {name=l1001 sig_type=std_logic lab=RVP}
 C {lab_pin.sym} 760 530 0 0 {name=l1002 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 720 500 0 0 {name=l1003 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 500 0 0 {name=l1004 sig_type=std_logic lab=VDD}
-T {NAND of RWLENB, SAENB and PRE} 780 508 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 500 0 0 {name=MRDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {same as MRCP} 980 508 0 0 0.15 0.15 {}
-C {lab_pin.sym} 960 470 0 0 {name=l1005 sig_type=std_logic lab=RVP}
-C {lab_pin.sym} 960 530 0 0 {name=l1006 sig_type=std_logic lab=RWLON}
-C {lab_pin.sym} 920 500 0 0 {name=l1007 sig_type=std_logic lab=SAENB}
-C {lab_pin.sym} 960 500 0 0 {name=l1008 sig_type=std_logic lab=VDD}
+T {NAND of RWLENB and PRE: PRE returns only once SAENB is high, except on a reset} 780 508 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 500 0 0 {name=MREP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as MRCP} 1180 508 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1160 470 0 0 {name=l1009 sig_type=std_logic lab=RVP}
@@ -268,16 +262,10 @@ C {lab_pin.sym} 760 590 0 0 {name=l1013 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 760 650 0 0 {name=l1014 sig_type=std_logic lab=RC1}
 C {lab_pin.sym} 720 620 0 0 {name=l1015 sig_type=std_logic lab=RWLENB}
 C {lab_pin.sym} 760 620 0 0 {name=l1016 sig_type=std_logic lab=VSS}
-T {4.5u in two fingers: three in series, RWL falls after PRE on a reset} 780 628 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 740 0 0 {name=MRDN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same as MRCN} 780 748 0 0 0.15 0.15 {}
-C {lab_pin.sym} 760 710 0 0 {name=l1017 sig_type=std_logic lab=RC1}
-C {lab_pin.sym} 760 770 0 0 {name=l1018 sig_type=std_logic lab=RC2}
-C {lab_pin.sym} 720 740 0 0 {name=l1019 sig_type=std_logic lab=SAENB}
-C {lab_pin.sym} 760 740 0 0 {name=l1020 sig_type=std_logic lab=VSS}
+T {4.5u in two fingers: two in series, RWL falls soon after PRE on a reset} 780 628 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MREN l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {same as MRCN} 780 868 0 0 0.15 0.15 {}
-C {lab_pin.sym} 760 830 0 0 {name=l1021 sig_type=std_logic lab=RC2}
+C {lab_pin.sym} 760 830 0 0 {name=l1021 sig_type=std_logic lab=RC1}
 C {lab_pin.sym} 760 890 0 0 {name=l1022 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 860 0 0 {name=l1023 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 760 860 0 0 {name=l1024 sig_type=std_logic lab=VSS}
@@ -306,12 +294,12 @@ C {lab_pin.sym} 3320 -40 0 0 {name=l305 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 3360 -10 0 0 {name=l306 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3360 -40 0 0 {name=l307 sig_type=std_logic lab=VSS}
 T {weak: RWL rises in about 0.5 ns at ff_hot, rise spike under 100 uA} 3380 -32 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 80 0 0 {name=MRNP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 80 0 0 {name=MRNP l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 50 0 0 {name=l308 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3320 80 0 0 {name=l309 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 3360 110 0 0 {name=l310 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3360 80 0 0 {name=l311 sig_type=std_logic lab=VDD}
-T {weak against the 3.5u gate: fall spike 122 uA at ff_hot, RWL low 0.6 ns after RWLON at ss_cold} 3380 88 0 0 0.15 0.15 {}
+T {0.35u, weak against the 3.5u gate: slows the fall, whose coupling through the read NMOS sets the fuse current peak at the fast corners} 3380 88 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 200 0 0 {name=MRNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3360 170 0 0 {name=l312 sig_type=std_logic lab=RWLN}
 C {lab_pin.sym} 3320 200 0 0 {name=l313 sig_type=std_logic lab=RWLON}
@@ -392,3 +380,58 @@ C {lab_pin.sym} 1960 530 0 0 {name=l623 sig_type=std_logic lab=LM2}
 C {lab_pin.sym} 1960 590 0 0 {name=l624 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 560 0 0 {name=l625 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1960 560 0 0 {name=l626 sig_type=std_logic lab=VSS}
+T {RWL held while PRE returns} 4300 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -160 0 0 {name=MRHP l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4360 -190 0 0 {name=l1200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4360 -130 0 0 {name=l1201 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 4320 -160 0 0 {name=l1202 sig_type=std_logic lab=RWLH}
+C {lab_pin.sym} 4360 -160 0 0 {name=l1203 sig_type=std_logic lab=VDD}
+T {48u in twelve fingers: supplies the gate charge that the programmed columns draw from RWL as PRE discharges their fuse nodes} 4380 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -40 0 0 {name=MHAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4360 -70 0 0 {name=l1204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4360 -10 0 0 {name=l1205 sig_type=std_logic lab=RWLH}
+C {lab_pin.sym} 4320 -40 0 0 {name=l1206 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 4360 -40 0 0 {name=l1207 sig_type=std_logic lab=VDD}
+T {2u: releases the hold as soon as RWLON falls} 4380 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 80 0 0 {name=MHBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4360 50 0 0 {name=l1208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4360 110 0 0 {name=l1209 sig_type=std_logic lab=RWLH}
+C {lab_pin.sym} 4320 80 0 0 {name=l1210 sig_type=std_logic lab=RWLD}
+C {lab_pin.sym} 4360 80 0 0 {name=l1211 sig_type=std_logic lab=VDD}
+T {2u: keeps the hold off against the RWL rise coupled through MRHP} 4380 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 200 0 0 {name=MHAN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 170 0 0 {name=l1212 sig_type=std_logic lab=RWLH}
+C {lab_pin.sym} 4360 230 0 0 {name=l1213 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 4320 200 0 0 {name=l1214 sig_type=std_logic lab=RWLON}
+C {lab_pin.sym} 4360 200 0 0 {name=l1215 sig_type=std_logic lab=VSS}
+T {weak pair: the hold takes about 1 ns to come on, after RWL is up} 4380 208 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 320 0 0 {name=MHBN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 290 0 0 {name=l1216 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 4360 350 0 0 {name=l1217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 320 0 0 {name=l1218 sig_type=std_logic lab=RWLD}
+C {lab_pin.sym} 4360 320 0 0 {name=l1219 sig_type=std_logic lab=VSS}
+T {same as MHAN} 4380 328 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 440 0 0 {name=MDIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4360 410 0 0 {name=l1220 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4360 470 0 0 {name=l1221 sig_type=std_logic lab=RWLDB}
+C {lab_pin.sym} 4320 440 0 0 {name=l1222 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 4360 440 0 0 {name=l1223 sig_type=std_logic lab=VDD}
+T {strong against MDIN: trips near 0.8 VDD, so the hold comes on only once RWL is up} 4380 448 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 560 0 0 {name=MDIN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 530 0 0 {name=l1224 sig_type=std_logic lab=RWLDB}
+C {lab_pin.sym} 4360 590 0 0 {name=l1225 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 560 0 0 {name=l1226 sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 4360 560 0 0 {name=l1227 sig_type=std_logic lab=VSS}
+T {weak and long} 4380 568 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 680 0 0 {name=MDOP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4360 650 0 0 {name=l1228 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4360 710 0 0 {name=l1229 sig_type=std_logic lab=RWLD}
+C {lab_pin.sym} 4320 680 0 0 {name=l1230 sig_type=std_logic lab=RWLDB}
+C {lab_pin.sym} 4360 680 0 0 {name=l1231 sig_type=std_logic lab=VDD}
+T {minimum inverter} 4380 688 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 800 0 0 {name=MDON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4360 770 0 0 {name=l1232 sig_type=std_logic lab=RWLD}
+C {lab_pin.sym} 4360 830 0 0 {name=l1233 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 800 0 0 {name=l1234 sig_type=std_logic lab=RWLDB}
+C {lab_pin.sym} 4360 800 0 0 {name=l1235 sig_type=std_logic lab=VSS}
+T {minimum inverter} 4380 808 0 0 0.15 0.15 {}
