@@ -37,6 +37,9 @@ set device_table {
     DN2     lv_nmos    0.75   4.0    1    VSS    VSS    VSS
     MUDN    lv_nmos    0.15   4.0    1    UPB    RBL    VSS
     MAST    hv_nmos    8.0    0.6    1    VBIAS  RSO    VSS
+    MDDN    lv_nmos    0.5    0.25   1    DN     RBL    VSS
+    MDDR    lv_nmos    0.3    0.13   1    DN     ENB    VSS
+    MADN    hv_nmos    4.0    0.6    1    VBIAS  DN     VSS
     MEBP    lv_pmos    1.0    0.13   1    ENB    EN     VDD
     MEHP    lv_pmos    1.0    0.13   1    ENH    ENB    VDD
     MDM     lv_pmos    0.3    0.13   1    MIR    ENH    VDD
@@ -50,12 +53,13 @@ set device_table {
     MUDP    lv_pmos    1.0    0.13   1    UPB    RBL    VDD
     MAUP    lv_pmos    0.3    2.0    1    VBIAS  UPB    VDD
     MAUR    hv_pmos    1.2    1.0    1    VBIAS  RSO    VDD
+    MDDP    lv_pmos    0.15   2.0    1    DN     RBL    ENH
 }
 
-# MUDN's gate contact covers a fifth of its gate, because a full-length
-# contact bar of a 0.15 um finger lies 0.145 um from its drain and source
-# metal (M1.b).
-set generator_extra {MUDN {polycov 20 conn_gates 0}}
+# The gate contacts of MUDN and MDDP cover a fifth of their gates, because
+# a full-length contact bar of a 0.15 um finger lies 0.145 um from its
+# drain and source metal (M1.b).
+set generator_extra {MUDN {polycov 20 conn_gates 0} MDDP {polycov 20 conn_gates 0}}
 
 foreach {name kind w l nf drain gate source} [concat $threshold_table $device_table] {
     set device($name) [list sg13_$kind $w $l $nf]
@@ -68,10 +72,12 @@ foreach {name kind w l nf drain gate source} [concat $threshold_table $device_ta
 set n_row {
     MEBN 0.0  MEHN 0.7  MDS 0.7  MDT 0.7  MTEN 0.7  MTIN 0.7
     DN1 1.0  MAIB1 0.6  MAIA1 0.6  MAIA2 0.6  MAIB2 0.6  DN2 0.6  MUDN 1.0  MAST 2.0
+    MDDN 1.0  MDDR 0.7  MADN 2.0
 }
 set p_row {
     MEBP 0.0  MEHP 0.7  MTEP 0.7  MDB 0.7  MDM 0.7  MTIP 0.7
     DP1 0.6  MAMD1 0.6  MAMO1 0.6  MAMO2 0.6  MAMD2 0.6  DP2 0.6  MAUP 0.7  MAUR 2.0  MUDP 2.0
+    MDDP 0.7
 }
 set row_start 3.4
 
@@ -89,7 +95,7 @@ set rhigh_w      0.5
 # VBIAS stays out of the channel, where every track is crossed by the
 # enable runs. It runs on Metal4 over the two rails, which shield it from
 # the rows, and the two lines meet at the capacitor's landing.
-set tracks {EN ENB ENH TCN TCP UPB RBL RSO VM MIR}
+set tracks {EN ENB ENH TCN TCP UPB RBL RSO VM MIR DN}
 set track_pitch 0.5
 
 # nets that reach the left edge as pins, and the spine x of resistor nets

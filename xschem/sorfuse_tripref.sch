@@ -168,3 +168,28 @@ C {lab_pin.sym} 4220 480 0 0 {name=l301 sig_type=std_logic lab=RSO}
 C {lab_pin.sym} 4260 510 0 0 {name=l302 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 4260 480 0 0 {name=l303 sig_type=std_logic lab=VDD}
 T {thick oxide for its high threshold: little gain at balance, lifts VBIAS while RSO sits low after a VDD ramp; 1.2u since VBIAS holds 12 pF: 0.3u took 1185 ns and 0.6u 1059 ns at ss_cold, 2.4u left 60.8 deg at sf_cold} 4280 488 0 0 0.15 0.15 {}
+T {down-slew assist} 4700 -240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4740 -160 0 0 {name=MDDP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4760 -190 0 0 {name=l400 sig_type=std_logic lab=ENH}
+C {lab_pin.sym} 4720 -160 0 0 {name=l401 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 4760 -130 0 0 {name=l402 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4760 -160 0 0 {name=l403 sig_type=std_logic lab=VDD}
+T {weak and long, supplied from ENH: off in power-down, about 1 uA at balance} 4780 -152 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 -40 0 0 {name=MDDN l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4760 -70 0 0 {name=l404 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4720 -40 0 0 {name=l405 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 4760 -10 0 0 {name=l406 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4760 -40 0 0 {name=l407 sig_type=std_logic lab=VSS}
+T {strong against MDDP: DN rises only while the replica bitline sits well below balance} 4780 -32 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 80 0 0 {name=MDDR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4760 50 0 0 {name=l408 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4720 80 0 0 {name=l409 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 4760 110 0 0 {name=l410 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4760 80 0 0 {name=l411 sig_type=std_logic lab=VSS}
+T {holds DN low in power-down} 4780 88 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4740 200 0 0 {name=MADN l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4760 170 0 0 {name=l412 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 4720 200 0 0 {name=l413 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4760 230 0 0 {name=l414 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4760 200 0 0 {name=l415 sig_type=std_logic lab=VSS}
+T {hv 4u: pulls VBIAS down until the replica bitline nears balance; 8u overshot at ff_hot} 4780 208 0 0 0.15 0.15 {}
