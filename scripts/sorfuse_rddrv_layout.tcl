@@ -105,11 +105,12 @@ set pinned {PRE 8.085 RWL 8.635 SAEN 15.51 SAENB 16.01 LDNB 17.51 LDMB 18.01}
 set inputs  {RWLEN PREN MRG DONE SAED FSHI DVALID}
 set outputs {RWL PRE SAEN SAENB LDNB LDMB}
 
-# Rails are 3 um of Metal1. The driver draws at most 2.3 mA from either
-# rail at an edge (2.3 mA on the schematic and extracted, ff_hot), and
-# wide Metal1 is rated for 1 mA per um. The VSS rail's top and the RWL and PRE heights match the read
-# row, so the rail reaches below the cell's origin.
-set rail_height 3.0
+# Rails are 3.5 um of Metal1. The driver draws at most 3.4 mA from VDD at
+# an edge, when the RWL hold supplies the programmed columns' gate charge
+# (extracted, ff_hot), and wide Metal1 is rated for 1 mA per um. The VSS
+# rail's top and the RWL and PRE heights match the read row, so the rail
+# reaches below the cell's origin.
+set rail_height 3.5
 set y_vss       [expr {0.8 - $rail_height}]
 
 # ---------------------------------------------------------------------------
