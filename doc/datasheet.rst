@@ -66,12 +66,12 @@ The blocks are listed in the table below.
      - read sequencer and program select registers
    * - sorfuse_rddrv
      - xschem leaf, drawn in Magic
-     - RWL, PRE, sense enable and load switch drivers, DVALID gate,
-       53.48 um by 37.81 um
+     - RWL, PRE, sense enable and load switch drivers, RWL hold, DVALID
+       gate, 67.26 um by 40.31 um
    * - sorfuse_tripref
      - xschem leaf, drawn in Magic
      - reference resistor, threshold copy, error amplifier, 12 pF VBIAS
-       capacitor, slew and start-up devices, power-down
+       capacitor, slew assists and start-up lift, power-down
    * - sorfuse_rdrow
      - drawn in Magic
      - eight sorfuse_rdcol columns, the sorfuse_rdrep replica and the
@@ -140,7 +140,7 @@ VDD-level CMOS inputs, sampled on the rising edge of CLK unless noted.
 -------------------
 
 VDD must be up with FSOURCE at 0 V and RST_N low. EN then starts the trip
-reference, which settles within 1 us (start-up row below, 831 ns at worst).
+reference, which settles within 1 us (start-up row below, 613 ns at worst).
 A read started earlier returns no valid data. With EN already high while
 VDD ramps over 1 us, the reference starts by itself and settles within
 875 ns of VDD being up (ss_cold). After a faster VDD ramp it takes longer,
@@ -158,8 +158,9 @@ bitline near VSS, while a programmed fuse lets it rise past the sense
 threshold. The sense inverters are enabled for the last part of the
 window, and the latches hold their result when SAEN falls. PRE then
 returns before RWL falls, so the bitlines are clamped when the read NMOS
-turns off. DVALID rises once SAEN has fallen at the far end of the row, at
-most 7.81 ns after RD, and stays high until the next read's latches open.
+turns off. A hold PMOS keeps RWL at VDD while PRE returns. DVALID rises
+once SAEN has fallen at the far end of the row, at most 7.89 ns after RD,
+and stays high until the next read's latches open.
 A normal read takes three clock cycles; with RD held high, reads follow
 every three cycles and DVALID rises after each.
 
@@ -194,8 +195,8 @@ RD is ignored while PGM is high.
 
 The behaviour outside the normal sequences is as follows.
 
-- RST_N low during a read returns PRE within 1.16 ns and takes RWL low
-  within 1.86 ns.
+- RST_N low during a read returns PRE within 0.69 ns and takes RWL low
+  within 1.80 ns.
 - EN taken low during a read lets that read finish with the right data,
   since VBIAS moves only slowly on its 12 pF. The next read is invalid
   until EN has been high for 1 us.
@@ -226,13 +227,13 @@ or the stock flow.
    * - Read access, RD to all DOUT (access_time)
      - at most 8 ns
      - 5.19 ns
-     - 6.10 ns, ss_cold
+     - 6.07 ns, ss_cold
      - extracted
-     - met; the 6 ns stretch missed by 0.11 ns
+     - met; the 6 ns stretch missed by 0.07 ns
    * - Peak current through a 100 ohm fuse (read_peak_current)
      - at most 150 uA
-     - 97.9 uA
-     - 125.8 uA, ff_hot
+     - 103.8 uA
+     - 118.4 uA, ff_hot
      - extracted
      - met
    * - Normal read with mismatch, 10 samples (normal_read)
@@ -243,13 +244,13 @@ or the stock flow.
      - met
    * - Margin trip less normal trip (margin_trip_gap)
      - at least 4 kOhm
-     - 12.17 kOhm
+     - 12.28 kOhm
      - 9.17 kOhm, ff_hot
      - extracted
      - met
    * - Energy of one 8-bit read (read_energy)
      - at most 12 pJ
-     - 9.82 pJ
+     - 10.01 pJ
      - tt only
      - extracted
      - met
@@ -262,7 +263,7 @@ or the stock flow.
    * - Unselected cell current, FSOURCE 3.6 V (program_unselected)
      - at most 10 uA
      - 6.97 uA
-     - 8.79 uA, sf_cold
+     - 8.78 uA, sf_cold
      - extracted
      - met
    * - Thin-oxide stress, FSOURCE 3.6 V (program_lv_stress)
@@ -279,20 +280,20 @@ or the stock flow.
      - met
    * - Reference start-up (tripref_startup)
      - at most 1000 ns
-     - 173 ns
-     - 836 ns, fs_hot
+     - 66 ns
+     - 613 ns, fs_hot
      - extracted
      - met
    * - Reference loop phase margin (tripref_stability)
      - at least 60 deg
-     - 84.3 deg
-     - 62.8 deg, sf_cold
+     - 83.9 deg
+     - 61.6 deg, sf_cold
      - extracted
      - met
    * - Model against transistors, sense delay (model_sense_delay)
      - at most 15 %
-     - 1.31 %
-     - 3.87 %, ss_cold
+     - 2.12 %
+     - 6.89 %, ss_cold
      - model
      - met
    * - Sequencer testbench failures (sequencer_bench)
@@ -315,8 +316,8 @@ or the stock flow.
      - met
    * - Setup and hold slack, slow and fast, 5 % derate
      - at least 0 ns
-     - setup 0.026 and 0.447 ns, hold 0.099 and 0.044 ns
-     - 0.026 ns, setup slow
+     - setup 0.015 and 0.444 ns, hold 0.106 and 0.044 ns
+     - 0.015 ns, setup slow
      - flow
      - met
    * - Capacitance on the fuse node, plan's budget (program_fuse_node)
@@ -324,17 +325,17 @@ or the stock flow.
      - 72.4 fF
      - 73.0 fF, sf_cold
      - extracted
-     - met; c_fn of the same run, row added after it
+     - met
    * - RD to DVALID (dvalid_access)
      - at most 8 ns
-     - 7.49 ns
-     - 7.88 ns, ss_cold
+     - 7.50 ns
+     - 7.89 ns, ss_cold
      - extracted
      - met
    * - DVALID after SAEN at the far end (dvalid_after_hold)
      - at least 0 ns
-     - 0.139 ns
-     - 0.093 ns, ff_hot
+     - 0.141 ns
+     - 0.094 ns, ff_hot
      - extracted
      - met
    * - DVALID high between reads, RD held (dvalid_burst)
@@ -345,20 +346,20 @@ or the stock flow.
      - met
    * - Peak fuse current in a burst and a margin read (read_peak_budget)
      - at most 135 uA
-     - 97.9 uA
-     - 125.8 uA, ff_hot
+     - 103.8 uA
+     - 118.4 uA, ff_hot
      - extracted
      - met
    * - RST_N in a read: PRE on, RWL low (modes_reset_*)
      - at most 2 ns
-     - 0.73 and 1.21 ns
-     - 1.20 and 1.91 ns, ss_cold
+     - 0.44 and 1.16 ns
+     - 0.69 and 1.80 ns, ss_cold
      - extracted
      - met
    * - VDD ramped over 1 us, EN high (modes_vdd_ramp)
      - at most 1000 ns
-     - 267 ns
-     - 875 ns, ss_cold
+     - 269 ns
+     - 877 ns, ss_cold
      - extracted
      - met
    * - Latches already at the data when the measured reads start (read_latched_early)
@@ -369,13 +370,13 @@ or the stock flow.
      - met
    * - Read-path node past VDD or VSS in reads of both modes (read_rail_excursion)
      - at most 50 mV
-     - 34.8 mV
-     - 41.9 mV, sf_cold
+     - 36.7 mV
+     - 47.2 mV, sf_cold
      - extracted
      - met
    * - VBIAS moved by a burst of eight reads (vbias_kick)
      - at most 5 mV
-     - 2.84 mV
+     - 2.83 mV
      - 4.12 mV, ff_hot
      - extracted
      - met
@@ -398,23 +399,23 @@ are given below.
      - tt
      - Range over the corners
    * - Margin read access
-     - 6.81 ns
-     - 6.08 to 8.16 ns
+     - 6.95 ns
+     - 6.21 to 8.41 ns
    * - Supply current, EN high and idle (reference, replica and row)
-     - 48.6 uA
-     - 17.9 to 104.3 uA
+     - 49.1 uA
+     - 17.9 to 105.7 uA
    * - Supply current, EN low (trip reference alone)
-     - 0.094 uA
-     - 0.083 to 0.142 uA
+     - 0.095 uA
+     - 0.084 to 0.144 uA
    * - Normal trip resistance
      - 4.17 kOhm
-     - 3.72 to 4.28 kOhm
+     - 3.72 to 4.50 kOhm
    * - Margin trip resistance
-     - 16.00 kOhm
-     - 12.44 to 22.22 kOhm
+     - 16.44 kOhm
+     - 12.89 to 22.67 kOhm
    * - Normal trip after sixteen reads, against the first read's
-     - 0
-     - 0 to +2 % (one step, tt and sf_cold)
+     - +2 %
+     - +2 % (one step) at every corner
 
 The trip resistances over the corners of the earlier CI run at 7d3d5b8
 are plotted below, with a quarter of the reference resistor, the static
@@ -510,10 +511,15 @@ normal trip to 47 ohm only. The histogram is shown below.
 
 ``make crossings`` ran the reference, read, trip and program benches at
 ss_cold at 1.32 V, ff_hot at 1.08 V, ff with wcs passives at 1.32 V and
-85 C, and ss with bcs passives at 1.08 V and -40 C. Every row held except
-the thin-oxide stress while programming, which misses by the same 2 mV at
-the two crossings with VDD at 1.32 V. The worst access was 5.85 ns and
-the smallest trip gap 9.72 kOhm.
+85 C, ss with bcs passives at 1.08 V and -40 C, and ff with bcs passives
+at 1.32 V and -40 C (design of commit 527a07e). The reference settled
+within 387 ns at every crossing, 310 ns with ss and bcs passives, and the
+peak fuse current was 123.5 uA at most, with ff at -40 C. Every row held
+except two. The thin-oxide stress while programming misses by up to 6 mV
+at the three crossings with VDD at 1.32 V, and with ff at 1.32 V and
+-40 C an unselected cell carries a steady 11.29 uA against 10 uA, a miss
+that predates this revision and is listed. The worst access was 6.08 ns
+and the smallest trip gap 9.28 kOhm.
 
 7 Layout
 ========
@@ -535,8 +541,10 @@ The trip reference is drawn by ``scripts/tripref_layout.tcl``: the
 15.8 kOhm rppd reference in four equal segments side by side with a dummy
 at each end, the amplifier's input pair and mirror split in halves placed
 ABBA between end dummies, VBIAS on Metal4 over the two rails into two
-6 pF cap_cmim units, and every N+ area within 20 um of a substrate tie.
-It measures 189.2 um by 66.7 um (12468 um2), passes the kit's KLayout DRC
+6 pF cap_cmim units, the down-slew detector and its thick-oxide pull-down
+at the right end of the rows, and every N+ area within 20 um of a
+substrate tie. It measures 195.9 um by 65.9 um (12911 um2), passes the
+kit's KLayout DRC
 with no error and matches its schematic in Netgen; its loop keeps at least
 60 degrees of phase margin on its extraction with the extracted row as
 load (configuration sorfuse_tripref).
@@ -555,13 +563,15 @@ cell measures 8.40 um by 5.15 um (43.3 um2) and passes DRC and LVS.
 
 The read driver is drawn by ``scripts/sorfuse_rddrv_layout.tcl`` with its
 RWL and sense-enable output stages at the edge that faces the read row,
-whose control lines leave on Metal2 at the heights of the row's pins. Its
-3 um rails carry its largest edge current (2.3 mA) within the process
-specification's 1 mA per um of wide Metal1. Its configuration
-(sorfuse_rddrv) reads 200 ohm and 8 kOhm fuses through the extracted
-driver, row and trip reference with 0 wrong bits at tt, ss_cold and
-ff_hot, and RWLEN reaches the last DOUT in 2.85, 3.51 and 2.58 ns (CI run
-at 836e666). The cell measures 53.48 um by 37.81 um (2022 um2).
+whose control lines leave on Metal2 at the heights of the row's pins, and
+its 48u RWL hold beside them. Its 3.5 um rails carry its largest edge
+current, 3.4 mA from VDD at ff_hot while the hold supplies the programmed
+columns' gate charge, within the process specification's 1 mA per um of
+wide Metal1 (the CI run of section 9 had 3 um rails, widened after it).
+Its configuration (sorfuse_rddrv) reads 200 ohm and 8 kOhm fuses through
+the extracted driver, row and trip reference with 0 wrong bits at tt,
+ss_cold and ff_hot, and RWLEN reaches the last DOUT in 2.85, 3.49 and
+2.57 ns. The cell measures 67.26 um by 40.31 um (2711 um2).
 
 .. image:: sorfuse_rddrv_layout.png
 
@@ -574,9 +584,9 @@ inside the current densities of the SG13G2 Process Specification
 FN adds unselected-cell current. On the extracted leaf (configuration
 sorfuse_pgdrv) the program current into a 100 ohm fuse is 21.3 to 25.3 mA
 with FSOURCE at 3.0 V (at least 15 mA, lowest at ss_cold and 85 C), the
-unselected-cell current 5.30 to 8.86 uA with FSOURCE at 3.6 V (at most
+unselected-cell current 5.30 to 8.87 uA with FSOURCE at 3.6 V (at most
 10 uA, highest at sf_cold), and FN holds 71.1 to 74.1 fF against the
-plan's 80 fF (CI run at 836e666). The cell measures 9.6 um by 64.9 um
+plan's 80 fF (CI run at a666b25). The cell measures 9.6 um by 64.9 um
 (623 um2).
 
 .. image:: sorfuse_pgdrv_layout.png
@@ -613,12 +623,12 @@ All figures above come from the CI script run in a fresh clone with an
 empty HOME (``signoff run`` on ``signoff/sorfuse.toml`` and on the five
 leaf configurations, ``sorfuse_rdrow``, ``sorfuse_tripref``,
 ``sorfuse_rddrv``, ``sorfuse_fsdet`` and ``sorfuse_pgdrv``), on 2026-12-25
-at commit 836e666 (1503 s for the whole script on 8 cores), with every
+at commit a666b25 (1424 s for the whole script on 8 cores), with every
 leaf drawn and extracted. Every leaf configuration ended SIGNOFF PASS, and
 the macro's ended SIGNOFF OPEN with two rows unmet, both out of reach and
 listed in ``signoff/pending``. The thin-oxide stress while programming
 misses by 5 mV at the corners with VDD at 1.32 V, where every switching
 CMOS output overshoots its rail. The stress in a read with FSOURCE at
-3.6 V is met at tt, ss_cold and fs_hot and misses by 37 mV at sf_cold and
+3.6 V is met at tt, ss_cold and fs_hot and misses by 38 mV at sf_cold and
 25 mV at ff_hot, where VDD is 1.32 V and SAEN and the sense outputs pass
 VDD at the start of SAEN's fall.

@@ -518,3 +518,29 @@ loops of the read driver's script stay two similar loops; merge_fingers
 joins parallel devices of one length whatever their finger widths, which
 the drawn leaves do not have but a later leaf could.
 
+
+6 Findings after the drawn leaves
+=================================
+
+Two cases found after the review of the drawn leaves are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Finding
+     - Severity
+     - Disposition
+     - Covered by
+   * - F-1
+     - Seven programmed bits drive up to 287 uA through the eighth fuse.
+     - high
+     - RWL hold PMOS, slower RWL fall, PREN raised by RST_N (failure log
+       8.1).
+     - read bench word read, read_peak_current
+   * - F-2
+     - Start-up took 1150 ns at ss with bcs passives.
+     - high
+     - Down-slew assist on VBIAS (failure log 8.2).
+     - make crossings, tripref_startup

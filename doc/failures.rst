@@ -1256,5 +1256,83 @@ Fix
    Partly: the FN row now reads the 3.6 V runs that program_unselected
    makes (f47fe65). The CI run of that commit was green but took 2124 s,
    slower still, so the spread of this machine dominates and the cause is
-   not established. Listed in the pending list.
+   not established. The CI run at a666b25, whose read bench runs longer
+   (section 8.1), took 1424 s, inside the 30 minutes, so the item left the
+   pending list; the spread from run to run remains unexplained.
 
+
+
+8 Revision after the drawn leaves
+=================================
+
+8.1 Fuse current peak with seven programmed bits
+------------------------------------------------
+
+Symptom
+   With bit 4 at 100 ohm and the seven other bits programmed, bit 4's
+   fuse carried 199.4 uA at ff_hot in a normal read with the seven at
+   8 kOhm and 255.4 uA in a margin read with them at 1 MOhm, and 234.8
+   and 286.7 uA at ff, 1.32 V, -40 C with bcs passives, against 150 uA
+   (scratch copies of the read deck on the extracted leaves, step held
+   near 4.5 ps). Every bench read four programmed bits, and the read
+   bench's steps of about 28 ps at the spike had read the normal case at
+   ff_hot as 142.5 uA.
+
+Cause
+   PRE returns while RWL is still high. Each programmed column's fuse
+   node then falls from about 0.5 V (0.7 V at 1 MOhm) through its read
+   NMOS, whose channel charge grows with the fall and is drawn from RWL.
+   Seven columns pulled RWL 0.25 V down in about 60 ps through the 8u
+   pull-up, and the dip coupled through bit 4's read NMOS into its fuse
+   node. The shaped RWL fall that follows gave a second spike of 123 to
+   148 uA, larger in margin reads, where the 1 MOhm fuse nodes were still
+   falling as RWL fell.
+
+Fix
+   A 48u PMOS (MRHP) holds RWL from shortly after its rise until RWLON
+   falls. Its gate is pulled down slowly once RWL has passed about
+   0.8 VDD, so the rise keeps its shape, and RWLON releases it directly.
+   MRNP went from 0.6u to 0.35u, which slows the fall. To keep RWL within
+   2 ns of RST_N at ss_cold, the sequencer raises PREN from RST_N in its
+   output gate, and RWLON no longer waits for SAENB, which in a read only
+   guarded the reset, since PRE itself returns only once SAENB is high.
+   A 24u pull-up left 124 and 166 uA at ff_hot and delayed the rise by
+   0.17 ns, the same with its predrivers scaled raised the rise spike to
+   171 uA, and a slower PRE rise raised the fall spike to 132 uA, because
+   the bitline clamp was still weak as RWL fell (scratch runs). The read
+   bench now reads that word in both modes, with a pacer that holds the
+   step near 4.5 ps on the RWL and PRE edges. The worst peak is 118.6 uA
+   at ff_hot and 123.5 uA at ff, 1.32 V, -40 C, and RST_N to RWL is
+   1.80 ns at ss_cold (signoff sim read, interrupts and the sweeps'
+   ff_cold read, extracted leaves).
+
+8.2 Reference start-up beyond 1 us at ss with bcs passives
+----------------------------------------------------------
+
+Symptom
+   At ss, 1.08 V, -40 C with bcs passives VBIAS took 1149.5 ns from EN to
+   within 1 % of its final value (signoff sim sweeps tripref, ss_bcs),
+   against 1000 ns. The crossing run recorded before had been made on an
+   earlier reference.
+
+Cause
+   VBIAS slewed down from VDD through MAST at about 2.2 V/us until some
+   200 mV from its final 0.338 V, where MAST turned off, and then
+   approached with a time constant of about 240 ns, set by the loop's
+   lowest crossover, 0.62 MHz.
+
+Fix
+   A down-slew assist: a skewed inverter on the replica bitline (MDDP
+   0.15u/2u, supplied from ENH so that it draws nothing in power-down,
+   and MDDN 0.5u/0.25u) raises DN while the bitline sits well below
+   balance, and a 4u/0.6u thick-oxide NMOS pulls VBIAS down while DN is
+   high. At balance DN sits at 16 to 25 mV at every corner, so the loop
+   and the trip are unchanged. A wider input pair with source
+   degeneration brought the ratio of the highest to the lowest crossover
+   over the corners only from 17 down to 8 to 12, and every size that
+   settled in time at ss_bcs left 32 to 58 deg of phase margin at
+   sf_cold; a second MAST gave 1082 ns; an 8u pull-down overshot at
+   ff_hot; the detector supplied from VDD drew 65 to 204 uA with EN low
+   (scratch runs). Start-up is now 310 ns at ss_bcs and 613 ns at worst
+   (fs_hot), with 61.6 deg of phase margin at sf_cold (signoff sim
+   sweeps tripref, ten corners, extracted reference).
