@@ -188,7 +188,9 @@ read then and were not read again for this run):
   SAEN falls, before the SO reset, slow at -40 C, takes it; in the burst
   before, where four columns read 0, the worst is 43.4 mV (scratch copy of
   the sf_cold read deck on the same design, every node printed; failure
-  log 6.5). At tt the worst node is 36.7 mV.
+  log 6.5). At tt the worst node is 36.7 mV. The read driver's internal
+  nodes are not in that row: in the RWL hold's gate logic RWLD passes VDD
+  by 55 mV at sf_cold, which is listed in the pending list.
 - VBIAS after a VDD ramp (877 ns, ss_cold) is the start-up lift charging
   12 pF, then the loop's approach at 1.2 MHz (failure log 6.9).
 - RWL after RST_N (1.80 ns, ss_cold) is RWLEN falling through its
