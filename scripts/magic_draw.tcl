@@ -147,3 +147,21 @@ proc run {layer x y1 y2 net} {
     }
     lappend ::runs [list $layer $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
 }
+
+# A drain or source column of a device row reaches its net's channel track
+# on Metal3 from a pad beside the device. The script keeps ::y_track and
+# its own reach procedure.
+proc terminal_to_track {dev k x pad net stretch} {
+    stripe_to $dev $k $pad
+    via $x $pad 1 3 $stretch
+    vwire m3 $x $pad $::y_track($net)
+    run m3 $x $pad $::y_track($net) $net
+    reach $net $x
+}
+
+# A gate bar reaches its net's channel track on Metal1.
+proc gate_to_track {x bar net} {
+    vwire m1 $x $bar $::y_track($net) 0.16
+    run m1 $x $bar $::y_track($net) $net
+    reach $net $x
+}

@@ -131,6 +131,27 @@ proc reach {net x} {
     lappend ::reaches($net) $x
 }
 
+# Each drain and source column of a placed device goes to its rail or, from
+# a pad on the channel side, to its net's track; the gate bar goes to the
+# gate's track. An NMOS takes its bar's lower end, a PMOS its upper end.
+proc wire_device {name x rail y_rail pad stretch} {
+    lassign $::nets($name) drain gate source
+    set dev $::dev($name)
+    set k 0
+    foreach col [dict get $dev cols] {
+        set net [expr {$k % 2 ? $drain : $source}]
+        if {$net eq $rail} {
+            stripe_to $dev $k $y_rail
+        } else {
+            terminal_to_track $dev $k $col $pad $net $stretch
+        }
+        incr k
+    }
+    lassign [dict get $dev bar] b1 b2
+    gate_to_track $x [expr {$stretch eq "up" ? $b1 : $b2}] $gate
+    set ::gate_at($name) $x
+}
+
 # ---------------------------------------------------------------------------
 # Heights
 # ---------------------------------------------------------------------------
@@ -192,53 +213,13 @@ foreach name $n_names pname $p_names {
 
     # a column may hold a PMOS alone
     if {$name ne "-"} {
-        lassign $nets($name) drain gate source
         set dev($name) [mos $name $x $n_bottom top]
-        set k 0
-        foreach col [dict get $dev($name) cols] {
-            set net [expr {$k % 2 ? $drain : $source}]
-            if {$net eq "VSS"} {
-                stripe_to $dev($name) $k [expr {$y_vss + $rail_height / 2}]
-            } else {
-                stripe_to $dev($name) $k $n_pad
-                via $col $n_pad 1 3
-                vwire m3 $col $n_pad $y_track($net)
-                run m3 $col $n_pad $y_track($net) $net
-                reach $net $col
-            }
-            incr k
-        }
-        lassign [dict get $dev($name) bar] b1 b2
-        vwire m1 $x $b1 $y_track($gate) 0.16
-        run m1 $x $b1 $y_track($gate) $gate
-        reach $gate $x
-        set gate_at($name) $x
+        wire_device $name $x VSS [expr {$y_vss + $rail_height / 2}] $n_pad up
     }
-
-    lassign $nets($pname) drain gate source
     lassign $device($pname) cell w l nf
-    set top [expr {$p_bottom + $w / $nf}]
-    set pad [expr {$top + 0.25}]
     set dev($pname) [mos $pname $x $p_bottom bottom]
-    set k 0
-    foreach col [dict get $dev($pname) cols] {
-        set net [expr {$k % 2 ? $drain : $source}]
-        if {$net eq "VDD"} {
-            stripe_to $dev($pname) $k [expr {$y_vdd + $rail_height / 2}]
-        } else {
-            stripe_to $dev($pname) $k $pad
-            via $col $pad 1 3 down
-            vwire m3 $col $pad $y_track($net)
-            run m3 $col $y_track($net) $pad $net
-            reach $net $col
-        }
-        incr k
-    }
-    lassign [dict get $dev($pname) bar] b1 b2
-    vwire m1 $x $b2 $y_track($gate) 0.16
-    run m1 $x $y_track($gate) $b2 $gate
-    reach $gate $x
-    set gate_at($pname) $x
+    wire_device $pname $x VDD [expr {$y_vdd + $rail_height / 2}] \
+        [expr {$p_bottom + $w / $nf + 0.25}] down
 
     set x [expr {$x + $half}]
 }

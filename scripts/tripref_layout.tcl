@@ -245,18 +245,12 @@ foreach {name gap} $n_row {
                 via $cx [expr {$y_vss + 0.25}] 3 4
                 lappend vbias_low $cx
             } else {
-                stripe_to $dev($name) $k $n_pad
-                via $cx $n_pad 1 3
-                vwire m3 $cx $n_pad $y_track($net)
-                run m3 $cx $n_pad $y_track($net) $net
-                reach $net $cx
+                terminal_to_track $dev($name) $k $cx $n_pad $net up
             }
             incr k
         }
         lassign [dict get $dev($name) bar] b1 b2
-        vwire m1 $x $b1 $y_track($gate) 0.16
-        run m1 $x $b1 $y_track($gate) $gate
-        reach $gate $x
+        gate_to_track $x $b1 $gate
         set gate_at($name) $x
     }
     set x [expr {$x + $half}]
@@ -293,18 +287,12 @@ foreach {name gap} $p_row {
                 vwire m3 $cx $pad [expr {$y_vdd + 0.25}]
                 via $cx [expr {$y_vdd + 0.25}] 3 4
             } else {
-                stripe_to $dev($name) $k $pad
-                via $cx $pad 1 3 down
-                vwire m3 $cx $pad $y_track($net)
-                run m3 $cx $y_track($net) $pad $net
-                reach $net $cx
+                terminal_to_track $dev($name) $k $cx $pad $net down
             }
             incr k
         }
         lassign [dict get $dev($name) bar] b1 b2
-        vwire m1 $x $b2 $y_track($gate) 0.16
-        run m1 $x $y_track($gate) $b2 $gate
-        reach $gate $x
+        gate_to_track $x $b2 $gate
         set gate_at($name) $x
     }
     set x [expr {$x + $half}]
