@@ -119,6 +119,7 @@ Cpace pace_c 0 1p
 
 .control
 set ipeak = 0
+set wordfail = 0
 set early = 0
 set excursion = 0
 foreach mode 0 1
@@ -218,6 +219,30 @@ foreach mode 0 1
   print i_peak_word
   unlet ihigh ilow i_peak_word
 
+  * The word must have been read, and read right, or its peak proves
+  * nothing: a missing DVALID or a wrong bit fails the peak rows.
+  let tword_up = -1
+  meas tran tword_up when v(dvalid)=half rise=1 from=1.23u
+  let word_errors = 0
+  if tword_up lt 0
+    let word_errors = 8
+  else
+    foreach bit 0 1 2 3 4 5 6 7
+      let dword = -10
+      meas tran dword find v(dout$bit) at=$&tword_up
+      if (dword gt half) ne ($bit ne 4)
+        let word_errors = word_errors + 1
+      end
+      unlet dword
+    end
+  end
+  print word_errors
+  if word_errors gt 0
+    set ipeak = 1000
+    set wordfail = 1
+  end
+  unlet tword_up word_errors
+
   if $mode eq 0
     let t_access = access
     print t_access
@@ -285,6 +310,9 @@ foreach mode 0 1
 end
 
 let i_peak = $ipeak
+if $wordfail eq 1
+  let i_peak = 1000
+end
 print i_peak
 let latched_early = $early
 print latched_early

@@ -1290,8 +1290,9 @@ Cause
 
 Fix
    A 48u PMOS (MRHP) holds RWL from shortly after its rise until RWLON
-   falls. Its gate is pulled down slowly once RWL has passed about
-   0.8 VDD, so the rise keeps its shape, and RWLON releases it directly.
+   falls. Its gate is pulled down slowly once RWL has passed 0.49 to
+   0.61 VDD, and reaches mid-rail 0.9 to 1.5 ns after RWL does, so the
+   rise keeps its shape; RWLON releases it directly.
    MRNP went from 0.6u to 0.35u, which slows the fall. To keep RWL within
    2 ns of RST_N at ss_cold, the sequencer raises PREN from RST_N in its
    output gate, and RWLON no longer waits for SAENB, which in a read only
@@ -1326,8 +1327,8 @@ Fix
    0.15u/2u, supplied from ENH so that it draws nothing in power-down,
    and MDDN 0.5u/0.25u) raises DN while the bitline sits well below
    balance, and a 4u/0.6u thick-oxide NMOS pulls VBIAS down while DN is
-   high. At balance DN sits at 16 to 25 mV at every corner, so the loop
-   and the trip are unchanged. A wider input pair with source
+   high. At balance DN sits at 16 to 25 mV at each of the seven corners
+   run (scratch), so the loop and the trip are unchanged. A wider input pair with source
    degeneration brought the ratio of the highest to the lowest crossover
    over the corners only from 17 down to 8 to 12, and every size that
    settled in time at ss_bcs left 32 to 58 deg of phase margin at

@@ -386,7 +386,7 @@ C {lab_pin.sym} 4360 -190 0 0 {name=l1200 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4360 -130 0 0 {name=l1201 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 4320 -160 0 0 {name=l1202 sig_type=std_logic lab=RWLH}
 C {lab_pin.sym} 4360 -160 0 0 {name=l1203 sig_type=std_logic lab=VDD}
-T {48u in twelve fingers: supplies the gate charge that the programmed columns draw from RWL as PRE discharges their fuse nodes} 4380 -152 0 0 0.15 0.15 {}
+T {48u in twelve fingers: supplies the gate charge that the programmed columns draw from RWL as PRE discharges their fuse nodes; 32u left 124 uA in a margin read at ff_hot, 48u 100 uA} 4380 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -40 0 0 {name=MHAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4360 -70 0 0 {name=l1204 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4360 -10 0 0 {name=l1205 sig_type=std_logic lab=RWLH}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 4360 170 0 0 {name=l1212 sig_type=std_logic lab=RWLH}
 C {lab_pin.sym} 4360 230 0 0 {name=l1213 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 4320 200 0 0 {name=l1214 sig_type=std_logic lab=RWLON}
 C {lab_pin.sym} 4360 200 0 0 {name=l1215 sig_type=std_logic lab=VSS}
-T {weak pair: the hold takes about 1 ns to come on, after RWL is up} 4380 208 0 0 0.15 0.15 {}
+T {weak pair: the hold's gate reaches mid-rail 0.9 to 1.5 ns after RWL does, once RWL is past 90 %, so the rise keeps its shape} 4380 208 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4340 320 0 0 {name=MHBN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4360 290 0 0 {name=l1216 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 4360 350 0 0 {name=l1217 sig_type=std_logic lab=VSS}
@@ -416,7 +416,7 @@ C {lab_pin.sym} 4360 410 0 0 {name=l1220 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4360 470 0 0 {name=l1221 sig_type=std_logic lab=RWLDB}
 C {lab_pin.sym} 4320 440 0 0 {name=l1222 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 4360 440 0 0 {name=l1223 sig_type=std_logic lab=VDD}
-T {strong against MDIN: trips near 0.8 VDD, so the hold comes on only once RWL is up} 4380 448 0 0 0.15 0.15 {}
+T {strong against MDIN: trips at 0.49 to 0.61 VDD over the corners, late in the RWL rise} 4380 448 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4340 560 0 0 {name=MDIN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4360 530 0 0 {name=l1224 sig_type=std_logic lab=RWLDB}
 C {lab_pin.sym} 4360 590 0 0 {name=l1225 sig_type=std_logic lab=VSS}
@@ -428,10 +428,10 @@ C {lab_pin.sym} 4360 650 0 0 {name=l1228 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4360 710 0 0 {name=l1229 sig_type=std_logic lab=RWLD}
 C {lab_pin.sym} 4320 680 0 0 {name=l1230 sig_type=std_logic lab=RWLDB}
 C {lab_pin.sym} 4360 680 0 0 {name=l1231 sig_type=std_logic lab=VDD}
-T {minimum inverter} 4380 688 0 0 0.15 0.15 {}
+T {small: drives two gates; kicked 55 mV past VDD at sf_cold as RWLDB rises} 4380 688 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4340 800 0 0 {name=MDON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4360 770 0 0 {name=l1232 sig_type=std_logic lab=RWLD}
 C {lab_pin.sym} 4360 830 0 0 {name=l1233 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4320 800 0 0 {name=l1234 sig_type=std_logic lab=RWLDB}
 C {lab_pin.sym} 4360 800 0 0 {name=l1235 sig_type=std_logic lab=VSS}
-T {minimum inverter} 4380 808 0 0 0.15 0.15 {}
+T {half of MDOP} 4380 808 0 0 0.15 0.15 {}

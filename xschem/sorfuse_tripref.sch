@@ -174,7 +174,7 @@ C {lab_pin.sym} 4760 -190 0 0 {name=l400 sig_type=std_logic lab=ENH}
 C {lab_pin.sym} 4720 -160 0 0 {name=l401 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 4760 -130 0 0 {name=l402 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4760 -160 0 0 {name=l403 sig_type=std_logic lab=VDD}
-T {weak and long, supplied from ENH: off in power-down, about 1 uA at balance} 4780 -152 0 0 0.15 0.15 {}
+T {weak and long, supplied from ENH: off in power-down, 0.2 to 1.4 uA at balance} 4780 -152 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4740 -40 0 0 {name=MDDN l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4760 -70 0 0 {name=l404 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 4720 -40 0 0 {name=l405 sig_type=std_logic lab=RBL}
